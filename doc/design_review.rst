@@ -1,0 +1,288 @@
+Design review
+=============
+
+Three reviewers who had no part in the plan read it together with the locked
+specification and the probe decks. Each looked for one kind of failure across
+the whole design (ordinary operation, limits and mode changes, budgets) and
+backed every finding with a failing case in ngspice. D1, D8, D13 and D14 were
+reproduced a second time. The plan in *Cravet architecture* was fixed for
+all fifteen findings, and no requirement was eased.
+
+We keep this table next to the code. Each row names the test or run that
+covers the finding today, or the step of the order of work (*Cravet
+architecture*, "Order of work") that will cover it. A row changes when that
+test lands. The failing cases and their numbers come from *Design review of
+the plan*.
+
+Findings
+--------
+
+Release 1, step 1 builds the project skeleton, the pair and guard-ring
+generators and their CI grid under ``signoff run``. Only D5, D10, D12, D14 and
+D15 are covered by it, and D5 and D10 only in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+   * - D1
+     - high
+     - The chain carries no DC current, so every device sits at a Vds of
+       picovolts and BSIM4's small-signal values follow the sign of that Vds.
+       At tt the AC R_in reads 73.2 kOhm, and 97.7 or 59.4 kOhm when 1 pA is
+       forced through the chain one way or the other. At ss, 85 C the AC value
+       (76 kOhm) fails the row, while a transient tone gives 51 kOhm.
+     - R_in and C_in are taken from a transient tone of at most 1 mV over
+       whole cycles (mean power and quadrature current), in the rf bench and in
+       the sizing study alike. The noise row's report shows the same 1 pA
+       injection.
+     - rf bench test that R_in moves by less than 2 % with 1 pA injected in
+       either direction and is monotonic in the bias.
+     - Release 2, step 2 (schematic and benches)
+   * - D2
+     - high
+     - At tt with W = 60/45 um and the gate lines 50 mV inside the rails,
+       VCM = 0.22 V gives R_in 64.6 kOhm and VCM = 0.24 V gives 175 kHz of
+       bandwidth. No VCM passes both rows. The first plan budgeted only the
+       cold corners.
+     - Every corner is budgeted against its lowest supply less the loop
+       margins. The sizing study must close tt and both hot corners before the
+       schematic is drawn.
+     - Sizing study, then conv and rf at every corner at schematic level with
+       the gate lines clamped at their loop limits.
+     - Release 2, step 1 (sizing study), then step 2
+   * - D3
+     - high
+     - A well tied to its gate line stays forward-biased at 85 C. At ss, 85 C
+       one 60 um NMOS draws 6.8 nA from its well, so eight devices draw about
+       54 nA against the 12 nA ibias row. At ss, -40 C the tie gains only
+       about 80 mV per device.
+     - Each well has its own bias line. Its forward bias drops to almost
+       nothing at the hot corners, and its current is counted in the bias row.
+     - Bias bench at ss_hot and ff_hot on the extracted netlist.
+     - Release 2, step 3 (layout and extraction)
+   * - D4
+     - medium
+     - Opening one gate coupling capacitor costs 11.8 % of k_ed, and doubling
+       one replica raises R_in by 20 %. A design with 14 % margin passes both
+       rows with the fault in place.
+     - The replica patch doubles every replica device. A regression test also
+       holds the extracted tt k_ed and R_in within 5 % of the committed
+       datasheet figures, and both faults fail it.
+     - Faults group of ``signoff run``, and ``make check-regression`` with its
+       tests.
+     - Release 2, step 3 (faults and regression)
+   * - D5
+     - medium
+     - The ring check as first planned accepted any closed ring around a
+       channel. A pair whose own ring was deleted inside a group ring passed, and so did an
+       empty GDS.
+     - Every generator lists its rings. The check requires each listed ring to
+       be present and closed, the nearest ring around each channel to be of
+       the right type, and the channel count to equal the netlist's device
+       count and be at least one.
+     - In part now. Each generator writes its ring list (type and box of each
+       ring) to ``build/netlist/CELL.rings`` beside its netlist. The check
+       (``checks/ring_check.py``) and its tests follow, in which a deleted
+       inner ring, an opened inner ring, an empty GDS and two top cells must
+       each fail.
+     - Release 1, step 1 (ring list), release 1, step 3 (ring check)
+   * - D6
+     - high
+     - A diode-connected PMOS replica stops at Vsg = 0, but at ff, 85 C the
+       mixer needs Vsg = -62 mV. The mixer PMOS then reads 41 kOhm in place of
+       about 200 kOhm, and R_in falls to about 0.34 of its tt value (19 kOhm).
+       At that corner an lvt PMOS of 1/0.35 um leaks 158 nA at Vsg = 0.
+     - A loop drives each gate line, and the PMOS line reaches from
+       VCM - 0.45 V up to VCM + 0.1 V. Every PMOS in a current path is drawn
+       at L of at least 4 um. The loops, replicas and well lines get at most
+       7 nA beside IREF at 27 C, scaled by 1.19 at 85 C, with leakage on top.
+     - Bias and rf benches at ff_hot with the transistor-level bias, before
+       layout, printing the PMOS gate line minus VCM.
+     - Release 2, step 2 (schematic and benches)
+   * - D7
+     - high
+     - The X node divides the drive between C_X and the devices' own
+       capacitance, so R_in = (r/N)(1 + C_node/C_X)^2. At tt each device is
+       150 to 160 kOhm but R_in is 73 kOhm, and C_X of 0.5, 1 and 4 pF gives
+       52.9, 44.5 and 38.7 kOhm. R_out and the noise reference carry the same
+       factor.
+     - The hand model and the headroom budget include the divider. C_in limits
+       W to about three times 60/45 um.
+     - Sizing sweep of the rf bench over W and C_X at each corner, compared
+       with the hand model.
+     - Release 2, step 1 (hand model and sizing study)
+   * - D8
+     - high
+     - With C_X = 0.25 pF, k_ed is 34.9 per V at ss_hot and 34.7 per V at
+       ff_hot, and fingers with their parasitics take tt from 40.8 down to
+       39.0 per V. Longer channels at 120/90 um already reach C_in = 1.006 pF.
+     - C_X becomes the lever. At 1 pF the probe gives 60.2 per V at tt and
+       52.2 per V at ss_hot, with R_in 44.5 kOhm and C_in 0.50 pF. The area
+       plan holds up to 16 pF of MIM.
+     - conv bench at ss_hot and ff_hot on the first extracted netlist.
+     - Release 2, step 3 (layout and extraction)
+   * - D9
+     - medium
+     - The thesis's 0.46/(N^2 r C) describes a chain held at one end. Ours is
+       held at VCM in the middle, so each output sees N/2 stages. The probe's
+       1.46 MHz came from a rise time triggered on the RF onset, and the C_X
+       of 0.2 pF in the first plan came from the wrong formula.
+     - The hand model uses 0.46/((N/2)^2 r C_stage). AM runs gave 770, 490 and
+       285 kHz against 785, 543 and 323 kHz from the model. Bandwidth is
+       measured by AM or a two-tone beat at the worst corner.
+     - Hand bandwidth against the conv bench's AM -3 dB point, within 20 %.
+     - Release 2, step 1 (hand model), compared in step 2
+   * - D10
+     - medium
+     - One 12 us conv transient took 18 s with lumped devices and 49 s with 88
+       extracted fingers. Five corners, 16 samples, two tones and the fault
+       runs add up to about 52 transients, about 40 minutes on two cores before
+       the Barker run, the PTAT ramps and the grid.
+     - Transients settle in about 5 us, and mismatch samples run only the
+       10 mV tone. Stage times are kept from the first extracted netlist on.
+     - In part now. ``doc/reports/ci_time.rst`` keeps the time of each CI stage
+       and the core count. The self-mixer's transient budget is added when its
+       benches exist, with ``.ci/run`` timed per stage on a 2-core machine.
+     - Release 1, step 1 (stage times), release 2 (transient budget)
+   * - D11
+     - high
+     - This has the same root as D2, shown with a loop holding the lines at
+       0.45 and 0.05 V and C_X = 0.5 pF. A balanced VCM gives R_in 141 kOhm.
+       Moving VCM to 0.10 or 0.28 V gives 38 or 29 kOhm, but leaves only 0.37
+       or 0.32 of the response at 250 kHz. Forward body bias on separate well
+       lines (p-well 0.45 V, n-well 0.05 V) gives R_in 40.4 kOhm, C_in
+       0.49 pF, k_ed 50.4 per V and 0.90 at 250 kHz, with 0.52 nA of well
+       current.
+     - Forward body bias is a design variable at every corner. It is held
+       down at the hot corners (D3), and its current is counted in the bias
+       row.
+     - rf and conv at tt with the transistor-level bias, and the bias bench at
+       ff_hot.
+     - Release 2, step 2 (schematic and benches)
+   * - D12
+     - medium
+     - In a shared strip, a dummy with its gate and outer diffusion on the
+       bulk has its inner diffusion on X or on a chain node. It is not
+       shorted, so LVS keeps it. At ff, 85 C one 9 um PMOS dummy on each X node
+       halves k_ed (45.0 to 22.2 per V).
+     - Each dummy has its gate and both diffusions on the net it shares with
+       the strip (the end source net), so LVS drops it as shorted.
+     - ``tests/test_pair.py::test_dummies_share_one_net`` checks every
+       dummy's three terminals now. Later, conv at ff_hot on the extracted
+       layout.
+     - Release 1, step 1, then release 2, step 3
+   * - D13
+     - medium
+     - ngspice ignores the temperature coefficient of the kit's res_xhigh_po.
+       A 0.69 x 100 um device reads 315.4 kOhm at -40, 27 and 85 C, so a
+       simulated PTAT ratio stays at 1.536, while the kit's tc1 and tc2 give
+       about 2.1, above the row's 1.690.
+     - Benches that depend on the resistor's temperature behaviour model tc1
+       and tc2 explicitly, and so does the hand calculation. The self-mixer is
+       run fed by the transistor-level reference (extended to every row by
+       R2-3).
+     - PTAT ratio against a hand calculation with the kit's coefficients.
+     - Release 3 (PTAT reference)
+   * - D14
+     - medium
+     - Magic has no ``lvtn`` paint type. ``paint lvtn`` only warns and goes on,
+       and the device extracts as nfet_01v8 instead of the lvt device.
+     - The pair generator paints the Magic types ``nfetlvt`` and ``pfetlvt``.
+     - ``signoff run signoff/primitives.toml`` runs LVS of every CI grid
+       instance of the pair and guard-ring generators against netlists that
+       name sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt.
+     - Release 1, step 1
+   * - D15
+     - low
+     - A schematic-level miss listed under a key of the project's own fails
+       ``signoff lock``, because the locked pending list does not allow that
+       key.
+     - Schematic-level misses are listed as ``selfmixer:spec:ROW/schematic``,
+       which narrows ``selfmixer:*``.
+     - ``signoff lock``, which runs in CI through ``signoff run``. No
+       schematic exists yet, so no such row is listed.
+     - Release 1, step 1
+
+D2 and D11 were found by two reviewers and share one root. D3 and D11 seem to
+disagree about forward body bias, but both hold. It is what closes tt, and it
+must be limited at the hot corners, so the design keeps it as a variable with
+its own current budget.
+
+Second review
+-------------
+
+A second review read the fixed plan again and found three more cases. They
+come from reading the plan only, and nothing was simulated for them. None of
+the parts they concern is built yet, so each one stays in ``signoff/pending``
+until the step that builds the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 24 17 9 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+     - Status
+   * - R2-1
+     - high
+     - VCM holds the middle chain node and the sources of both replicas, yet it
+       has no port, no generator, no stated value and no share of the 7 nA
+       bias budget. An ideal VCM source in a bench would supply the PMOS
+       replica current and the forward-biased n-well current, so the ibias row
+       (current from VDD only) passes while the block draws more. The value is
+       open as well. A PMOS gate line that reaches VCM - 0.45 V at 10 mV above
+       VSS implies VCM = 0.46 V, which leaves 40 mV at tt for the NMOS replica
+       and its source. At a more usual 0.25 V the same range would end at
+       -0.2 V.
+     - VCM is generated inside the block from VDD and counted in the ibias
+       row. Its value, load current and tolerance are stated for every corner,
+       and the gate-line range and replica headroom are checked again against
+       them. No sign-off bench may hold VCM with an ideal source.
+     - ibias at every corner with the block's own VCM generator, and the
+       schematic benches, none of which has an ideal VCM source.
+     - Release 2, step 2 (schematic and benches)
+     - Not built yet. Listed in ``signoff/pending`` under
+       ``todo:r2:schematic`` and ``todo:r2:ibias``.
+   * - R2-2
+     - medium
+     - The PTAT start-up row measures the time until the output is within 5 %
+       of its final value. A reference stuck in its zero-current state ends at
+       a few pA of leakage, which is then its own final value, so settle_us is
+       tiny and the row passes. iout is held only at tt and idd has only a
+       maximum, so no other row catches the stuck reference.
+     - The start-up bench takes its final value from the wanted non-zero DC
+       state at the same corner and temperature. It reports a failure when the
+       ramped output does not reach that value and stay within 5 % of it.
+     - Start-up bench at every corner with the 1 us and 1 ms VDD ramps,
+       measured against the non-zero DC state.
+     - Release 3 (PTAT reference)
+     - Not built yet. Listed in ``signoff/pending`` under ``todo:r3:rows``.
+   * - R2-3
+     - high
+     - With the kit's tc1 and tc2, the res_xhigh_po beta-multiplier of the plan
+       gives an 85 C to -40 C current ratio of about 2.1, above the row's
+       1.690. The self-mixer is signed off with an ideal PTAT source (1.19
+       from 27 to 85 C), and the resistor adds a further factor of about 1.16
+       above 27 C. The 9 nA budget then grows to about 12.4 nA at 85 C, over
+       the 12 nA ibias limit before ff leakage is added. Only R_in was to be
+       run again with the real reference, so the ibias and bandwidth misses
+       would stay hidden.
+     - Before the PTAT layout, a core is chosen that compensates the
+       resistor's tc1 and tc2 and brings the ratio within 1.382 to 1.690.
+       Every self-mixer row, ibias and bandwidth included, is then run from
+       that reference at every corner.
+     - PTAT ratio row with the kit's coefficients, then every self-mixer row
+       fed by the transistor-level reference at every corner.
+     - Release 3 (PTAT reference), before its layout
+     - Not built yet. Listed in ``signoff/pending`` under ``todo:r3:ptat``.

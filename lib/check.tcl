@@ -1,0 +1,29 @@
+#!/usr/bin/env tclsh
+# Checks parameter sets without drawing: one "GENERATOR key=value ..." per line on stdin,
+# one "ok" or "error: ..." per line on stdout. "keys GENERATOR" prints the generator's keys.
+
+source [file join [file dirname [file normalize [info script]]] cravet.tcl]
+
+if {[lindex $argv 0] eq "keys"} {
+    set generator [lindex $argv 1]
+    if {[catch {set keys [set cravet::${generator}::keys]}]} {
+        puts stderr "cravet: generator '$generator' is unknown"
+        exit 2
+    }
+    puts $keys
+    exit 0
+}
+
+while {[gets stdin line] >= 0} {
+    set words [split [string trim $line]]
+    set generator [lindex $words 0]
+    if {$generator ni {pair guardring}} {
+        puts "error: generator '$generator' is unknown"
+        continue
+    }
+    if {[catch {cravet::${generator}::check [cravet::parse_params [lrange $words 1 end]]} message]} {
+        puts "error: $message"
+    } else {
+        puts ok
+    }
+}

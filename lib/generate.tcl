@@ -1,0 +1,82 @@
+#!/usr/bin/env tclsh
+# Builds one primitive instance:
+#   tclsh lib/generate.tcl GENERATOR CELL OUTDIR key=value ...
+# writes OUTDIR/mag/CELL.mag, gds/CELL.gds, netlist/CELL.spice and netlist/CELL.rings,
+# all or nothing.
+
+source [file join [file dirname [file normalize [info script]]] cravet.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh lib/generate.tcl pair|guardring CELL OUTDIR key=value ..."
+    exit 2
+}
+
+proc ring_text {rings} {
+    set text "# type x1 y1 x2 y2 width (um, outer box)\n"
+    foreach ring $rings {
+        set row [list [lindex $ring 0]]
+        foreach value [lrange $ring 1 end] {lappend row [cravet::num $value]}
+        append text [join $row " "] "\n"
+    }
+    return $text
+}
+
+if {[llength $argv] < 3} usage
+lassign $argv generator cell outdir
+set words [lrange $argv 3 end]
+if {$generator ni {pair guardring}} {
+    puts stderr "cravet: generator '$generator' is unknown (pair, guardring)"
+    exit 2
+}
+if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+    puts stderr "cravet: cell name '$cell' is not a plain identifier"
+    exit 2
+}
+
+# everything that can be refused is refused before Magic starts
+set kit [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+set rc [file join $root $kit libs.tech magic $kit.magicrc]
+if {![file isfile $rc]} {
+    puts stderr "cravet: no Magic set-up for kit '$kit' under PDK_ROOT '$root'"
+    exit 1
+}
+if {[catch {
+    set params [cravet::parse_params $words]
+    set netlist [cravet::${generator}::netlist $cell $params]
+    set rings [ring_text [cravet::${generator}::rings $params]]
+} message]} {
+    puts stderr $message
+    exit 1
+}
+
+set stage [file join $outdir .stage.$cell.[pid]]
+file delete -force $stage
+file mkdir $stage
+set env(CRAVET_GENERATOR) $generator
+set env(CRAVET_CELL) $cell
+set env(CRAVET_PARAMS) $words
+set env(CRAVET_STAGE) $stage
+set draw [file join $cravet_dir magic_draw.tcl]
+set status [catch {
+    exec magic -dnull -noconsole -rcfile $rc $draw </dev/null >& [file join $stage magic.log]
+} message]
+set drawn [expr {[file exists $stage/$cell.mag] && [file exists $stage/$cell.gds]}]
+if {$status || !$drawn} {
+    if {[file exists $stage/magic.log]} {
+        set log [open $stage/magic.log]
+        puts stderr [read $log]
+        close $log
+    }
+    puts stderr "cravet: Magic did not draw $cell"
+    file delete -force $stage
+    exit 1
+}
+
+set out [open $stage/$cell.spice w]; puts -nonewline $out $netlist; close $out
+set out [open $stage/$cell.rings w]; puts -nonewline $out $rings; close $out
+foreach {folder name} [list mag $cell.mag gds $cell.gds netlist $cell.spice netlist $cell.rings] {
+    file mkdir [file join $outdir $folder]
+    file rename -force [file join $stage $name] [file join $outdir $folder $name]
+}
+file delete -force $stage

@@ -1,0 +1,235 @@
+# Matched pair: two lvt devices with a common source on one diffusion strip.
+# A unit is two gate fingers around one drain, sources outside, so every drain
+# sits inside the strip and the strip ends and dummies are on S.
+
+namespace eval cravet::pair {
+    variable keys {device w l fingers pattern dummies ring}
+}
+
+proc cravet::pair::check {params} {
+    variable keys
+    cravet::require_keys $params $keys
+    set device [cravet::check_choice $params device {nfet pfet}]
+    set w [cravet::check_length $params w $cravet::rule::fet_w_min 100]
+    set l [cravet::check_length $params l $cravet::rule::lvt_l_min 20]
+    set fingers [cravet::check_count $params fingers 2 64]
+    set pattern [cravet::check_choice $params pattern {abab abba}]
+    set dummies [cravet::check_count $params dummies 1 4]
+    set ring [cravet::check_length $params ring $cravet::rule::tap_width 5]
+    if {$fingers % 2} {
+        error "cravet: parameter fingers: $fingers is odd, a unit is two fingers around one drain"
+    }
+    if {$pattern eq "abba" && $fingers % 4} {
+        error "cravet: parameter fingers: $fingers is not a multiple of 4, which common centroid (abba) needs"
+    }
+    return [dict create device $device w $w l $l fingers $fingers \
+                pattern $pattern dummies $dummies ring $ring]
+}
+
+proc cravet::pair::model {device} {
+    return [dict get {nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt} $device]
+}
+
+# netlist from the parameters alone, never from the drawing
+proc cravet::pair::netlist {cell params} {
+    set p [check $params]
+    set model [model [dict get $p device]]
+    set size "W=[cravet::num [dict get $p w]] L=[cravet::num [dict get $p l]] m=[dict get $p fingers]"
+    set text "* $cell: lvt $model pair, [dict get $p pattern], written by lib/pair.tcl\n"
+    append text ".subckt $cell DA DB GA GB S B\n"
+    append text "XA DA GA S B $model $size\n"
+    append text "XB DB GB S B $model $size\n"
+    append text ".ends $cell\n"
+    return $text
+}
+
+# device of each unit along the strip
+proc cravet::pair::units {pattern count} {
+    set order {}
+    for {set unit 0} {$unit < $count} {incr unit} {
+        if {$pattern eq "abab"} {
+            lappend order [expr {$unit % 2 ? "B" : "A"}]
+        } else {
+            lappend order [expr {$unit % 4 in {1 2} ? "B" : "A"}]
+        }
+    }
+    return $order
+}
+
+# Roles along the strip: net of every diffusion region and role of every finger
+# (A, B, left or right dummy).
+proc cravet::pair::roles {p} {
+    set dummies [dict get $p dummies]
+    set order [units [dict get $p pattern] [dict get $p fingers]]
+    set active [expr {2 * [llength $order]}]
+    set total [expr {$active + 2 * $dummies}]
+
+    set fingers {}
+    for {set i 0} {$i < $total} {incr i} {
+        if {$i < $dummies} {
+            lappend fingers left
+        } elseif {$i >= $dummies + $active} {
+            lappend fingers right
+        } else {
+            lappend fingers [lindex $order [expr {($i - $dummies) / 2}]]
+        }
+    }
+    set regions {}
+    for {set j 0} {$j <= $total} {incr j} {
+        set k [expr {$j - $dummies}]
+        if {$k <= 0 || $k >= $active || $k % 2 == 0} {
+            lappend regions S
+        } else {
+            lappend regions D[lindex $order [expr {($k - 1) / 2}]]
+        }
+    }
+    return [list $fingers $regions]
+}
+
+# Geometry shared by the drawing and the ring list
+proc cravet::pair::plan {p} {
+    set w [dict get $p w]
+    set l [dict get $p l]
+    lassign [roles $p] fingers regions
+    set region [expr {$cravet::rule::licon + 2 * $cravet::rule::licon_gate}]
+    set pitch [expr {$l + $region}]
+    set length [expr {[llength $fingers] * $l + [llength $regions] * $region}]
+    set band [expr {$cravet::rule::licon + 2 * $cravet::rule::licon_poly_enc_end}]
+    set top1 [expr {$w + $cravet::rule::poly_endcap + $cravet::rule::poly_space}]
+    set top2 [expr {$top1 + $band}]
+    set bottom2 [expr {-$cravet::rule::poly_endcap - $cravet::rule::poly_space}]
+    set bottom1 [expr {$bottom2 - $band}]
+    set bus [expr {$cravet::rule::mcon + 2 * $cravet::rule::m1_mcon_enc_end}]
+    set source1 [expr {$top2 - ($band - $bus) / 2 + $cravet::rule::m1_space}]
+    set source2 [expr {$source1 + $bus}]
+    set pad 0.33
+    set reach 0.37
+    set margin 0.3
+    set inner [list [expr {-$reach - $pad - $margin}] [expr {$bottom1 - $margin}] \
+                   [expr {$length + $reach + $pad + $margin}] [expr {$source2 + $margin}]]
+    set ringtype [expr {[dict get $p device] eq "nfet" ? "ptap" : "ntap"}]
+    return [dict create fingers $fingers regions $regions region $region pitch $pitch \
+                length $length band $band top1 $top1 top2 $top2 bottom1 $bottom1 \
+                bottom2 $bottom2 bus $bus source1 $source1 source2 $source2 pad $pad \
+                reach $reach inner $inner ringtype $ringtype]
+}
+
+proc cravet::pair::rings {params} {
+    set p [check $params]
+    set g [plan $p]
+    set ring [dict get $p ring]
+    lassign [dict get $g inner] x1 y1 x2 y2
+    return [list [list [dict get $g ringtype] [expr {$x1 - $ring}] [expr {$y1 - $ring}] \
+                      [expr {$x2 + $ring}] [expr {$y2 + $ring}] $ring]]
+}
+
+proc cravet::pair::draw {params} {
+    set p [check $params]
+    set g [plan $p]
+    dict with g {}
+    set w [dict get $p w]
+    set l [dict get $p l]
+    if {[dict get $p device] eq "nfet"} {
+        set diff ndiff; set gate nfetlvt; set contact ndc
+    } else {
+        set diff pdiff; set gate pfetlvt; set contact pdc
+    }
+    set enc_end $cravet::rule::licon_diff_enc_end
+    set li_end [expr {$cravet::rule::li_licon_enc_end - $enc_end}]
+    set gap $cravet::rule::licon_gate
+    set half [expr {($band - $bus) / 2}]
+
+    # strip
+    cravet::rect $diff 0 0 $length $w
+
+    # fingers, then the lvt gate over the strip
+    set last_a 0; set first_b $length; set left_end 0; set right_start $length
+    set i 0
+    foreach role $fingers {
+        set x1 [expr {$region + $i * $pitch}]
+        set x2 [expr {$x1 + $l}]
+        switch -- $role {
+            A     {set y1 [expr {-$cravet::rule::poly_endcap}]; set y2 $top2; set last_a $x2}
+            B     {set y1 $bottom1; set y2 [expr {$w + $cravet::rule::poly_endcap}]
+                   if {$x1 < $first_b} {set first_b $x1}}
+            left  {set y1 $bottom1; set y2 [expr {$w + $cravet::rule::poly_endcap}]; set left_end $x2}
+            right {set y1 [expr {-$cravet::rule::poly_endcap}]; set y2 $top2
+                   if {$x1 < $right_start} {set right_start $x1}}
+        }
+        cravet::rect poly $x1 $y1 $x2 $y2
+        cravet::rect $gate $x1 0 $x2 $w
+        incr i
+    }
+
+    # gate buses and dummy bars, with a contact at each outer end
+    set left1 [expr {-$reach - $pad}]
+    set left2 [expr {-$reach}]
+    set right1 [expr {$length + $reach}]
+    set right2 [expr {$length + $reach + $pad}]
+    cravet::rect poly $left1 $top1 $last_a $top2
+    cravet::rect poly $first_b $bottom1 $right2 $bottom2
+    cravet::rect poly $left1 $bottom1 $left_end $bottom2
+    cravet::rect poly $right_start $top1 $right2 $top2
+    set cut $cravet::rule::licon
+    set inset [expr {($pad - $cut) / 2}]
+    foreach {x y} [list $left1 $top1 $right1 $bottom1 $left1 $bottom1 $right1 $top1] {
+        cravet::rect locali $x $y [expr {$x + $pad}] [expr {$y + $pad}]
+        cravet::rect pc [expr {$x + $inset}] [expr {$y + $inset}] \
+            [expr {$x + $inset + $cut}] [expr {$y + $inset + $cut}]
+    }
+    foreach {x y} [list $left1 $top1 $right1 $bottom1] {
+        cravet::rect metal1 $x $y [expr {$x + $pad}] [expr {$y + $pad}]
+        cravet::rect mcon [expr {$x + $inset}] [expr {$y + $inset}] \
+            [expr {$x + $inset + $cut}] [expr {$y + $inset + $cut}]
+    }
+
+    # source and drain straps: li up or down to the met1 bus of their net
+    set j 0
+    set last [expr {[llength $regions] - 1}]
+    foreach net $regions {
+        set x1 [expr {$j * $pitch + $gap}]
+        set x2 [expr {$x1 + $cut}]
+        switch -- $net {
+            S  {set y1 [expr {$j == 0 ? $bottom1 : -$li_end}]; set y2 $source2
+                set via [expr {$source1 + $cravet::rule::m1_mcon_enc_end}]}
+            DA {set y1 [expr {-$li_end}]; set y2 [expr {$top2 - $half}]
+                set via [expr {$top1 + $half + $cravet::rule::m1_mcon_enc_end}]}
+            DB {set y1 [expr {$bottom1 + $half}]; set y2 [expr {$w + $li_end}]
+                set via [expr {$bottom1 + $half + $cravet::rule::m1_mcon_enc_end}]}
+        }
+        cravet::rect locali $x1 $y1 $x2 $y2
+        cravet::rect $contact $x1 $enc_end $x2 [expr {$w - $enc_end}]
+        cravet::rect mcon $x1 $via $x2 [expr {$via + $cut}]
+        dict lappend straps $net $x1
+        incr j
+    }
+
+    # dummy gates tied to the outer source straps
+    cravet::rect locali $left1 $bottom1 [expr {$gap + $cut}] $bottom2
+    cravet::rect locali [expr {$last * $pitch + $gap}] $top1 $right2 $top2
+
+    # met1 buses
+    set over $cravet::rule::m1_mcon_enc_end
+    foreach {net y1 y2} [list S $source1 $source2 \
+                             DA [expr {$top1 + $half}] [expr {$top2 - $half}] \
+                             DB [expr {$bottom1 + $half}] [expr {$bottom2 - $half}]] {
+        set xs [dict get $straps $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $over}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $cut + $over}]
+        cravet::rect metal1 $x1 $y1 $x2 $y2
+        set bus_$net [list $x1 $y1 $x2 $y2]
+    }
+
+    # ring
+    lassign $inner x1 y1 x2 y2
+    set outer [cravet::draw_ring $ringtype $x1 $y1 $x2 $y2 [dict get $p ring]]
+
+    # ports in netlist order
+    cravet::pin DA metal1 1 {*}$bus_DA
+    cravet::pin DB metal1 2 {*}$bus_DB
+    cravet::pin GA metal1 3 $left1 $top1 $left2 $top2
+    cravet::pin GB metal1 4 $right1 $bottom1 $right2 $bottom2
+    cravet::pin S metal1 5 {*}$bus_S
+    lassign $outer ox1 oy1 ox2 oy2
+    cravet::pin B metal1 6 $ox1 $oy1 $ox2 $y1
+}

@@ -1,0 +1,80 @@
+# Parameter parsing and checks shared by the generators (plain Tcl, no Magic)
+
+namespace eval cravet {}
+
+# key=value words to a dict; a word without '=' or a repeated key is an error
+proc cravet::parse_params {words} {
+    set params [dict create]
+    foreach word $words {
+        set at [string first = $word]
+        if {$at < 1} {
+            error "cravet: parameter '$word' is not key=value"
+        }
+        set key [string range $word 0 [expr {$at - 1}]]
+        if {[dict exists $params $key]} {
+            error "cravet: parameter $key: given twice"
+        }
+        dict set params $key [string range $word [expr {$at + 1}] end]
+    }
+    return $params
+}
+
+# every key of the generator present, and no other
+proc cravet::require_keys {params keys} {
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            error "cravet: parameter $key: missing"
+        }
+    }
+    dict for {key value} $params {
+        if {$key ni $keys} {
+            error "cravet: parameter $key: unknown (expected [join $keys {, }])"
+        }
+    }
+}
+
+proc cravet::check_choice {params key choices} {
+    set value [dict get $params $key]
+    if {$value ni $choices} {
+        error "cravet: parameter $key: '$value' is not one of [join $choices {, }]"
+    }
+    return $value
+}
+
+# a length in um on the 5 nm grid, within [low, high]
+proc cravet::check_length {params key low high} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        error "cravet: parameter $key: '$value' is not a number"
+    }
+    if {$value < $low - 1e-9} {
+        error "cravet: parameter $key: $value um is under the minimum of $low um"
+    }
+    if {$value > $high + 1e-9} {
+        error "cravet: parameter $key: $value um is over the maximum of $high um"
+    }
+    set steps [expr {$value / $cravet::rule::grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "cravet: parameter $key: $value um is off the $cravet::rule::grid um grid"
+    }
+    return [expr {round($steps) * $cravet::rule::grid}]
+}
+
+proc cravet::check_count {params key low high} {
+    set value [dict get $params $key]
+    if {![string is integer -strict $value]} {
+        error "cravet: parameter $key: '$value' is not a whole number"
+    }
+    if {$value < $low || $value > $high} {
+        error "cravet: parameter $key: $value is outside $low to $high"
+    }
+    return [expr {int($value)}]
+}
+
+# number formatting for netlists and ring lists, trailing zeros dropped
+proc cravet::num {value} {
+    set text [format %.3f $value]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text eq "-0"} {set text 0}
+    return $text
+}

@@ -1,0 +1,52 @@
+# sky130 layout rules used by the cravet generators, in um
+# Values from the kit's Magic technology file (sky130A.tech, drc section) and the sky130 rule manual.
+
+namespace eval cravet::rule {
+    variable grid 0.005
+
+    # diffusion and tap
+    variable diff_width 0.15
+    variable diff_space 0.27
+    variable diff_ext 0.25          ;# poly.7, diffusion past the outer gate
+    variable tap_width 0.41         ;# smallest ring width we draw, contact plus licon.7 on both sides
+
+    # poly
+    variable poly_width 0.15
+    variable poly_space 0.21
+    variable poly_diff_space 0.075  ;# poly.4
+    variable poly_endcap 0.13       ;# poly.8
+
+    # licon
+    variable licon 0.17
+    variable licon_space 0.17
+    variable licon_gate 0.055       ;# licon.11
+    variable licon_diff_enc 0.04    ;# licon.5a
+    variable licon_diff_enc_end 0.06 ;# licon.5c
+    variable licon_tap_enc_end 0.12 ;# licon.7
+    variable licon_poly_enc 0.05    ;# licon.8
+    variable licon_poly_enc_end 0.08 ;# licon.8a
+    variable pc_diff_space 0.19     ;# licon.14
+
+    # local interconnect
+    variable li_width 0.17
+    variable li_space 0.17
+    variable li_licon_enc_end 0.08  ;# li.5
+
+    # mcon and metal 1
+    variable mcon 0.17
+    variable mcon_space 0.19
+    variable m1_mcon_enc 0.03
+    variable m1_mcon_enc_end 0.06
+    variable m1_width 0.14
+    variable m1_space 0.14
+
+    # n-well
+    variable nwell_width 0.84
+    variable nwell_space 1.27
+    variable nwell_enc_pdiff 0.18
+    variable nwell_enc_ntap 0.18
+
+    # devices the library draws
+    variable lvt_l_min 0.35         ;# project floor; poly.1b is 0.35 for the lvt PMOS
+    variable fet_w_min 0.42         ;# smallest width with an lvt model bin
+}

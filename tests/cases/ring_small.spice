@@ -1,0 +1,3 @@
+* small: ntap guard ring, written by lib/guardring.tcl
+.subckt small B
+.ends small

@@ -1,0 +1,42 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "lib"))
+sys.path.insert(0, str(ROOT / "checks"))
+
+PAIR = {"device": "nfet", "w": "0.42", "l": "0.35", "fingers": "2", "pattern": "abab",
+        "dummies": "1", "ring": "0.41"}
+RING = {"type": "ptap", "width": "1", "height": "1", "ring": "0.41"}
+
+
+def words(params):
+    return [f"{key}={value}" for key, value in params.items()]
+
+
+def generate(generator, cell, outdir, params, env=None):
+    """Runs the generator; returns the completed process."""
+    return subprocess.run(["tclsh", str(ROOT / "lib/generate.tcl"), generator, cell, str(outdir),
+                           *words(params)],
+                          capture_output=True, text=True, env=env, cwd=ROOT, check=False)
+
+
+@pytest.fixture
+def built(tmp_path):
+    """Builds one instance into a fresh folder and returns that folder."""
+    def build(generator, cell, params):
+        result = generate(generator, cell, tmp_path, params)
+        assert result.returncode == 0, result.stderr[-2000:]
+        return tmp_path
+    return build
+
+
+def kit_env(**changes):
+    env = dict(os.environ)
+    env.update(changes)
+    return env

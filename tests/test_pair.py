@@ -1,0 +1,57 @@
+import re
+import tempfile
+
+import pytest
+
+import ring_net
+from conftest import PAIR
+
+DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$")
+
+
+def devices(spice):
+    found = []
+    for line in spice.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            drain, gate, source, bulk, model, rest = match.groups()
+            width = float(re.search(r"\bw=([0-9.eE+-]+)", rest).group(1))
+            found.append((drain, gate, source, bulk, model, width))
+    return found
+
+
+def extracted(out, cell):
+    with tempfile.TemporaryDirectory() as work:
+        _, spice = ring_net.extract(out / f"gds/{cell}.gds", cell, work)
+    return devices(spice)
+
+
+CASES = [
+    {"device": "nfet", "pattern": "abab", "fingers": "2", "dummies": "1"},
+    {"device": "pfet", "pattern": "abba", "fingers": "4", "dummies": "2"},
+    {"device": "nfet", "pattern": "abba", "fingers": "8", "dummies": "3"},
+]
+
+
+@pytest.mark.parametrize("case", CASES, ids=lambda case: "_".join(case.values()))
+def test_dummies_share_one_net(built, case):
+    params = {**PAIR, **case}
+    out = built("pair", "dut", params)
+    found = extracted(out, "dut")
+    dummies = [d for d in found if d[0] == d[1] == d[2]]
+    assert len(dummies) == 2 * int(case["dummies"])
+    assert all(d[0] == "S" for d in dummies)
+    model = f"sky130_fd_pr__{case['device']}_01v8_lvt"
+    assert all(d[4] == model for d in found)
+
+
+@pytest.mark.parametrize("case", CASES, ids=lambda case: "_".join(case.values()))
+def test_each_half_has_its_fingers(built, case):
+    params = {**PAIR, **case}
+    out = built("pair", "dut", params)
+    found = [d for d in extracted(out, "dut") if not d[0] == d[1] == d[2]]
+    for drain, gate in (("DA", "GA"), ("DB", "GB")):
+        half = [d for d in found if d[1] == gate]
+        assert len(half) == int(case["fingers"])
+        assert all({d[0], d[2]} == {drain, "S"} for d in half)
+        assert all(d[3] == "B" for d in half)

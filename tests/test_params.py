@@ -1,0 +1,62 @@
+import pytest
+
+from conftest import PAIR, RING, generate
+
+
+def changed(base, drop=None, **values):
+    params = {key: value for key, value in base.items() if key != drop}
+    params.update(values)
+    return params
+
+
+BAD = [
+    ("pair", changed(PAIR, l="0.345"), "parameter l"),
+    ("pair", changed(PAIR, device="nmos"), "parameter device"),
+    ("pair", changed(PAIR, pattern="abba", fingers="6"), "parameter fingers"),
+    ("pair", changed(PAIR, pattern="abba", fingers="3"), "parameter fingers"),
+    ("pair", changed(PAIR, fingers="3"), "parameter fingers"),
+    ("pair", changed(PAIR, w="0.415"), "parameter w"),
+    ("pair", changed(PAIR, w="1.0x"), "parameter w"),
+    ("pair", changed(PAIR, dummies="one"), "parameter dummies"),
+    ("pair", changed(PAIR, dummies="0"), "parameter dummies"),
+    ("pair", changed(PAIR, drop="dummies"), "parameter dummies"),
+    ("pair", changed(PAIR, w="0.4225"), "parameter w"),
+    ("pair", changed(PAIR, ring="0.405"), "parameter ring"),
+    ("pair", changed(PAIR, extra="1"), "parameter extra"),
+    ("guardring", changed(RING, type="ntub"), "parameter type"),
+    ("guardring", changed(RING, width="-1"), "parameter width"),
+    ("guardring", changed(RING, height="tall"), "parameter height"),
+    ("guardring", changed(RING, ring="0.405"), "parameter ring"),
+    ("guardring", changed(RING, drop="type"), "parameter type"),
+]
+
+
+@pytest.mark.parametrize("generator,params,named", BAD, ids=[case[2] + str(i) for i, case in enumerate(BAD)])
+def test_bad_parameter_stops_and_writes_nothing(tmp_path, generator, params, named):
+    result = generate(generator, "bad", tmp_path, params)
+    assert result.returncode != 0
+    assert named in result.stderr
+    assert list(tmp_path.rglob("*")) == []
+
+
+@pytest.mark.parametrize("generator,params", [
+    ("pair", changed(PAIR, l="0.35", w="0.42")),
+    ("pair", changed(PAIR, pattern="abba", fingers="4")),
+    ("guardring", changed(RING, width="0.5", height="0.5", ring="0.41")),
+])
+def test_values_at_the_limits_are_drawn(built, generator, params):
+    out = built(generator, "edge", params)
+    for path in ("mag/edge.mag", "gds/edge.gds", "netlist/edge.spice", "netlist/edge.rings"):
+        assert (out / path).is_file()
+
+
+def test_unknown_generator_fails(tmp_path):
+    result = generate("mirror", "bad", tmp_path, PAIR)
+    assert result.returncode != 0
+    assert "mirror" in result.stderr
+
+
+def test_key_without_value_fails(tmp_path):
+    result = generate("pair", "bad", tmp_path, {**PAIR, "w": ""})
+    assert result.returncode != 0
+    assert "parameter w" in result.stderr

@@ -1,0 +1,80 @@
+# Cravet
+
+Cravet is a SKY130 library of parameterised analog layout primitives and, built from them, the always-on wake-up front end of a sensor node. The primitives are Magic Tcl generators: a matched pair of lvt devices on one diffusion strip and guard rings, with the mirror, the res_xhigh_po array and the MIM capacitor array to follow. Each generator draws the cell from layers and writes its SPICE netlist from the same parameters by a separate code path, so LVS compares the drawing with the intended circuit. The blocks to come are a four-stage differential self-mixer energy detector at 0.5 V and 434 MHz, and the 2 nA PTAT reference that biases it. Everything is built from source and judged by `signoff`.
+
+## Set-up
+
+On a fresh chip machine, from the repository root:
+
+```
+make          # builds every layout and netlist, runs the ring stand-in check and signoff run on every configuration
+make test     # makes the Python venv (numpy, scipy, pytest) and runs the tests
+```
+
+The project needs Magic 8.3, netgen, KLayout, ngspice 45, xschem 3.4, OpenVAF, tclsh, the sky130A kit at `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that list holds a row. CI (`.ci/run`) runs the same steps, prints the open items and the time of each stage.
+
+The benches are plain ngspice decks run by `signoff`. CACE datasheets come with the self-mixer (`todo:r2:cace` in `signoff/pending`).
+
+## Primitives
+
+### Matched pair (`lib/pair.tcl`)
+
+Two devices A and B share one diffusion strip and a common source S. The strip is built from units of two gate fingers around one drain, with the sources outside, so every drain lies inside the strip and both ends of the strip are S. The A gates run up to a poly bus and the B gates down to another. Dummy fingers at each end have their gate and both diffusions on S, so they never conduct and LVS drops them. The pair sits in its own ring, a p-tap ring for nfet and an n-tap ring with its n-well for pfet.
+
+| Parameter | Values | Notes |
+|---|---|---|
+| `device` | `nfet`, `pfet` | drawn as Magic `nfetlvt` / `pfetlvt`, netlisted as `sky130_fd_pr__nfet_01v8_lvt` / `pfet_01v8_lvt` |
+| `w` | 0.42 to 100 um | width of one finger |
+| `l` | 0.35 to 20 um | gate length |
+| `fingers` | 2 to 64, even | gate fingers per device; a multiple of 4 for `abba` |
+| `pattern` | `abab`, `abba` | units interdigitated, or in common-centroid order |
+| `dummies` | 1 to 4 | dummy fingers at each end |
+| `ring` | 0.41 to 5 um | width of the guard ring |
+
+| Port | Description |
+|---|---|
+| DA, DB | drains of A and B (met1 buses) |
+| GA, GB | gates of A and B (met1 pads at the poly bus ends) |
+| S | common source (met1 bus) |
+| B | bulk: the ring, and for pfet the n-well |
+
+### Guard ring (`lib/guardring.tcl`)
+
+A ring closed in tap, li and met1 around an empty inner box, with its lower-left inner corner at the origin. The n-tap ring's n-well covers the inner box.
+
+| Parameter | Values | Notes |
+|---|---|---|
+| `type` | `ptap`, `ntap` | |
+| `width`, `height` | 0.5 to 200 um | inner size |
+| `ring` | 0.41 to 5 um | ring width |
+
+The only port is B, labelled on the met1 of the lower side.
+
+### Building one instance
+
+```
+tclsh lib/generate.tcl pair mypair build device=nfet w=1 l=0.5 fingers=4 pattern=abba dummies=1 ring=0.41
+```
+
+This writes `build/mag/mypair.mag`, `build/gds/mypair.gds`, `build/netlist/mypair.spice` and `build/netlist/mypair.rings` (type and outer box of every ring drawn), or nothing at all. A bad parameter stops the generator with a message that names it. Design rules live in `lib/rules.tcl`.
+
+## Grids and sign-off
+
+Each generator's parameter grid is in `tests/cases/grid_pair.csv` and `grid_ring.csv`. `make grid` runs `lib/grid.py`, which picks a covering subset (every value at least once, and every pair of extreme values that a valid point holds, padded to 12 pairs and 4 rings) and writes the generated files `signoff/primitives.instances`, `signoff/primitives.toml` and `bench/pair_match.sp`. A test fails when they are out of date.
+
+`signoff run signoff/primitives.toml` runs DRC, LVS and extraction on every instance, and the `match` bench at every corner of the locked corner list. That bench biases both halves of every pair identically after extraction and holds their drain current difference to 1 % of the mean.
+
+signoff's LVS cannot match a cell whose schematic holds no device, so the bare ring instances stay open in `signoff/pending` with a `tool:` reason. `checks/ring_net.py` stands in for them and requires a ring to extract as one net on its port with no device. It cannot see an opened ring, because the pieces meet again through the substrate or well, and the ring check of a later step covers that.
+
+`make bench-primitives` prints the generation and DRC and LVS time of every instance on one core.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `lib/` | Magic Tcl generators, rules and drawing helpers, the grid and benchmark scripts |
+| `bench/` | ngspice decks that `signoff` runs |
+| `checks/` | project checks that `signoff` does not make |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `doc/` | design review table, reports |
+| `tests/` | pytest tests, `cases/` (inputs we write), `fixtures/` (files from elsewhere) |

@@ -80,7 +80,7 @@ def bench(generator, cell, words):
     subprocess.run([*one_core(), "signoff", "run", str(config.relative_to(ROOT)), "--only", ",".join(checks)],
                    cwd=ROOT, check=False, capture_output=True)
     seconds = check_seconds(ROOT / "build/signoff" / f"bench-{cell}" / "report.json", checks)
-    return generate_s, seconds["drc"], seconds.get("lvs", 0.0)
+    return generate_s, seconds["drc"], seconds.get("lvs")
 
 
 def main(argv):
@@ -96,10 +96,11 @@ def main(argv):
             marks = []
             if generate_s > GENERATE_MARK_S:
                 marks.append("generation over 2 s")
-            if drc_s + lvs_s > SIGNOFF_MARK_S:
+            if drc_s + (lvs_s or 0) > SIGNOFF_MARK_S:
                 marks.append("DRC and LVS over 30 s")
             slow += bool(marks)
-            print(f"{cell:44} {generate_s:10.2f} {drc_s:7.1f} {lvs_s:7.1f} {'; '.join(marks)}")
+            lvs_text = "-" if lvs_s is None else f"{lvs_s:.1f}"
+            print(f"{cell:44} {generate_s:10.2f} {drc_s:7.1f} {lvs_text:>7} {'; '.join(marks)}")
         print(f"{len(instances)} instances, {slow} past a mark, on one core")
     except (BenchError, subprocess.CalledProcessError, OSError) as error:
         print(f"bench: {error}", file=sys.stderr)

@@ -222,7 +222,7 @@ proc cravet::pair::draw {params} {
 
     # ring
     lassign $inner x1 y1 x2 y2
-    set outer [cravet::draw_ring $ringtype $x1 $y1 $x2 $y2 [dict get $p ring]]
+    set outer [cravet::guardring::draw_ring $ringtype $x1 $y1 $x2 $y2 [dict get $p ring]]
 
     # ports in netlist order
     cravet::pin DA metal1 1 {*}$bus_DA

@@ -17,3 +17,37 @@ def test_ring_list_names_the_drawn_ring(built):
     rows = [line.split() for line in (out / "netlist/small.rings").read_text().splitlines()
             if not line.startswith("#")]
     assert rows == [["ptap", "-0.5", "-0.5", "2.5", "2", "0.5"]]
+
+
+def mag_box(path, layers):
+    """Bounding box in um of the named layers of a .mag file."""
+    scale, current, xs, ys = 0.01, None, [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["magscale"]:
+            scale = 0.01 * int(words[1]) / int(words[2])
+        elif line.startswith("<< "):
+            current = words[1]
+        elif words[:1] == ["rect"] and current in layers:
+            x1, y1, x2, y2 = (int(value) * scale for value in words[1:5])
+            xs += [x1, x2]
+            ys += [y1, y2]
+    assert xs, f"no {layers} in {path}"
+    return [round(min(xs), 3), round(min(ys), 3), round(max(xs), 3), round(max(ys), 3)]
+
+
+TAPS = {"psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont"}
+
+
+def test_ring_list_box_is_the_drawn_tap(built):
+    # the list comes from the plan; the tap rectangles come from the drawing
+    cases = [("guardring", "ringcase", {**RING, "type": "ntap", "width": "4", "height": "2.5", "ring": "0.6"}),
+             ("pair", "paircase", {**PAIR, "device": "pfet", "fingers": "4", "pattern": "abba"}),
+             ("pair", "nmoscase", {**PAIR, "w": "3", "l": "1", "dummies": "2", "ring": "1"})]
+    for generator, cell, params in cases:
+        out = built(generator, cell, params)
+        rows = [line.split() for line in (out / f"netlist/{cell}.rings").read_text().splitlines()
+                if not line.startswith("#")]
+        assert len(rows) == 1
+        listed = [float(value) for value in rows[0][1:5]]
+        assert mag_box(out / f"mag/{cell}.mag", TAPS) == listed

@@ -102,7 +102,8 @@ proc cravet::pair::plan {p} {
     set bus [expr {$cravet::rule::mcon + 2 * $cravet::rule::m1_mcon_enc_end}]
     set source1 [expr {$top2 - ($band - $bus) / 2 + $cravet::rule::m1_space}]
     set source2 [expr {$source1 + $bus}]
-    set pad 0.33
+    # gate pads are one band square, well clear of the strip (licon.14 asks 0.19)
+    set pad $band
     set reach 0.37
     set margin 0.3
     set inner [list [expr {-$reach - $pad - $margin}] [expr {$bottom1 - $margin}] \

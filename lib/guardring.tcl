@@ -26,9 +26,14 @@ proc cravet::guardring::netlist {cell params} {
 proc cravet::guardring::rings {params} {
     set p [check $params]
     set ring [dict get $p ring]
-    return [list [list [dict get $p type] [expr {-$ring}] [expr {-$ring}] \
-                      [expr {[dict get $p width] + $ring}] \
-                      [expr {[dict get $p height] + $ring}] $ring]]
+    set outer [outer 0 0 [dict get $p width] [dict get $p height] $ring]
+    return [list [list [dict get $p type] {*}$outer $ring]]
+}
+
+# outer box of a ring of the given width around an inner box
+proc cravet::guardring::outer {x1 y1 x2 y2 width} {
+    return [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+                [expr {$x2 + $width}] [expr {$y2 + $width}]]
 }
 
 proc cravet::guardring::draw {params} {
@@ -47,8 +52,7 @@ proc cravet::guardring::draw_ring {type x1 y1 x2 y2 width} {
         ptap {set tap psd; set contact psc}
         ntap {set tap nsd; set contact nsc}
     }
-    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
-                   [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    set outer [outer $x1 $y1 $x2 $y2 $width]
     lassign $outer ox1 oy1 ox2 oy2
     set sides [list \
         [list $ox1 $oy1 $ox2 $y1] \

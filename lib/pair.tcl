@@ -119,9 +119,8 @@ proc cravet::pair::rings {params} {
     set p [check $params]
     set g [plan $p]
     set ring [dict get $p ring]
-    lassign [dict get $g inner] x1 y1 x2 y2
-    return [list [list [dict get $g ringtype] [expr {$x1 - $ring}] [expr {$y1 - $ring}] \
-                      [expr {$x2 + $ring}] [expr {$y2 + $ring}] $ring]]
+    set outer [cravet::guardring::outer {*}[dict get $g inner] $ring]
+    return [list [list [dict get $g ringtype] {*}$outer $ring]]
 }
 
 proc cravet::pair::draw {params} {

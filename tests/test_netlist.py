@@ -12,11 +12,13 @@ def test_ring_netlist_matches_hand_written(built):
     assert (out / "netlist/small.spice").read_text() == (CASES / "ring_small.spice").read_text()
 
 
+def ring_rows(path):
+    return [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+
+
 def test_ring_list_names_the_drawn_ring(built):
     out = built("guardring", "small", {**RING, "width": "2", "height": "1.5", "ring": "0.5"})
-    rows = [line.split() for line in (out / "netlist/small.rings").read_text().splitlines()
-            if not line.startswith("#")]
-    assert rows == [["ptap", "-0.5", "-0.5", "2.5", "2", "0.5"]]
+    assert ring_rows(out / "netlist/small.rings") == [["ptap", "-0.5", "-0.5", "2.5", "2", "0.5"]]
 
 
 def mag_box(path, layers):
@@ -36,7 +38,7 @@ def mag_box(path, layers):
     return [round(min(xs), 3), round(min(ys), 3), round(max(xs), 3), round(max(ys), 3)]
 
 
-TAPS = {"psubdiff", "psubdiffcont", "nsubdiff", "nsubdiffcont"}
+TAPS = {"ptap": {"psubdiff", "psubdiffcont"}, "ntap": {"nsubdiff", "nsubdiffcont"}}
 
 
 def test_ring_list_box_is_the_drawn_tap(built):
@@ -46,8 +48,9 @@ def test_ring_list_box_is_the_drawn_tap(built):
              ("pair", "nmoscase", {**PAIR, "w": "3", "l": "1", "dummies": "2", "ring": "1"})]
     for generator, cell, params in cases:
         out = built(generator, cell, params)
-        rows = [line.split() for line in (out / f"netlist/{cell}.rings").read_text().splitlines()
-                if not line.startswith("#")]
+        rows = ring_rows(out / f"netlist/{cell}.rings")
         assert len(rows) == 1
-        listed = [float(value) for value in rows[0][1:5]]
-        assert mag_box(out / f"mag/{cell}.mag", TAPS) == listed
+        kind, listed = rows[0][0], [float(value) for value in rows[0][1:5]]
+        assert mag_box(out / f"mag/{cell}.mag", TAPS[kind]) == listed
+        other = TAPS["ntap" if kind == "ptap" else "ptap"]
+        assert not any(f"<< {layer} >>" in (out / f"mag/{cell}.mag").read_text() for layer in other)

@@ -1,0 +1,132 @@
+import math
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+import hand  # noqa: E402
+
+ROOM = 300.15
+VT = 1.380649e-23 * ROOM / 1.602176634e-19
+
+
+def test_thermal_voltage():
+    assert hand.thermal_voltage(ROOM) == pytest.approx(0.025865, rel=1e-4)
+
+
+def test_ked_of_the_thesis():
+    # 4 * 3.4 / (4 * 1.4 * 25.865 mV)
+    assert hand.ked(4, ROOM, 1.4) == pytest.approx(93.89, abs=0.02)
+
+
+def test_ked_with_divider():
+    # a = 1 / 1.25; per stage 2 * (2a/n + a^2); times N / (8 Vt)
+    a = 0.8
+    expected = 4 * 2 * (2 * a / 1.4 + a * a) / (8 * VT)
+    assert expected == pytest.approx(68.93, abs=0.01)
+    assert hand.ked(4, ROOM, 1.4, cx=1e-12, cnode=0.25e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ked_gate_divider_lowers_only_the_cross_term():
+    full = hand.ked(4, ROOM, 1.4)
+    gate = hand.ked(4, ROOM, 1.4, cg=1e-12, cgate=1e-12)
+    assert gate == pytest.approx(4 * 2 * (2 * 0.5 / 1.4 + 1) / (8 * VT))
+    assert gate < full
+
+
+def test_ked_slope_factors_in_either_order():
+    assert hand.ked(4, ROOM, 1.3, n_p=1.8) == pytest.approx(hand.ked(4, ROOM, 1.8, n_p=1.3))
+    assert hand.ked(4, ROOM, 1.3, n_p=1.8) < hand.ked(4, ROOM, 1.3)
+
+
+def test_ked_falls_as_one_over_temperature():
+    assert hand.ked(4, 358.15, 1.4) == pytest.approx(93.89 * ROOM / 358.15, abs=0.02)
+
+
+def test_rin_with_divider():
+    # 148 kOhm / 4 * (1 + 0.1)^2
+    assert hand.rin(148e3, 4, cx=1e-12, cnode=0.1e-12) == pytest.approx(44770, abs=1)
+    assert hand.rin(148e3, 4) == pytest.approx(37000)
+    assert hand.channel_resistance(44770, 4, cx=1e-12, cnode=0.1e-12) == pytest.approx(148e3, rel=1e-4)
+
+
+def test_rout_is_the_series_chain():
+    assert hand.rout(120e3, 4) == pytest.approx(480e3)
+
+
+def test_bandwidth_of_a_chain_held_at_its_middle():
+    # 0.46 / (2^2 * 120 kOhm * 2.2 pF)
+    assert hand.bandwidth(120e3, 4, 1e-12, 0.1e-12) == pytest.approx(435.6e3, rel=1e-3)
+
+
+def test_ladder_of_one_stage_is_one_pole():
+    # half of two stages: r/2, node of 2 C, r/2 to an open end: every source sees one pole at
+    # the node, and the far half-branch's source reaches the output unfiltered
+    r, cx = 100e3, 1e-12
+    h = hand.ladder_response(1e5, r, 2, cx)[0]
+    pole = 1 / (1 + 1j * 2 * math.pi * 1e5 * (r / 2) * 2 * cx)
+    assert h == pytest.approx((pole + 1) / 2, rel=1e-9)
+
+
+def test_ladder_bandwidth_below_the_plan_formula():
+    r = 1 / 8.33e-6
+    ladder = hand.ladder_bandwidth(r, 4, 1e-12, 87e-15, 100e-15)
+    assert ladder == pytest.approx(371e3, rel=0.01)
+    assert ladder < hand.bandwidth(r, 4, 1e-12, 87e-15)
+
+
+def test_noise_figures():
+    # 4 k T 16 R_in
+    assert hand.noise_reference(37e3, 4, ROOM) == pytest.approx(9.81e-15, rel=1e-3)
+    assert hand.noise_chain(120e3, 4, ROOM) == pytest.approx(4 * 1.380649e-23 * ROOM * 480e3)
+
+
+def test_rin_opt():
+    assert hand.rin_opt(100, 1e-12, 434e6) == pytest.approx(36.67e3, abs=10)
+
+
+def test_iref_law():
+    assert hand.iref(ROOM) == pytest.approx(2e-9)
+    # poly alone at 85 C: 1.193 (PTAT) * 1.155 (tc1 -2.47e-3, tc2 2.7e-6 about 25 C)
+    assert hand.iref(358.15, compensated=False) == pytest.approx(2e-9 * 1.3782, rel=1e-3)
+    # low sheet: 1700 against 2000 Ohm per square at 27 C
+    assert hand.iref(ROOM, "low", compensated=False) == pytest.approx(2e-9 * 2000 / 1700, rel=0.01)
+    assert hand.rin_factor(ROOM, "high") > 1 > hand.rin_factor(ROOM, "low")
+
+
+def test_compensated_reference_is_nearly_flat():
+    for temp in (233.15, 358.15):
+        assert hand.reference_resistance(temp) == pytest.approx(1, abs=0.02)
+        assert abs(hand.poly_resistance(temp) - 1) > 0.1
+
+
+@pytest.mark.parametrize("call", [
+    lambda: hand.ked(0, ROOM, 1.4),
+    lambda: hand.ked(2.5, ROOM, 1.4),
+    lambda: hand.ked(4, ROOM, 0.9),
+    lambda: hand.ked(4, ROOM, 1.4, cx=1e-12, cnode=-1e-15),
+    lambda: hand.ked(4, ROOM, 1.4, cx=-1e-12),
+    lambda: hand.rin(148e3, 0),
+    lambda: hand.rin(-1, 4),
+    lambda: hand.rin(float("nan"), 4),
+    lambda: hand.rin("148e3", 4),
+    lambda: hand.bandwidth(120e3, 3, 1e-12),
+    lambda: hand.bandwidth(120e3, 4, 0.0),
+    lambda: hand.ladder_response(-1, 120e3, 4, 1e-12),
+    lambda: hand.rin_opt(100, 0, 434e6),
+    lambda: hand.iref(ROOM, "nokit"),
+])
+def test_bad_inputs_fail(call):
+    with pytest.raises(hand.HandError):
+        call()
+
+
+@pytest.mark.parametrize("celsius", [-40, 27, 85])
+def test_celsius_for_kelvin_fails(celsius):
+    with pytest.raises(hand.HandError, match="kelvin"):
+        hand.ked(4, celsius, 1.4)
+    with pytest.raises(hand.HandError, match="kelvin"):
+        hand.iref(celsius)
+    assert hand.ked(4, hand.kelvin(celsius), 1.4) > 0

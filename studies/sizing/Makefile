@@ -1,0 +1,114 @@
+# Self-mixer sizing study, run from the repository root:
+#   make -f studies/sizing/Makefile [JOBS=6] [PYTHON=...]
+
+HERE := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+ROOT := $(abspath $(HERE)/../..)
+STUDY := $(abspath $(HERE))
+RUN := $(ROOT)/build/study_sizing
+PYTHON := $(ROOT)/.venv/bin/python
+JOBS := 6
+MAKEFLAGS += -j$(JOBS)
+
+# corner: temperature and supply, as in the locked corner table
+TEMP_tt := 27
+TEMP_ss_cold := -40
+TEMP_ss_hot := 85
+TEMP_ff_cold := -40
+TEMP_ff_hot := 85
+VDD_tt := 0.5
+VDD_ss_cold := 0.475
+VDD_ss_hot := 0.475
+VDD_ff_cold := 0.525
+VDD_ff_hot := 0.525
+
+# grid; the hot corners and tt run first
+CORNERS := tt ss_hot ff_hot ss_cold ff_cold
+LENGTHS := 0.35 0.5 0.7
+WN := 30 60 120
+WP := 20 45 90
+FB := 0 0.1 0.2
+FB_COLD := 0.3 0.4
+CX := 0.25p 0.5p 1p 1.5p
+
+SWEEP := $(foreach c,$(CORNERS),$(foreach l,$(LENGTHS),$(foreach n,$(WN),$(foreach p,$(WP),$(RUN)/sweep/$(c)/l$(l)_n$(n)_p$(p)/run.log))))
+
+.PHONY: all sweep points clean
+.DELETE_ON_ERROR:
+
+all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/coldbias.csv $(RUN)/rectify/run.log
+
+sweep: $(SWEEP)
+
+$(RUN)/sweep.csv: $(SWEEP) $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB)" --cx "$(CX)" $(SWEEP) > $@
+
+$(RUN)/choice.csv $(RUN)/points.mk &: $(RUN)/sweep.csv $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py choose --points $(RUN)/points.mk $< > $(RUN)/choice.csv
+
+# the design points exist once the sweep has been chosen from
+ifneq ($(filter all points,$(or $(MAKECMDGOALS),all)),)
+include $(RUN)/points.mk
+endif
+
+points: $(POINTS)
+
+$(RUN)/points.csv: $(POINTS) $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py point $(POINTS) > $@
+
+# one job per corner and device size, looping over body bias and C_X inside ngspice
+define run-sweep
+	@mkdir -p $(@D)
+	@set -- $$(echo $* | sed 's#/l# #; s#_n# #; s#_p# #'); \
+	corner=$$1; \
+	case $$corner in \
+	  tt) temp=$(TEMP_tt); vdd=$(VDD_tt);; \
+	  ss_cold) temp=$(TEMP_ss_cold); vdd=$(VDD_ss_cold);; \
+	  ss_hot) temp=$(TEMP_ss_hot); vdd=$(VDD_ss_hot);; \
+	  ff_cold) temp=$(TEMP_ff_cold); vdd=$(VDD_ff_cold);; \
+	  ff_hot) temp=$(TEMP_ff_hot); vdd=$(VDD_ff_hot);; \
+	esac; \
+	sed -e "s#@HERE@#$(STUDY)#; s#@CORNER@#$$1#g; s#@L@#$$2#g; s#@WN@#$$3#g; s#@WP@#$$4#g" \
+	    -e "s#@TEMP@#$$temp#; s#@VDD@#$$vdd#; s#@FB@#$(BIAS)#; s#@CX@#$(CX)#" $< > $(@D)/run.sp
+	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
+	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+endef
+
+$(RUN)/sweep/%/run.log: BIAS = $(FB)
+$(RUN)/sweep/%/run.log: $(HERE)/sweep.sp $(HERE)/mixer.cir $(HERE)/tone.cir $(HERE)/probe.cir
+	$(run-sweep)
+
+# more forward bias at an open cold corner, for the chosen device size only
+$(RUN)/coldbias/%/run.log: BIAS = $(FB_COLD)
+$(RUN)/coldbias/%/run.log: $(HERE)/sweep.sp $(HERE)/mixer.cir $(HERE)/tone.cir $(HERE)/probe.cir
+	$(run-sweep)
+
+$(RUN)/coldbias.csv: $(COLDBIAS) $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB_COLD)" --cx "$(CX)" $(COLDBIAS) > $@
+
+# one design point at one corner: L Wn Wp fb C_X Vgs_n Vsg_p VCM
+$(RUN)/point/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(HERE)/probe.cir $(RUN)/points.mk
+	@mkdir -p $(@D)
+	@set -- $(POINT); test $$# -eq 8 || { echo "no design point for $*" >&2; exit 1; }; \
+	corner=$(notdir $*); \
+	case $$corner in \
+	  tt) temp=$(TEMP_tt); vdd=$(VDD_tt);; \
+	  ss_cold) temp=$(TEMP_ss_cold); vdd=$(VDD_ss_cold);; \
+	  ss_hot) temp=$(TEMP_ss_hot); vdd=$(VDD_ss_hot);; \
+	  ff_cold) temp=$(TEMP_ff_cold); vdd=$(VDD_ff_cold);; \
+	  ff_hot) temp=$(TEMP_ff_hot); vdd=$(VDD_ff_hot);; \
+	esac; \
+	sed -e "s#@HERE@#$(STUDY)#; s#@NAME@#$(patsubst %/,%,$(dir $*))#g; s#@CORNER@#$$corner#g" \
+	    -e "s#@L@#$$1#g; s#@WN@#$$2#g; s#@WP@#$$3#g; s#@FB@#$$4#g; s#@CX@#$$5#g" \
+	    -e "s#@VGSN@#$$6#g; s#@VSGP@#$$7#g; s#@VCM@#$$8#g; s#@TEMP@#$$temp#g; s#@VDD@#$$vdd#g" $< > $(@D)/run.sp
+	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
+	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+
+# rectification of one device from its DC curves alone
+$(RUN)/rectify/run.log: $(HERE)/rectify.sp
+	@mkdir -p $(@D)
+	@sed "s#@HERE@#$(STUDY)#" $< > $(@D)/run.sp
+	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
+	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+
+clean:
+	rm -rf $(RUN)

@@ -1,0 +1,474 @@
+"""Reads the sizing runs and writes their tables.
+
+  tables.py sweep --fb "0 0.1 0.2" --cx "0.25p 1p" LOG...   one CSV row per grid point
+  tables.py point LOG...                                     figures of the design points
+  tables.py choose SWEEP_CSV                                 the chosen point and its rivals
+"""
+
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "model"))
+import hand  # noqa: E402
+
+STAGES = 4
+TARGETS = (37e3, 55e3)
+# R_in aimed at tt; every other corner follows the reference resistor
+DESIGN_RIN = 37e3
+# loop margins: each gate line stays 10 mV inside its rail, and may pass VCM by 0.1 V
+RAIL_MARGIN = 0.010
+PAST_VCM = 0.100
+CLOAD = 100e-15
+MODULATION = 0.08
+TONES = 7
+
+# the corners that must close with margin, and the margin asked of the gate budget
+CLOSING = ("tt", "ss_hot", "ff_hot")
+GATE_MARGIN = 0.020
+# AM -3 dB over the ladder's at the first tt point (60/45 um, L 0.35 um, C_X 1 pF): 344 / 371 kHz
+BW_CALIBRATION = 0.93
+# block current beside the wells at tt, scaled by the IREF law at each corner, against the row
+BLOCK_AT_TT = 8e-9
+IBIAS_MAX = 12e-9
+LIMITS = {"ked": 40.0, "cin_pf": 1.0, "bw_khz": 250.0}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+WORD = re.compile(r"^(\w+)=(\S*)$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+TEXT_KEYS = {"corner", "name", "run"}
+
+
+class TableError(Exception):
+    pass
+
+
+def number(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise TableError(f"{where}: not a number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIX[match.group(2).lower()]
+    return value
+
+
+def parse_line(line, where):
+    kind, *words = line.split()
+    record = {"kind": kind}
+    for word in words:
+        match = WORD.match(word)
+        if not match:
+            raise TableError(f"{where}: unparsed word {word!r}")
+        key, text = match.groups()
+        record[key] = text if key in TEXT_KEYS else number(text, f"{where}: {key}")
+    return record
+
+
+def read_log(path, kinds):
+    """Records of the given kinds; the log must end with 'job done'."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if "job done" not in (line.strip() for line in lines):
+        raise TableError(f"{path}: run did not finish")
+    records = []
+    for number_, line in enumerate(lines, 1):
+        head = line.split(" ", 1)[0]
+        if head in kinds:
+            records.append(parse_line(line, f"{path}:{number_}"))
+    return records
+
+
+def read_timings(path):
+    """Seconds of every transient, by run: each 'timing' line is followed by ngspice's
+    'Transient analysis time = X'."""
+    lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    timings = {}
+    for index, line in enumerate(lines):
+        if not line.startswith("timing "):
+            continue
+        record = parse_line(line, f"{path}:{index + 1}")
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        match = re.match(r"^Transient analysis time = (\S+)$", following.strip())
+        if not match:
+            raise TableError(f"{path}:{index + 2}: no transient time after the timing line")
+        timings.setdefault(record["run"], []).append(number(match.group(1), f"{path}:{index + 2}"))
+    return timings
+
+
+def corner_figures(corner):
+    if corner not in hand.CORNERS:
+        raise TableError(f"unknown corner {corner!r}")
+    celsius, res, vdd = hand.CORNERS[corner]
+    temp = hand.kelvin(celsius)
+    return temp, vdd, DESIGN_RIN * hand.rin_factor(temp, res)
+
+
+def log_interpolate(x, x1, y1, x2, y2):
+    """y at x, linear in ln x through (x1, y1) and (x2, y2); extrapolates."""
+    t = math.log(x / x1) / math.log(x2 / x1)
+    return y1 + t * (y2 - y1)
+
+
+def sweep_rows(paths, fbs, cxs):
+    rows = []
+    for path in paths:
+        records = read_log(path, {"point", "conv"})
+        points = {}
+        convs = {}
+        for record in records:
+            key = (record["fb"], record["cx"])
+            if record["kind"] == "point":
+                points.setdefault(key, {})[record["target"]] = record
+            else:
+                convs[key] = record
+        for fb in fbs:
+            for cx in cxs:
+                key = (fb, cx)
+                found = points.get(key, {})
+                if set(found) != set(TARGETS) or key not in convs:
+                    raise TableError(f"{path}: point fb={fb} cx={cx} is incomplete")
+                rows.append(grid_row(found, convs[key]))
+        if len(points) != len(fbs) * len(cxs):
+            raise TableError(f"{path}: {len(points)} points, expected {len(fbs) * len(cxs)}")
+    return rows
+
+
+def grid_row(found, conv):
+    low, high = found[TARGETS[0]], found[TARGETS[1]]
+    corner = low["corner"]
+    temp, vdd, design = corner_figures(corner)
+    vgs_n = log_interpolate(design, low["rin"], low["vgs_n"], high["rin"], high["vgs_n"])
+    vsg_p = log_interpolate(design, low["rin"], low["vsg_p"], high["rin"], high["vsg_p"])
+    # channel resistance at the design R_in, with the divider as found at 37 kOhm
+    r_design = (1 / low["g"]) * design / low["rin"]
+    row = {
+        "corner": corner, "l": low["l"], "wn": low["wn"], "wp": low["wp"], "fb": low["fb"],
+        "cx_pf": low["cx"] * 1e12,
+        "converged": int(low["converged"] and high["converged"]),
+        "sum37": low["vgs_n"] + low["vsg_p"], "sum55": high["vgs_n"] + high["vsg_p"],
+        "rin37": low["rin"], "rin55": high["rin"],
+        "vgs_n37": low["vgs_n"], "vsg_p37": low["vsg_p"],
+        "design_kohm": design / 1e3, "vgs_n": vgs_n, "vsg_p": vsg_p, "sum": vgs_n + vsg_p,
+        "margin": vdd - 2 * RAIL_MARGIN - (vgs_n + vsg_p),
+        "vcm_low": vsg_p + RAIL_MARGIN, "vcm_high": vdd - RAIL_MARGIN - vgs_n,
+        "cin_pf": low["cin"] * 1e12, "ked": conv["ked"], "drift": conv["drift"],
+        "iwell_na": (abs(low["ipw"]) + abs(low["inw"])) * 1e9, "ivcm_na": low["ivcm"] * 1e9,
+        "nn": low["nn"], "np": low["np"], "cnode_ff": low["cnode"] * 1e15,
+        "r37_kohm": 1e-3 / low["g"],
+        "rin37_hand": hand.rin(1 / low["g"], STAGES, low["cx"], low["cnode"]),
+        "ked_hand": hand.ked(STAGES, temp, low["nn"], low["np"], low["cx"], low["cnode"]),
+        "bw_plan_khz": hand.bandwidth(r_design, STAGES, low["cx"], low["cnode"]) / 1e3,
+        "bw_ladder_khz": hand.ladder_bandwidth(r_design, STAGES, low["cx"], low["cnode"], CLOAD) / 1e3,
+    }
+    return row
+
+
+def write_csv(rows, out):
+    writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: value if isinstance(value, str) else f"{value:.5g}"
+                         for key, value in row.items()})
+
+
+def am_bandwidth(dc, tones):
+    """-3 dB point from the AM tones, linear in log-log between the tones that bracket it.
+    tones: (frequency, sine part, cosine part) of the output, in rising frequency."""
+    if dc <= 0:
+        raise TableError(f"AM run has no DC output ({dc})")
+    total = 1 + TONES * MODULATION ** 2 / 2
+    gains = [(f, 2 * math.hypot(s, c) * total / (2 * MODULATION * dc)) for f, s, c in tones]
+    if len(gains) != TONES:
+        raise TableError(f"AM run has {len(gains)} tones, expected {TONES}")
+    for (f1, h1), (f2, h2) in zip(gains, gains[1:]):
+        if h1 >= 2 ** -0.5 > h2:
+            t = math.log(h1 * 2 ** 0.5) / math.log(h1 / h2)
+            return f1 * (f2 / f1) ** t, gains
+    raise TableError(f"AM response never crosses -3 dB between {gains[0][0]:g} and {gains[-1][0]:g} Hz")
+
+
+def point_rows(paths):
+    rows = []
+    for path in paths:
+        records = read_log(path, {"rf", "conv", "amdc", "am", "noise", "setup"})
+        by_kind = {}
+        for record in records:
+            by_kind.setdefault(record["kind"], []).append(record)
+        try:
+            setup = by_kind["setup"][0]
+            rf = {r["inj"]: r for r in by_kind["rf"]}
+            conv = {r["amp"]: r for r in by_kind["conv"]}
+            noise = {r["inj"]: r for r in by_kind["noise"]}
+            amdc = by_kind["amdc"][0]["dc"]
+            tones = [(r["f"], r["s"], r["c"]) for r in by_kind["am"]]
+            base, plus, minus = rf[0.0], rf[1e-12], rf[-1e-12]
+            ked10, ked20 = conv[10e-3]["vb"] / 50e-6, conv[20e-3]["vb"] / 200e-6
+            noise0, noise_plus, noise_minus = (noise[k]["density"] for k in (0.0, 1e-12, -1e-12))
+        except (KeyError, IndexError) as error:
+            raise TableError(f"{path}: missing figure {error}") from None
+        bw, gains = am_bandwidth(amdc, tones)
+        timings = read_timings(path)
+        if sorted(timings) != ["am", "conv", "rf"]:
+            raise TableError(f"{path}: transient times missing, found {sorted(timings)}")
+        corner = setup["corner"]
+        temp, vdd, design = corner_figures(corner)
+        r = 1 / setup["g"]
+        row = {
+            "name": setup["name"], "corner": corner, "design_kohm": design / 1e3,
+            "rin_kohm": base["rin"] / 1e3, "cin_pf": base["cin"] * 1e12,
+            "rin_shift_pct": 100 * max(abs(plus["rin"] / base["rin"] - 1), abs(minus["rin"] / base["rin"] - 1)),
+            "ked": ked10, "ked20": ked20, "square_law": ked20 / ked10,
+            "settle_pct": 100 * abs(conv[10e-3]["vb"] / conv[10e-3]["va"] - 1),
+            "bw_khz": bw / 1e3,
+            "h100k": gains[0][1],
+            "iwell_na": (abs(base["ipw"]) + abs(base["inw"])) * 1e9, "ivcm_na": base["ivcm"] * 1e9,
+            "vgs_n": setup["vgs_n"], "vsg_p": setup["vsg_p"], "sum": setup["vgs_n"] + setup["vsg_p"],
+            "margin": vdd - 2 * RAIL_MARGIN - setup["vgs_n"] - setup["vsg_p"],
+            "noise_nv": noise0 * 1e9,
+            "noise_shift_pct": 100 * max(abs(noise_plus / noise0 - 1), abs(noise_minus / noise0 - 1)),
+            "noise_ref_nv": math.sqrt(hand.noise_reference(base["rin"], STAGES, temp)) * 1e9,
+            "noise_chain_nv": math.sqrt(hand.noise_chain(r, STAGES, temp)) * 1e9,
+            "cnode_ff": base["cnode"] * 1e15,
+            "time_rf_s": max(timings["rf"]), "time_conv_s": max(timings["conv"]),
+            "time_am_s": max(timings["am"]),
+            "rin_hand_kohm": hand.rin(r, STAGES, setup["cx"], base["cnode"]) / 1e3,
+            "ked_hand": hand.ked(STAGES, temp, setup["nn"], setup["np"], setup["cx"], base["cnode"]),
+            "bw_plan_khz": hand.bandwidth(r, STAGES, setup["cx"], base["cnode"]) / 1e3,
+            "bw_ladder_khz": hand.ladder_bandwidth(r, STAGES, setup["cx"], base["cnode"], CLOAD) / 1e3,
+        }
+        rows.append(row)
+    return rows
+
+
+def well_allowance(corner):
+    """Well current the bias row leaves at a corner, in nA."""
+    celsius, res, _ = hand.CORNERS[corner]
+    scale = hand.iref(hand.kelvin(celsius), res) / hand.iref(hand.ROOM)
+    return (IBIAS_MAX - BLOCK_AT_TT * scale) * 1e9
+
+
+def read_sweep(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    rows = []
+    with path.open() as handle:
+        for index, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                rows.append({key: value if key == "corner" else float(value) for key, value in row.items()})
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{index}: not a number") from None
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return rows
+
+
+def candidate_key(row):
+    return (row["l"], row["wn"], row["wp"], row["cx_pf"])
+
+
+def pick_bias(options, corner):
+    """Least forward bias that closes the gate budget within the well allowance, else the
+    bias with the best budget margin (an open corner)."""
+    options = sorted(options, key=lambda row: row["fb"])
+    need = GATE_MARGIN if corner in CLOSING else 0.0
+    allowance = well_allowance(corner)
+    for row in options:
+        if row["margin"] >= need and row["iwell_na"] <= allowance:
+            return row, True
+    allowed = [row for row in options if row["iwell_na"] <= allowance] or options
+    return max(allowed, key=lambda row: row["margin"]), False
+
+
+def row_margins(row):
+    bw = row["bw_ladder_khz"] * BW_CALIBRATION
+    return {
+        "ked": row["ked"] / LIMITS["ked"] - 1,
+        "cin": 1 - row["cin_pf"] / LIMITS["cin_pf"],
+        "bw": bw / LIMITS["bw_khz"] - 1,
+    }
+
+
+def assess(rows_by_corner):
+    """Bias, margins and verdict of one candidate over every corner."""
+    result = {"corners": {}, "feasible": True, "why": []}
+    for corner in hand.CORNERS:
+        row, closed = pick_bias(rows_by_corner[corner], corner)
+        margins = row_margins(row)
+        result["corners"][corner] = {"row": row, "closed": closed, "margins": margins}
+        if corner in CLOSING:
+            if not closed:
+                result["why"].append(f"{corner} gate budget")
+            for name, value in margins.items():
+                if value < 0:
+                    result["why"].append(f"{corner} {name}")
+            if min(row["vgs_n"], row["vsg_p"]) < -PAST_VCM:
+                result["why"].append(f"{corner} line past VCM")
+    low = max(result["corners"][c]["row"]["vcm_low"] for c in CLOSING)
+    high = min(result["corners"][c]["row"]["vcm_high"] for c in CLOSING)
+    result["vcm"] = (low, high)
+    if low > high:
+        result["why"].append("no common VCM")
+    result["feasible"] = not result["why"]
+    result["score"] = min(min(result["corners"][c]["margins"].values()) for c in CLOSING)
+    result["cold"] = min(result["corners"][c]["row"]["margin"] for c in hand.CORNERS if c not in CLOSING)
+    return result
+
+
+def choose(rows):
+    usable = [row for row in rows if row["converged"] == 1]
+    grouped = {}
+    for row in usable:
+        grouped.setdefault(candidate_key(row), {}).setdefault(row["corner"], []).append(row)
+    assessed = []
+    for key, by_corner in sorted(grouped.items()):
+        missing = [corner for corner in hand.CORNERS if corner not in by_corner]
+        if missing:
+            raise TableError(f"candidate {key} has no rows at {', '.join(missing)}")
+        assessed.append((key, assess(by_corner)))
+    feasible = [item for item in assessed if item[1]["feasible"]]
+    if not feasible:
+        raise TableError("no candidate closes tt, ss_hot and ff_hot")
+    ranked = sorted(feasible, key=lambda item: (item[1]["score"], item[1]["cold"]), reverse=True)
+    return ranked, assessed, len(rows) - len(usable)
+
+
+def clamped_rin(row, vcm):
+    """R_in, in kOhm, when the loops clamp the lines at a fixed VCM: each device loses
+    conductance as exp(-shortfall / (n Vt)) from the 37 kOhm point, whose divider is kept."""
+    temp, _, _ = corner_figures(row["corner"])
+    vt = hand.thermal_voltage(temp)
+    vgs_n, vsg_p = clamp_lines(row, vcm)
+    short_n = max(0.0, row["vgs_n37"] - vgs_n)
+    short_p = max(0.0, row["vsg_p37"] - vsg_p)
+    loss = (math.exp(-short_n / (row["nn"] * vt)) + math.exp(-short_p / (row["np"] * vt))) / 2
+    design_factor = row["design_kohm"] * 1e3 / row["rin37"]
+    # below the design R_in the loops hold the design value
+    return max(row["rin37"] / loss, row["rin37"] * design_factor) / 1e3
+
+
+def attempts(rows, ranked, corner):
+    """Three ways to close an open cold corner, each from the chosen candidate: wider devices
+    within C_in, more C_X within the bandwidth row, and more forward body bias (extra runs).
+    Returns (name, candidate key, row) of the best of the first two."""
+    chosen_key, chosen = ranked[0]
+    vcm = sum(chosen["vcm"]) / 2
+    by_key = {}
+    for row in rows:
+        if row["converged"] == 1:
+            by_key.setdefault(candidate_key(row), []).append(row)
+
+    def worst(key, figure, pick):
+        return pick(row[figure] for row in by_key[key])
+
+    def best_at_corner(keys):
+        options = [row for key in keys for row in by_key[key]
+                   if row["corner"] == corner and row["iwell_na"] <= well_allowance(corner)]
+        return max(options, key=lambda row: -clamped_rin(row, vcm)) if options else None
+
+    wider = [key for key in by_key if key[0] == chosen_key[0] and key[3] == chosen_key[3]
+             and key[1] >= chosen_key[1] and key[2] >= chosen_key[2]
+             and worst(key, "cin_pf", max) <= LIMITS["cin_pf"]]
+    more_cx = [key for key in by_key if key[:3] == chosen_key[:3] and key[3] >= chosen_key[3]
+               and worst(key, "bw_ladder_khz", min) * BW_CALIBRATION >= LIMITS["bw_khz"]]
+    found = []
+    for name, keys in (("wider devices within C_in", wider), ("more C_X within the bandwidth row", more_cx)):
+        row = best_at_corner(keys)
+        if row is not None:
+            found.append((name, candidate_key(row), row))
+    return found
+
+
+def choice_rows(ranked):
+    rows = []
+    for rank, (key, result) in enumerate(ranked, 1):
+        for corner, entry in result["corners"].items():
+            row = entry["row"]
+            rows.append({"rank": rank, "l": key[0], "wn": key[1], "wp": key[2], "cx_pf": key[3],
+                         "score": result["score"], "vcm_low": result["vcm"][0], "vcm_high": result["vcm"][1],
+                         "corner": corner, "fb": row["fb"], "closed": int(entry["closed"]),
+                         "vgs_n": row["vgs_n"], "vsg_p": row["vsg_p"], "margin": row["margin"],
+                         "ked": row["ked"], "cin_pf": row["cin_pf"],
+                         "bw_khz": row["bw_ladder_khz"] * BW_CALIBRATION,
+                         "iwell_na": row["iwell_na"], "design_kohm": row["design_kohm"]})
+    return rows
+
+
+def design_points(ranked):
+    """The chosen candidate, then the best of every other C_X and every other L."""
+    chosen_key, chosen = ranked[0]
+    points = [("chosen", chosen_key, chosen)]
+    for index, label in ((3, "cx"), (0, "l")):
+        seen = {chosen_key[index]}
+        for key, result in ranked[1:]:
+            if key[index] not in seen:
+                seen.add(key[index])
+                points.append((f"{label}{key[index]:g}", key, result))
+    return points
+
+
+def clamp_lines(row, vcm):
+    """Lines a corner gets from the loops at a fixed VCM: what it needs, within the loop's range."""
+    _, _, vdd = hand.CORNERS[row["corner"]]
+    vgs_n = max(-PAST_VCM, min(row["vgs_n"], vdd - RAIL_MARGIN - vcm))
+    vsg_p = max(-PAST_VCM, min(row["vsg_p"], vcm - RAIL_MARGIN))
+    return vgs_n, vsg_p
+
+
+def points_text(points):
+    lines = ["# design points of the sizing study, written by tables.py choose"]
+    for name, key, result in points:
+        vcm = sum(result["vcm"]) / 2
+        for corner, entry in result["corners"].items():
+            row = entry["row"]
+            vgs_n, vsg_p = clamp_lines(row, vcm)
+            target = f"$(RUN)/point/{name}/{corner}/run.log"
+            lines.append(f"POINTS += {target}")
+            lines.append(f"{target}: POINT = {key[0]:g} {key[1]:g} {key[2]:g} {row['fb']:g} "
+                         f"{key[3]:g}p {vgs_n:.5f} {vsg_p:.5f} {vcm:.5f}")
+    name, key, result = points[0]
+    for corner, entry in result["corners"].items():
+        if not entry["closed"]:
+            lines.append(f"COLDBIAS += $(RUN)/coldbias/{corner}/l{key[0]:g}_n{key[1]:g}_p{key[2]:g}/run.log")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["sweep", "point", "choose"])
+    parser.add_argument("--fb", default="")
+    parser.add_argument("--cx", default="")
+    parser.add_argument("--points", help="choose: write the design points as a make fragment")
+    parser.add_argument("logs", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        if args.mode == "sweep":
+            fbs = [number(text, "--fb") for text in args.fb.split()]
+            cxs = [number(text, "--cx") for text in args.cx.split()]
+            if not fbs or not cxs:
+                raise TableError("--fb and --cx must name the grid")
+            rows = sweep_rows(args.logs, fbs, cxs)
+        elif args.mode == "point":
+            rows = point_rows(args.logs)
+        else:
+            ranked, assessed, dropped = choose(read_sweep(args.logs[0]))
+            rows = choice_rows(ranked)
+            print(f"# {len(ranked)} of {len(assessed)} candidates close {', '.join(CLOSING)}; "
+                  f"{dropped} unconverged rows left out", file=sys.stderr)
+            if args.points:
+                pathlib.Path(args.points).write_text(points_text(design_points(ranked)))
+    except TableError as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    write_csv(rows, sys.stdout)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

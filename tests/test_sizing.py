@@ -1,0 +1,267 @@
+import math
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+sys.path.insert(0, str(ROOT / "studies" / "sizing"))
+import tables  # noqa: E402
+
+SWEEP = CASES / "sizing" / "sweep_two.log"
+POINT = CASES / "sizing" / "point_tt.log"
+FBS = [0.0, 0.2]
+CXS = [0.25e-12, 1e-12]
+
+
+def edited(tmp_path, source, old, new, count=1):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_sweep_rows():
+    rows = tables.sweep_rows([SWEEP], FBS, CXS)
+    assert len(rows) == 4
+    first = rows[0]
+    assert (first["fb"], first["cx_pf"]) == (0.0, pytest.approx(0.25))
+    assert first["sum37"] == pytest.approx(0.350327 + 0.209747)
+    assert first["ked"] == pytest.approx(33.6656)
+    assert first["converged"] == 1
+
+
+def test_design_lines_interpolate_in_log_r():
+    assert tables.log_interpolate(37e3, 37e3, 0.3, 55e3, 0.2) == pytest.approx(0.3)
+    assert tables.log_interpolate(55e3, 37e3, 0.3, 55e3, 0.2) == pytest.approx(0.2)
+    middle = math.sqrt(37e3 * 55e3)
+    assert tables.log_interpolate(middle, 37e3, 0.3, 55e3, 0.2) == pytest.approx(0.25)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="missing"):
+        tables.sweep_rows([tmp_path / "run.log"], FBS, CXS)
+
+
+def test_unfinished_log_fails(tmp_path):
+    path = edited(tmp_path, SWEEP, "job done", "")
+    with pytest.raises(tables.TableError, match="did not finish"):
+        tables.sweep_rows([path], FBS, CXS)
+
+
+def test_missing_target_fails(tmp_path):
+    text = SWEEP.read_text().splitlines(keepends=True)
+    kept = [line for line in text if not ("cx=1p" in line and "target=55e3" in line and "fb=0 " in line)]
+    assert len(kept) == len(text) - 1
+    path = tmp_path / "run.log"
+    path.write_text("".join(kept))
+    with pytest.raises(tables.TableError, match="incomplete"):
+        tables.sweep_rows([path], FBS, CXS)
+
+
+def test_grid_point_not_run_fails():
+    with pytest.raises(tables.TableError, match="incomplete"):
+        tables.sweep_rows([SWEEP], FBS, CXS + [1.5e-12])
+
+
+def test_extra_point_fails():
+    with pytest.raises(tables.TableError, match="expected"):
+        tables.sweep_rows([SWEEP], FBS[:1] + [], CXS)
+
+
+def test_garbled_number_fails(tmp_path):
+    path = edited(tmp_path, SWEEP, "rin=37037.8", "rin=3.70.8")
+    with pytest.raises(tables.TableError, match="not a number"):
+        tables.sweep_rows([path], FBS, CXS)
+
+
+def test_unparsed_word_fails(tmp_path):
+    path = edited(tmp_path, SWEEP, "rin=37037.8", "rin 37037.8")
+    with pytest.raises(tables.TableError, match="unparsed"):
+        tables.sweep_rows([path], FBS, CXS)
+
+
+def test_empty_figure_fails(tmp_path):
+    # ngspice prints nothing after the key when a measure fails
+    path = edited(tmp_path, SWEEP, "ked=33.6656", "ked=")
+    with pytest.raises(tables.TableError, match="not a number"):
+        tables.sweep_rows([path], FBS, CXS)
+
+
+def one_pole(f3):
+    """Seven AM tones of a one-pole response, with the output's DC at 1 mV."""
+    dc = 1e-3
+    total = 1 + tables.TONES * tables.MODULATION ** 2 / 2
+    tones = []
+    for k in range(tables.TONES):
+        f = (2 * k + 1) * 1e5
+        gain = 1 / math.sqrt(1 + (f / f3) ** 2)
+        amplitude = gain * 2 * tables.MODULATION * dc / total
+        tones.append((f, amplitude / 2, 0.0))
+    return dc, tones
+
+
+def test_am_bandwidth_of_one_pole():
+    dc, tones = one_pole(400e3)
+    f3, gains = tables.am_bandwidth(dc, tones)
+    assert gains[0][1] == pytest.approx(1 / math.sqrt(1 + 1 / 16))
+    # log-log interpolation between 300 and 500 kHz reads 3 % low on one pole
+    assert f3 == pytest.approx(400e3, rel=0.05)
+
+
+def test_am_bandwidth_just_inside_and_past_the_tones():
+    dc, tones = one_pole(1.3e6 / 1.02)
+    assert 1.1e6 < tables.am_bandwidth(dc, tones)[0] < 1.3e6
+    dc, tones = one_pole(1.3e6 * 1.02)
+    with pytest.raises(tables.TableError, match="never crosses"):
+        tables.am_bandwidth(dc, tones)
+
+
+def test_am_bandwidth_bad_runs_fail():
+    dc, tones = one_pole(400e3)
+    with pytest.raises(tables.TableError, match="no DC"):
+        tables.am_bandwidth(0.0, tones)
+    with pytest.raises(tables.TableError, match="tones"):
+        tables.am_bandwidth(dc, tones[:-1])
+
+
+def test_point_rows():
+    (row,) = tables.point_rows([POINT])
+    assert row["rin_kohm"] == pytest.approx(36.9599)
+    assert row["ked"] == pytest.approx(0.00286977 / 50e-6)
+    assert 300 < row["bw_khz"] < 400
+    assert row["noise_ref_nv"] > row["noise_chain_nv"]
+
+
+@pytest.mark.parametrize("plus, minus", [("37700", "36959.4"), ("36960.5", "37700")])
+def test_rin_shift_is_the_larger_either_way(tmp_path, plus, minus):
+    path = edited(tmp_path, POINT, "rin=36960.5", f"rin={plus}")
+    path = edited(tmp_path, path, "rin=36959.4", f"rin={minus}")
+    (row,) = tables.point_rows([path])
+    assert row["rin_shift_pct"] == pytest.approx(100 * (37700 / 36959.9 - 1))
+
+
+def test_point_without_noise_fails(tmp_path):
+    text = "".join(line for line in POINT.read_text().splitlines(keepends=True)
+                   if not line.startswith("noise"))
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(tables.TableError, match="missing figure"):
+        tables.point_rows([path])
+
+
+def test_unknown_corner_fails(tmp_path):
+    path = edited(tmp_path, POINT, "corner=tt", "corner=nokit", count=20)
+    with pytest.raises(tables.TableError, match="unknown corner"):
+        tables.point_rows([path])
+
+
+def test_command_line_fails_without_grid(capsys):
+    assert tables.main(["sweep", str(SWEEP)]) == 1
+    assert "grid" in capsys.readouterr().err
+
+
+def grid(key=(0.35, 60.0, 45.0, 1.0), changes=None):
+    """One candidate at every corner and bias, closing everywhere unless changed.
+    changes: (corner, fb) -> dict of figures."""
+    changes = changes or {}
+    rows = []
+    for corner in tables.hand.CORNERS:
+        for fb in (0.0, 0.1, 0.2):
+            row = {"corner": corner, "l": key[0], "wn": key[1], "wp": key[2], "cx_pf": key[3], "fb": fb,
+                   "converged": 1.0, "margin": 0.05, "iwell_na": 0.01, "ked": 50.0, "cin_pf": 0.6,
+                   "bw_ladder_khz": 400.0, "vgs_n": 0.2, "vsg_p": 0.1, "vcm_low": 0.11, "vcm_high": 0.28,
+                   "vgs_n37": 0.2, "vsg_p37": 0.1, "nn": 1.4, "np": 1.8, "rin37": 37e3,
+                   "design_kohm": 37.0}
+            row.update(changes.get((corner, fb), {}))
+            rows.append(row)
+    return rows
+
+
+def options(rows, corner):
+    return [row for row in rows if row["corner"] == corner]
+
+
+def test_least_bias_that_closes():
+    rows = grid(changes={("tt", 0.0): {"margin": 0.0199}})
+    for ordered in (options(rows, "tt"), options(rows, "tt")[::-1]):
+        row, closed = tables.pick_bias(ordered, "tt")
+        assert (row["fb"], closed) == (0.1, True)
+
+
+def test_cold_corner_closes_at_zero_margin():
+    rows = grid(changes={("ss_cold", 0.0): {"margin": 0.0}})
+    assert tables.pick_bias(options(rows, "ss_cold"), "ss_cold") == (options(rows, "ss_cold")[0], True)
+
+
+def test_bias_over_the_well_allowance_is_passed_over():
+    allowance = tables.well_allowance("ff_hot")
+    rows = grid(changes={("ff_hot", 0.0): {"margin": -0.01},
+                   ("ff_hot", 0.1): {"iwell_na": allowance * 1.01},
+                   ("ff_hot", 0.2): {"iwell_na": allowance * 1.01}})
+    row, closed = tables.pick_bias(options(rows, "ff_hot"), "ff_hot")
+    assert (row["fb"], closed) == (0.0, False)
+
+
+@pytest.mark.parametrize("margins", [(-0.05, -0.03, -0.04), (-0.03, -0.05, -0.04)])
+def test_open_corner_keeps_its_best_margin(margins):
+    rows = grid(changes={("ss_cold", fb): {"margin": margin} for fb, margin in zip((0.0, 0.1, 0.2), margins)})
+    row, closed = tables.pick_bias(options(rows, "ss_cold"), "ss_cold")
+    assert closed is False
+    assert row["margin"] == -0.03
+
+
+def test_well_allowance_at_ff_hot():
+    # 12 nA less 8 nA times the IREF law's 1.47 at ff_hot
+    assert tables.well_allowance("ff_hot") == pytest.approx(12 - 8 * 2.945 / 2, abs=0.01)
+    assert tables.well_allowance("tt") == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_choose_takes_the_larger_least_margin(first):
+    good = grid((0.35, 60.0, 45.0, 1.0), {("ss_hot", 0.0): {"ked": 46.0}})
+    poor = grid((0.35, 30.0, 45.0, 1.0), {("ss_hot", 0.0): {"ked": 44.0}})
+    rows = good + poor if first else poor + good
+    ranked, assessed, dropped = tables.choose(rows)
+    assert ranked[0][0] == (0.35, 60.0, 45.0, 1.0)
+    assert ranked[0][1]["score"] == pytest.approx(46 / 40 - 1)
+    assert (len(assessed), dropped) == (2, 0)
+
+
+def test_row_just_past_its_limit_fails_the_candidate():
+    rows = grid(changes={("ff_hot", 0.0): {"cin_pf": 1.001}})
+    with pytest.raises(tables.TableError, match="no candidate"):
+        tables.choose(rows)
+    rows = grid(changes={("tt", 0.0): {"bw_ladder_khz": 250 / tables.BW_CALIBRATION * 0.999}})
+    with pytest.raises(tables.TableError, match="no candidate"):
+        tables.choose(rows)
+
+
+def test_disjoint_vcm_windows_fail():
+    rows = grid(changes={("ss_hot", 0.0): {"vcm_low": 0.29}})
+    by_corner = {}
+    for row in rows:
+        by_corner.setdefault(row["corner"], []).append(row)
+    result = tables.assess(by_corner)
+    assert "no common VCM" in result["why"]
+
+
+def test_unconverged_rows_are_left_out():
+    rows = grid(changes={("tt", 0.0): {"converged": 0.0}})
+    ranked, _, dropped = tables.choose(rows)
+    assert dropped == 1
+    assert ranked[0][1]["corners"]["tt"]["row"]["fb"] == 0.1
+
+
+def test_clamped_rin():
+    (row,) = [r for r in grid() if r["corner"] == "ss_cold" and r["fb"] == 0.0]
+    row.update({"vgs_n37": 0.45, "vsg_p37": 0.3, "design_kohm": 45.0})
+    vcm = 0.2
+    # NMOS line 10 mV under 0.475 V: 0.265 V of 0.45 V; PMOS 0.19 of 0.3 V
+    vt = tables.hand.thermal_voltage(233.15)
+    loss = (math.exp(-0.185 / (1.4 * vt)) + math.exp(-0.11 / (1.8 * vt))) / 2
+    row.update({"vgs_n": 0.45, "vsg_p": 0.3})
+    assert tables.clamped_rin(row, vcm) == pytest.approx(37 / loss)
+    row.update({"vgs_n": 0.2, "vsg_p": 0.1, "vgs_n37": 0.2, "vsg_p37": 0.1})
+    assert tables.clamped_rin(row, vcm) == pytest.approx(45.0)

@@ -1,0 +1,38 @@
+# Self-mixer sizing study
+
+The study decks hold the four-stage self-mixer of the plan with ideal bias: a VCM source on the middle chain node, two ideal gate lines fed to the four gate nodes through 1 MOhm, and the two wells on their own lines at VCM + fb (p-well) and VCM - fb (n-well). C_X and C_G (2 pF) are the kit's `cap_mim_m3_1`, sized to their nominal value, so the cap corner applies to them. Every mixer device is a stack of 5 um fingers (`m` and `mult` equal to the finger count, with the junctions of each finger as the pair generator writes them). Each output carries 100 fF. The corner headers in `corners/` include the same model files that `signoff` includes at that corner.
+
+The gate lines are not set by hand. For every grid point the deck searches the per-device channel conductance that gives a target R_in: it reads the drive for that conductance from a DC sweep of one device of each type (drain 1 mV off the source), runs the rf transient, rescales the conductance by the R_in it found, and repeats until R_in is within 0.3 % of the target. The NMOS and PMOS devices always get equal conductance, as one replica current would give them. The search runs for 37 kOhm and 55 kOhm. At the 37 kOhm lines the deck then runs the conv transient.
+
+## Measurements
+
+| Figure | How |
+|---|---|
+| R_in, C_in | 1 mV peak differential tone at 434 MHz for 0.4 us, 0.05 ns steps; mean power and quadrature current over the last 87 whole cycles |
+| C_node | a 0.5 mV tone on a separate X node with one device of each type at the same lines, quadrature current over the same cycles |
+| k_ed | 10 mV peak tone for 4 us, 0.2 ns steps; mean differential output over 3.5 to 4 us over 50 uV^2 (the output is zero without input, by symmetry) |
+| settling | the same mean over 3 to 3.5 us; `drift` is the relative change |
+| bandwidth | the 10 mV tone modulated by 8 % on each of seven tones at 100, 300, ..., 1300 kHz for 13 us; each tone's output amplitude over 3 to 13 us against the DC output gives the response, and the -3 dB point is interpolated in log-log between the two tones that bracket it |
+| noise | `.noise` of the differential output at 1 kHz |
+| well current | currents of the p-well and n-well sources at the operating point |
+| slope factors | from the DC sweep, the drive that raises the conductance by 10 % |
+
+Odd multiples of 100 kHz are used for the modulation because the square law puts its products on sums and differences of two tones, which are even multiples. The design-point deck also runs the rf tone with 1 pA forced through the chain either way, and `.noise` likewise.
+
+## Files
+
+| File | Contents |
+|---|---|
+| `mixer.cir` | the four stages, bias lines, wells, loads |
+| `tone.cir` | the differential tone of the sweep |
+| `drive.cir` | the same tone with an AC value for `.noise` and the seven-tone modulation, off while `am` = 0 |
+| `probe.cir` | one device of each type for the DC sweep, and the X-node probe |
+| `sweep.sp` | one job: one corner and one device size, with the body-bias and C_X loops and the R_in search inside ngspice |
+| `point.sp` | one design point at one corner with given lines: rf with the injection, conv at 10 and 20 mV, AM, noise |
+| `rectify.sp` | rectification of one nfet from its DC curves alone, at four lengths |
+| `tables.py` | reads the logs and writes `sweep.csv`, `choice.csv`, `points.mk` and `points.csv` |
+| `Makefile` | the runs, six at once by default (`JOBS=N`) |
+
+## Running
+
+From the repository root, `make -f studies/sizing/Makefile` runs the grid (135 jobs of about 3 minutes each on one core), chooses the design point, runs the design points and writes the tables to `build/study_sizing/`. `make -f studies/sizing/Makefile sweep` runs only the grid. `PYTHON=...` points at a Python with numpy (the default is the project's `.venv`). Each ngspice run uses one thread and its own folder.

@@ -265,3 +265,19 @@ def test_clamped_rin():
     assert tables.clamped_rin(row, vcm) == pytest.approx(37 / loss)
     row.update({"vgs_n": 0.2, "vsg_p": 0.1, "vgs_n37": 0.2, "vsg_p37": 0.1})
     assert tables.clamped_rin(row, vcm) == pytest.approx(45.0)
+
+
+def test_rectify_against_the_law():
+    rows = tables.rectify_rows(CASES / "sizing" / "rectify.log")
+    first = rows[0]
+    # (2 + n) / (2 n Vt) * 12.5 uV^2 with n = 1.42454
+    law = (2 + 1.42454) / (2 * 1.42454 * 0.0258652) * 12.5e-6
+    assert first["law_mv"] == pytest.approx(law * 1e3, rel=1e-4)
+    assert first["ratio"] == pytest.approx(0.534572e-3 / law, rel=1e-4)
+
+
+def test_rectify_without_lines_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("job done\n")
+    with pytest.raises(tables.TableError, match="no rectify"):
+        tables.rectify_rows(path)

@@ -35,7 +35,7 @@ SWEEP := $(foreach c,$(CORNERS),$(foreach l,$(LENGTHS),$(foreach n,$(WN),$(forea
 .PHONY: all sweep points clean
 .DELETE_ON_ERROR:
 
-all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/coldbias.csv $(RUN)/rectify/run.log
+all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/coldbias.csv $(RUN)/rectify.csv
 
 sweep: $(SWEEP)
 
@@ -109,6 +109,9 @@ $(RUN)/rectify/run.log: $(HERE)/rectify.sp
 	@sed "s#@HERE@#$(STUDY)#" $< > $(@D)/run.sp
 	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
 	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+
+$(RUN)/rectify.csv: $(RUN)/rectify/run.log $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py rectify $< > $@
 
 clean:
 	rm -rf $(RUN)

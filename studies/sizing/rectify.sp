@@ -3,10 +3,10 @@ quasi-static rectification of one nfet lvt, from its DC curves
 * as in the lead's one-transistor probe. The cycle is swept in its phase, so the average
 * current is the DC curve's own rectification, free of any charge or transit effect.
 .include @HERE@/corners/tt.spice
-.param amp=5m offset=0
+.param amp=5m offset=0 gate=0
 vphase phase 0 0
 vd d 0 0.18
-bg g 0 v=0.49+amp*cos(v(phase))
+bg g 0 v=0.49+gate+amp*cos(v(phase))
 bs s 0 v=0.18+offset-amp*cos(v(phase))
 vsense s sx 0
 x1 d g sx d sky130_fd_pr__nfet_01v8_lvt w={171*lx} l={lx} nf=1
@@ -25,7 +25,24 @@ foreach length 0.35 0.5 0.7 1.0
   dc vphase 0 6.283185307179586 0.0314159265358979
   meas dc i1 avg i(vsense)
   let shift = 0.1e-3*$current0/($current0 - i1)
-  echo "rectify l=$length shift=$&shift"
+  set shiftv = $&shift
+
+  * slope factor at the bias, from the static current with the source 1 mV up
+  alterparam amp=0
+  alterparam offset=1m
+  reset
+  op
+  let ia = -i(vsense)
+  set currenta = $&ia
+  alterparam offset=1m
+  alterparam gate=0.01
+  reset
+  op
+  let ib = -i(vsense)
+  let slope = 0.01/(8.617333e-5*300.15*ln(ib/$currenta))
+  echo "rectify l=$length shift=$shiftv n=$&slope"
+  alterparam amp=5m
+  alterparam gate=0
 end
 echo "job done"
 .endc

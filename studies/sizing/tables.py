@@ -3,6 +3,7 @@
   tables.py sweep --fb "0 0.1 0.2" --cx "0.25p 1p" LOG...   one CSV row per grid point
   tables.py point LOG...                                     figures of the design points
   tables.py choose SWEEP_CSV                                 the chosen point and its rivals
+  tables.py rectify LOG                                      one device's rectification against the law
 """
 
 import argparse
@@ -439,9 +440,24 @@ def points_text(points):
     return "\n".join(lines) + "\n"
 
 
+def rectify_rows(path):
+    """Rectified shift of one nfet from its DC curves (5 mV on gate and source, 27 C) against
+    (2 + n) / (2 n Vt) <v^2> with the device's own n."""
+    records = read_log(path, {"rectify"})
+    if not records:
+        raise TableError(f"{path}: no rectify lines")
+    vt = hand.thermal_voltage(hand.ROOM)
+    rows = []
+    for record in records:
+        law = (2 + record["n"]) / (2 * record["n"] * vt) * (5e-3 ** 2 / 2)
+        rows.append({"l": record["l"], "n": record["n"], "shift_mv": record["shift"] * 1e3,
+                     "law_mv": law * 1e3, "ratio": record["shift"] / law})
+    return rows
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["sweep", "point", "choose"])
+    parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify"])
     parser.add_argument("--fb", default="")
     parser.add_argument("--cx", default="")
     parser.add_argument("--points", help="choose: write the design points as a make fragment")
@@ -454,6 +470,8 @@ def main(argv):
             if not fbs or not cxs:
                 raise TableError("--fb and --cx must name the grid")
             rows = sweep_rows(args.logs, fbs, cxs)
+        elif args.mode == "rectify":
+            rows = rectify_rows(args.logs[0])
         elif args.mode == "point":
             rows = point_rows(args.logs)
         else:

@@ -281,3 +281,18 @@ def test_rectify_without_lines_fails(tmp_path):
     path.write_text("job done\n")
     with pytest.raises(tables.TableError, match="no rectify"):
         tables.rectify_rows(path)
+
+
+def test_channel_noise_ratio():
+    rows = {row["device"]: row for row in tables.channel_rows(CASES / "sizing" / "channel.log")}
+    assert rows["nfet"]["ratio"] == pytest.approx(rows["nfet"]["rnoise_kohm"] / rows["nfet"]["rds_kohm"])
+    assert rows["pfet"]["ratio"] < rows["nfet"]["ratio"] < 1
+
+
+def test_channel_noise_needs_both_devices(tmp_path):
+    text = "".join(line for line in (CASES / "sizing" / "channel.log").read_text().splitlines(keepends=True)
+                   if "pfet" not in line)
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(tables.TableError, match="nfet and one pfet"):
+        tables.channel_rows(path)

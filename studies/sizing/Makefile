@@ -35,7 +35,7 @@ SWEEP := $(foreach c,$(CORNERS),$(foreach l,$(LENGTHS),$(foreach n,$(WN),$(forea
 .PHONY: all sweep points clean
 .DELETE_ON_ERROR:
 
-all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/coldbias.csv $(RUN)/rectify.csv
+all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/coldbias.csv $(RUN)/rectify.csv $(RUN)/channel.csv
 
 sweep: $(SWEEP)
 
@@ -103,8 +103,10 @@ $(RUN)/point/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(H
 	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
 	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
 
-# rectification of one device from its DC curves alone
+# one device's rectification from its DC curves alone, and its channel noise
 $(RUN)/rectify/run.log: $(HERE)/rectify.sp
+$(RUN)/channel/run.log: $(HERE)/channel_noise.sp
+$(RUN)/rectify/run.log $(RUN)/channel/run.log:
 	@mkdir -p $(@D)
 	@sed "s#@HERE@#$(STUDY)#" $< > $(@D)/run.sp
 	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
@@ -112,6 +114,9 @@ $(RUN)/rectify/run.log: $(HERE)/rectify.sp
 
 $(RUN)/rectify.csv: $(RUN)/rectify/run.log $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py rectify $< > $@
+
+$(RUN)/channel.csv: $(RUN)/channel/run.log $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py channel $< > $@
 
 clean:
 	rm -rf $(RUN)

@@ -4,6 +4,7 @@
   tables.py point LOG...                                     figures of the design points
   tables.py choose SWEEP_CSV                                 the chosen point and its rivals
   tables.py rectify LOG                                      one device's rectification against the law
+  tables.py channel LOG                                      channel noise at Vds = 0 against 4kT g
 """
 
 import argparse
@@ -40,7 +41,7 @@ LIMITS = {"ked": 40.0, "cin_pf": 1.0, "bw_khz": 250.0}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 WORD = re.compile(r"^(\w+)=(\S*)$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-TEXT_KEYS = {"corner", "name", "run"}
+TEXT_KEYS = {"corner", "name", "run", "device"}
 
 
 class TableError(Exception):
@@ -455,9 +456,17 @@ def rectify_rows(path):
     return rows
 
 
+def channel_rows(path):
+    records = read_log(path, {"channel"})
+    if sorted(record["device"] for record in records) != ["nfet", "pfet"]:
+        raise TableError(f"{path}: expected one nfet and one pfet line")
+    return [{"device": r["device"], "rds_kohm": r["rds"] / 1e3, "rnoise_kohm": r["rnoise"] / 1e3,
+             "ratio": r["rnoise"] / r["rds"]} for r in records]
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify"])
+    parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify", "channel"])
     parser.add_argument("--fb", default="")
     parser.add_argument("--cx", default="")
     parser.add_argument("--points", help="choose: write the design points as a make fragment")
@@ -470,6 +479,8 @@ def main(argv):
             if not fbs or not cxs:
                 raise TableError("--fb and --cx must name the grid")
             rows = sweep_rows(args.logs, fbs, cxs)
+        elif args.mode == "channel":
+            rows = channel_rows(args.logs[0])
         elif args.mode == "rectify":
             rows = rectify_rows(args.logs[0])
         elif args.mode == "point":

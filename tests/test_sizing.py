@@ -173,7 +173,7 @@ def grid(key=(0.35, 60.0, 45.0, 1.0), changes=None):
                    "converged": 1.0, "margin": 0.05, "iwell_na": 0.01, "ked": 50.0, "cin_pf": 0.6,
                    "bw_ladder_khz": 400.0, "vgs_n": 0.2, "vsg_p": 0.1, "vcm_low": 0.11, "vcm_high": 0.28,
                    "vgs_n37": 0.2, "vsg_p37": 0.1, "nn": 1.4, "np": 1.8, "rin37": 37e3,
-                   "design_kohm": 37.0}
+                   "design_kohm": 37.0, "sum": 0.3}
             row.update(changes.get((corner, fb), {}))
             rows.append(row)
     return rows
@@ -296,3 +296,45 @@ def test_channel_noise_needs_both_devices(tmp_path):
     path.write_text(text)
     with pytest.raises(tables.TableError, match="nfet and one pfet"):
         tables.channel_rows(path)
+
+
+@pytest.mark.parametrize("p_well, n_well", [(-1.8e-10, -0.9e-10), (-0.9e-10, -1.8e-10)])
+def test_well_currents_without_the_probe(p_well, n_well):
+    figures = tables.well_currents({"ipw": p_well, "inw": n_well})
+    assert figures["iwell_na"] == pytest.approx(0.24)
+    assert figures["vcm_load_na"] == pytest.approx((abs(p_well) - abs(n_well)) * 8 / 9 * 1e9)
+
+
+def cold_grid(key, margin, ked=50.0):
+    # the drive each device needs follows the margin
+    need = 0.4 - margin / 2
+    changes = {("ss_cold", fb): {"margin": margin, "vgs_n37": need, "vsg_p37": need,
+                                 "vgs_n": need, "vsg_p": need, "design_kohm": 45.0}
+               for fb in (0.0, 0.1, 0.2)}
+    changes[("tt", 0.0)] = {"ked": ked}
+    return grid(key, changes)
+
+
+@pytest.mark.parametrize("margins", [(-0.2, -0.1), (-0.1, -0.2)])
+def test_cold_attempts(margins):
+    # the wider size ranks second on k_ed but does better at ss_cold
+    rows = cold_grid((0.35, 60.0, 45.0, 1.0), -0.3) + cold_grid((0.35, 120.0, 90.0, 1.0), -0.25, ked=45.0)
+    bias = []
+    for fb, margin in zip((0.3, 0.4), margins):
+        for row in cold_grid((0.35, 60.0, 45.0, 1.0), margin):
+            if row["corner"] == "ss_cold" and row["fb"] == 0.0:
+                bias.append(dict(row, fb=fb))
+    out = tables.cold_rows(rows, bias)
+    assert [row["attempt"] for row in out] == ["chosen point", "wider devices within C_in",
+                                               "more C_X within the bandwidth row",
+                                               "more forward body bias at cold"]
+    assert all(row["corner"] == "ss_cold" for row in out)
+    assert out[1]["wn"] == 120.0
+    assert out[3]["margin"] == -0.1
+    assert out[0]["rin_clamped_kohm"] > 45.0
+
+
+def test_cold_attempts_need_the_bias_runs():
+    rows = cold_grid((0.35, 60.0, 45.0, 1.0), -0.3)
+    with pytest.raises(tables.TableError, match="forward-bias run"):
+        tables.cold_rows(rows, [])

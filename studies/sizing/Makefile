@@ -29,26 +29,40 @@ WP := 20 45 90
 FB := 0 0.1 0.2
 FB_COLD := 0.3 0.4
 CX := 0.25p 0.5p 1p 1.5p
+CX_FINE := 0.625p 0.75p 0.875p
+CX_ALL := $(CX) $(CX_FINE)
 
 SWEEP := $(foreach c,$(CORNERS),$(foreach l,$(LENGTHS),$(foreach n,$(WN),$(foreach p,$(WP),$(RUN)/sweep/$(c)/l$(l)_n$(n)_p$(p)/run.log))))
 
-.PHONY: all sweep points clean
+.PHONY: all sweep refine points clean
 .DELETE_ON_ERROR:
 
-all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/coldbias.csv $(RUN)/rectify.csv $(RUN)/channel.csv
+all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/cold.csv $(RUN)/rectify.csv $(RUN)/channel.csv
 
 sweep: $(SWEEP)
 
 $(RUN)/sweep.csv: $(SWEEP) $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB)" --cx "$(CX)" $(SWEEP) > $@
 
-$(RUN)/choice.csv $(RUN)/points.mk &: $(RUN)/sweep.csv $(HERE)/tables.py
-	$(PYTHON) $(HERE)/tables.py choose --points $(RUN)/points.mk $< > $(RUN)/choice.csv
+# the best sizes of the grid run again on a finer C_X grid, then the choice is made from both
+$(RUN)/coarse.csv $(RUN)/refine.mk &: $(RUN)/sweep.csv $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py choose --refine $(RUN)/refine.mk $< > $(RUN)/coarse.csv
 
-# the design points exist once the sweep has been chosen from
+$(RUN)/refine.csv: $(REFINE) $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB)" --cx "$(CX_FINE)" $(REFINE) > $@
+
+$(RUN)/choice.csv $(RUN)/points.mk &: $(RUN)/sweep.csv $(RUN)/refine.csv $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py choose --points $(RUN)/points.mk $(RUN)/sweep.csv $(RUN)/refine.csv > $(RUN)/choice.csv
+
+# the refined sizes and the design points exist once the sweep has been chosen from
+ifneq ($(filter all points refine,$(or $(MAKECMDGOALS),all)),)
+include $(RUN)/refine.mk
+endif
 ifneq ($(filter all points,$(or $(MAKECMDGOALS),all)),)
 include $(RUN)/points.mk
 endif
+
+refine: $(REFINE)
 
 points: $(POINTS)
 
@@ -77,13 +91,19 @@ $(RUN)/sweep/%/run.log: BIAS = $(FB)
 $(RUN)/sweep/%/run.log: $(HERE)/sweep.sp $(HERE)/mixer.cir $(HERE)/tone.cir $(HERE)/probe.cir
 	$(run-sweep)
 
+$(RUN)/refine/%/run.log: BIAS = $(FB)
+$(RUN)/refine/%/run.log: CX = $(CX_FINE)
+$(RUN)/refine/%/run.log: $(HERE)/sweep.sp $(HERE)/mixer.cir $(HERE)/tone.cir $(HERE)/probe.cir
+	$(run-sweep)
+
 # more forward bias at an open cold corner, for the chosen device size only
 $(RUN)/coldbias/%/run.log: BIAS = $(FB_COLD)
+$(RUN)/coldbias/%/run.log: CX = $(CX_ALL)
 $(RUN)/coldbias/%/run.log: $(HERE)/sweep.sp $(HERE)/mixer.cir $(HERE)/tone.cir $(HERE)/probe.cir
 	$(run-sweep)
 
 $(RUN)/coldbias.csv: $(COLDBIAS) $(HERE)/tables.py
-	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB_COLD)" --cx "$(CX)" $(COLDBIAS) > $@
+	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB_COLD)" --cx "$(CX_ALL)" $(COLDBIAS) > $@
 
 # one design point at one corner: L Wn Wp fb C_X Vgs_n Vsg_p VCM
 $(RUN)/point/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(HERE)/probe.cir $(RUN)/points.mk
@@ -111,6 +131,9 @@ $(RUN)/rectify/run.log $(RUN)/channel/run.log:
 	@sed "s#@HERE@#$(STUDY)#" $< > $(@D)/run.sp
 	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
 	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+
+$(RUN)/cold.csv: $(RUN)/sweep.csv $(RUN)/refine.csv $(RUN)/coldbias.csv $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py cold --bias $(RUN)/coldbias.csv $(RUN)/sweep.csv $(RUN)/refine.csv > $@
 
 $(RUN)/rectify.csv: $(RUN)/rectify/run.log $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py rectify $< > $@

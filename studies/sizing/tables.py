@@ -2,9 +2,10 @@
 
   tables.py sweep --fb "0 0.1 0.2" --cx "0.25p 1p" LOG...   one CSV row per grid point
   tables.py point LOG...                                     figures of the design points
-  tables.py choose SWEEP_CSV                                 the chosen point and its rivals
+  tables.py choose SWEEP_CSV...                              the chosen point and its rivals
   tables.py rectify LOG                                      one device's rectification against the law
   tables.py channel LOG                                      channel noise at Vds = 0 against 4kT g
+  tables.py cold SWEEP_CSV... --bias COLDBIAS_CSV           three attempts at every open cold corner
 """
 
 import argparse
@@ -141,6 +142,16 @@ def sweep_rows(paths, fbs, cxs):
     return rows
 
 
+def well_currents(record):
+    """Well currents of the eight devices of each type, in nA. The X-node probe's two devices
+    sit on the same well lines, so the sources carry 9/8 of the mixer's share. Both lines are
+    counted against the bias row, which overstates it where the chain passes the p-well's
+    current on to the n-well. The rest returns through VCM (positive: VCM must sink it)."""
+    p_well = abs(record["ipw"]) * 8 / 9
+    n_well = abs(record["inw"]) * 8 / 9
+    return {"iwell_na": (p_well + n_well) * 1e9, "vcm_load_na": (p_well - n_well) * 1e9}
+
+
 def grid_row(found, conv):
     low, high = found[TARGETS[0]], found[TARGETS[1]]
     corner = low["corner"]
@@ -160,7 +171,7 @@ def grid_row(found, conv):
         "margin": vdd - 2 * RAIL_MARGIN - (vgs_n + vsg_p),
         "vcm_low": vsg_p + RAIL_MARGIN, "vcm_high": vdd - RAIL_MARGIN - vgs_n,
         "cin_pf": low["cin"] * 1e12, "ked": conv["ked"], "drift": conv["drift"],
-        "iwell_na": (abs(low["ipw"]) + abs(low["inw"])) * 1e9, "ivcm_na": low["ivcm"] * 1e9,
+        **well_currents(low),
         "nn": low["nn"], "np": low["np"], "cnode_ff": low["cnode"] * 1e15,
         "r37_kohm": 1e-3 / low["g"],
         "rin37_hand": hand.rin(1 / low["g"], STAGES, low["cx"], low["cnode"]),
@@ -229,7 +240,7 @@ def point_rows(paths):
             "settle_pct": 100 * abs(conv[10e-3]["vb"] / conv[10e-3]["va"] - 1),
             "bw_khz": bw / 1e3,
             "h100k": gains[0][1],
-            "iwell_na": (abs(base["ipw"]) + abs(base["inw"])) * 1e9, "ivcm_na": base["ivcm"] * 1e9,
+            **well_currents(base),
             "vgs_n": setup["vgs_n"], "vsg_p": setup["vsg_p"], "sum": setup["vgs_n"] + setup["vsg_p"],
             "margin": vdd - 2 * RAIL_MARGIN - setup["vgs_n"] - setup["vsg_p"],
             "noise_nv": noise0 * 1e9,
@@ -464,12 +475,51 @@ def channel_rows(path):
              "ratio": r["rnoise"] / r["rds"]} for r in records]
 
 
+def refine_text(ranked, sizes=3):
+    """The best device sizes of the coarse grid, to be run again on a finer C_X grid."""
+    lines = ["# device sizes to refine in C_X, written by tables.py choose"]
+    seen = []
+    for key, _ in ranked:
+        if key[:3] not in seen:
+            seen.append(key[:3])
+        if len(seen) == sizes:
+            break
+    for l, wn, wp in seen:
+        for corner in hand.CORNERS:
+            lines.append(f"REFINE += $(RUN)/refine/{corner}/l{l:g}_n{wn:g}_p{wp:g}/run.log")
+    return "\n".join(lines) + "\n"
+
+
+def cold_rows(rows, bias_rows):
+    ranked, _, _ = choose(rows)
+    chosen_key, chosen = ranked[0]
+    vcm = sum(chosen["vcm"]) / 2
+    out = []
+    for corner, entry in chosen["corners"].items():
+        if entry["closed"]:
+            continue
+        trials = [("chosen point", chosen_key, entry["row"])] + attempts(rows, ranked, corner)
+        more = [row for row in bias_rows if candidate_key(row) == chosen_key and row["corner"] == corner
+                and row["converged"] == 1 and row["iwell_na"] <= well_allowance(corner)]
+        if not more:
+            raise TableError(f"no forward-bias run at {corner} for the chosen size")
+        trials.append(("more forward body bias at cold", chosen_key, max(more, key=lambda row: row["margin"])))
+        for name, key, row in trials:
+            out.append({"corner": corner, "attempt": name, "l": key[0], "wn": key[1], "wp": key[2],
+                        "cx_pf": key[3], "fb": row["fb"], "sum": row["sum"], "margin": row["margin"],
+                        "rin_clamped_kohm": clamped_rin(row, vcm), "cin_pf": row["cin_pf"],
+                        "ked": row["ked"], "iwell_na": row["iwell_na"]})
+    return out
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify", "channel"])
+    parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify", "channel", "cold"])
     parser.add_argument("--fb", default="")
     parser.add_argument("--cx", default="")
     parser.add_argument("--points", help="choose: write the design points as a make fragment")
+    parser.add_argument("--bias", help="cold: the forward-bias runs at the open cold corners")
+    parser.add_argument("--refine", help="choose: write the sizes to refine in C_X as a make fragment")
     parser.add_argument("logs", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -479,6 +529,10 @@ def main(argv):
             if not fbs or not cxs:
                 raise TableError("--fb and --cx must name the grid")
             rows = sweep_rows(args.logs, fbs, cxs)
+        elif args.mode == "cold":
+            if not args.bias:
+                raise TableError("cold needs --bias")
+            rows = cold_rows([row for path in args.logs for row in read_sweep(path)], read_sweep(args.bias))
         elif args.mode == "channel":
             rows = channel_rows(args.logs[0])
         elif args.mode == "rectify":
@@ -486,12 +540,14 @@ def main(argv):
         elif args.mode == "point":
             rows = point_rows(args.logs)
         else:
-            ranked, assessed, dropped = choose(read_sweep(args.logs[0]))
+            ranked, assessed, dropped = choose([row for path in args.logs for row in read_sweep(path)])
             rows = choice_rows(ranked)
             print(f"# {len(ranked)} of {len(assessed)} candidates close {', '.join(CLOSING)}; "
                   f"{dropped} unconverged rows left out", file=sys.stderr)
             if args.points:
                 pathlib.Path(args.points).write_text(points_text(design_points(ranked)))
+            if args.refine:
+                pathlib.Path(args.refine).write_text(refine_text(ranked))
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

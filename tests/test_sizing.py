@@ -254,19 +254,6 @@ def test_unconverged_rows_are_left_out():
     assert ranked[0][1]["corners"]["tt"]["row"]["fb"] == 0.1
 
 
-def test_clamped_rin():
-    (row,) = [r for r in grid() if r["corner"] == "ss_cold" and r["fb"] == 0.0]
-    row.update({"vgs_n37": 0.45, "vsg_p37": 0.3, "design_kohm": 45.0})
-    vcm = 0.2
-    # NMOS line 10 mV under 0.475 V: 0.265 V of 0.45 V; PMOS 0.19 of 0.3 V
-    vt = tables.hand.thermal_voltage(233.15)
-    loss = (math.exp(-0.185 / (1.4 * vt)) + math.exp(-0.11 / (1.8 * vt))) / 2
-    row.update({"vgs_n": 0.45, "vsg_p": 0.3})
-    assert tables.clamped_rin(row, vcm) == pytest.approx(37 / loss)
-    row.update({"vgs_n": 0.2, "vsg_p": 0.1, "vgs_n37": 0.2, "vsg_p37": 0.1})
-    assert tables.clamped_rin(row, vcm) == pytest.approx(45.0)
-
-
 def test_rectify_against_the_law():
     rows = tables.rectify_rows(CASES / "sizing" / "rectify.log")
     first = rows[0]
@@ -318,23 +305,86 @@ def cold_grid(key, margin, ked=50.0):
 @pytest.mark.parametrize("margins", [(-0.2, -0.1), (-0.1, -0.2)])
 def test_cold_attempts(margins):
     # the wider size ranks second on k_ed but does better at ss_cold
-    rows = cold_grid((0.35, 60.0, 45.0, 1.0), -0.3) + cold_grid((0.35, 120.0, 90.0, 1.0), -0.25, ked=45.0)
+    rows = (cold_grid((0.35, 60.0, 45.0, 1.0), -0.3) + cold_grid((0.35, 120.0, 90.0, 1.0), -0.25, ked=45.0)
+            + cold_grid((0.35, 60.0, 45.0, 1.5), -0.28, ked=44.5))
     bias = []
     for fb, margin in zip((0.3, 0.4), margins):
         for row in cold_grid((0.35, 60.0, 45.0, 1.0), margin):
             if row["corner"] == "ss_cold" and row["fb"] == 0.0:
                 bias.append(dict(row, fb=fb))
     out = tables.cold_rows(rows, bias)
-    assert [row["attempt"] for row in out] == ["chosen point", "wider devices within C_in",
-                                               "more C_X within the bandwidth row",
-                                               "more forward body bias at cold"]
+    assert [row["attempt"] for row in out] == ["chosen point", "wider devices within C_in", "more C_X",
+                                               "more forward body bias"]
     assert all(row["corner"] == "ss_cold" for row in out)
-    assert out[1]["wn"] == 120.0
+    assert (out[1]["wn"], out[1]["margin"]) == (120.0, -0.25)
+    assert (out[2]["cx_pf"], out[2]["margin"]) == (1.5, -0.28)
     assert out[3]["margin"] == -0.1
-    assert out[0]["rin_clamped_kohm"] > 45.0
+
+
+def test_attempt_points_sit_at_the_loop_limits():
+    rows = cold_grid((0.35, 60.0, 45.0, 1.0), -0.3) + cold_grid((0.35, 120.0, 90.0, 1.0), -0.25, ked=45.0)
+    ranked, _, _ = tables.choose(rows)
+    text = tables.attempt_text(rows, ranked, 0.4)
+    vcm = sum(ranked[0][1]["vcm"]) / 2
+    assert "COLDBIAS += $(RUN)/coldbias/ss_cold/l0.35_n60_p45/run.log" in text
+    line = next(line for line in text.splitlines() if line.startswith("$(RUN)/point/try-bias/ss_cold"))
+    fields = line.split("= ")[1].split()
+    assert fields[3] == "0.4"
+    assert float(fields[5]) == pytest.approx(0.475 - 0.01 - vcm, abs=1e-5)
+    assert float(fields[6]) == pytest.approx(vcm - 0.01, abs=1e-5)
+    assert "try-wide/ss_cold" in text and "try-cx" not in text
 
 
 def test_cold_attempts_need_the_bias_runs():
     rows = cold_grid((0.35, 60.0, 45.0, 1.0), -0.3)
     with pytest.raises(tables.TableError, match="forward-bias run"):
         tables.cold_rows(rows, [])
+
+
+def test_candidate_without_a_converged_corner_is_infeasible():
+    good = grid((0.35, 60.0, 45.0, 1.0))
+    stuck = grid((0.35, 30.0, 45.0, 1.0), {("ff_hot", fb): {"converged": 0.0} for fb in (0.0, 0.1, 0.2)})
+    ranked, assessed, dropped = tables.choose(good + stuck)
+    assert [key for key, _ in ranked] == [(0.35, 60.0, 45.0, 1.0)]
+    assert (len(assessed), dropped) == (2, 3)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_more_passing_corners_beat_a_larger_margin(first):
+    # both keep 10 % on every row; the first also closes ff_cold
+    four = grid((0.35, 60.0, 90.0, 1.0), {("ss_hot", 0.0): {"ked": 45.0},
+                                          **{("ss_cold", fb): {"margin": -0.2} for fb in (0.0, 0.1, 0.2)}})
+    three = grid((0.35, 30.0, 45.0, 0.5), {("ss_hot", 0.0): {"ked": 48.0},
+                                           **{(c, fb): {"margin": -0.2} for c in ("ss_cold", "ff_cold")
+                                              for fb in (0.0, 0.1, 0.2)}})
+    rows = four + three if first else three + four
+    ranked, _, _ = tables.choose(rows)
+    assert ranked[0][0] == (0.35, 60.0, 90.0, 1.0)
+    assert (ranked[0][1]["passing"], ranked[1][1]["passing"]) == (4, 3)
+
+
+def test_margin_wanted_comes_before_passing_corners():
+    thin = grid((0.35, 60.0, 90.0, 1.0), {("ss_hot", 0.0): {"ked": 43.9}})
+    wide = grid((0.35, 30.0, 45.0, 0.5), {("ss_hot", 0.0): {"ked": 44.1},
+                                          **{("ff_cold", fb): {"margin": -0.2} for fb in (0.0, 0.1, 0.2)}})
+    ranked, _, _ = tables.choose(thin + wide)
+    assert ranked[0][0] == (0.35, 30.0, 45.0, 0.5)
+
+
+@pytest.mark.parametrize("va, settled", [("0.00284200", 1), ("0.00284100", 0)])
+def test_unsettled_conversion_is_blank(tmp_path, va, settled):
+    # vb = 0.00286977, which is 1 % above va = 0.0028413
+    path = edited(tmp_path, POINT, "va=0.00286835", f"va={va}")
+    (row,) = tables.point_rows([path])
+    assert row["settled"] == settled
+    assert math.isnan(row["bw_khz"]) == (not settled)
+    assert math.isnan(row["ked"]) == (not settled)
+    assert row["rin_kohm"] == pytest.approx(36.9599)
+
+
+def test_mim_value_at_each_corner():
+    assert tables.mim_value(1e-12, "tt") == pytest.approx(1e-12)
+    # sides of sqrt(500) - 0.15 um grow by 0.245 um at 2.23 fF/um2
+    side = math.sqrt(500) - 0.15
+    assert tables.mim_value(1e-12, "ss_hot") == pytest.approx(2.23e-15 * (side + 0.245) ** 2)
+    assert tables.mim_value(1e-12, "ff_cold") < 1e-12 < tables.mim_value(1e-12, "ss_cold")

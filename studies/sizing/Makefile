@@ -34,6 +34,17 @@ CX_ALL := $(CX) $(CX_FINE)
 
 SWEEP := $(foreach c,$(CORNERS),$(foreach l,$(LENGTHS),$(foreach n,$(WN),$(foreach p,$(WP),$(RUN)/sweep/$(c)/l$(l)_n$(n)_p$(p)/run.log))))
 
+# the refined sizes and the design points exist once the sweep has been chosen from; they are
+# read before the rules, whose prerequisites they name, and refine.mk before points.mk is made
+ifneq ($(filter all points refine,$(or $(MAKECMDGOALS),all)),)
+include $(RUN)/refine.mk
+endif
+ifneq ($(filter all points,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(wildcard $(RUN)/refine.mk),)
+include $(RUN)/points.mk
+endif
+endif
+
 .PHONY: all sweep refine points clean
 .DELETE_ON_ERROR:
 
@@ -52,15 +63,9 @@ $(RUN)/refine.csv: $(REFINE) $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB)" --cx "$(CX_FINE)" $(REFINE) > $@
 
 $(RUN)/choice.csv $(RUN)/points.mk &: $(RUN)/sweep.csv $(RUN)/refine.csv $(HERE)/tables.py
-	$(PYTHON) $(HERE)/tables.py choose --points $(RUN)/points.mk $(RUN)/sweep.csv $(RUN)/refine.csv > $(RUN)/choice.csv
+	$(PYTHON) $(HERE)/tables.py choose --points $(RUN)/points.mk --cold-bias $(lastword $(FB_COLD)) \
+	    $(RUN)/sweep.csv $(RUN)/refine.csv > $(RUN)/choice.csv
 
-# the refined sizes and the design points exist once the sweep has been chosen from
-ifneq ($(filter all points refine,$(or $(MAKECMDGOALS),all)),)
-include $(RUN)/refine.mk
-endif
-ifneq ($(filter all points,$(or $(MAKECMDGOALS),all)),)
-include $(RUN)/points.mk
-endif
 
 refine: $(REFINE)
 

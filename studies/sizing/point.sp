@@ -25,6 +25,7 @@ set tfrom = $&tfrom
 set tag = "name=@NAME@ corner=@CORNER@"
 
 * conductance and slope factor of each device at its line
+reset
 dc vdrive -0.4 1.0 1m
 let gn = abs(i(vdn))/1m
 let gp = abs(i(vdp))/1m

@@ -5,7 +5,7 @@
   tables.py choose SWEEP_CSV...                              the chosen point and its rivals
   tables.py rectify LOG                                      one device's rectification against the law
   tables.py channel LOG                                      channel noise at Vds = 0 against 4kT g
-  tables.py cold SWEEP_CSV... --bias COLDBIAS_CSV           three attempts at every open cold corner
+  tables.py cold SWEEP_CSV... --bias COLDBIAS_CSV           gate budget of the attempts at open cold corners
 """
 
 import argparse
@@ -28,16 +28,24 @@ PAST_VCM = 0.100
 CLOAD = 100e-15
 MODULATION = 0.08
 TONES = 7
+# largest change of the 10 mV output between the last two half-microsecond windows
+SETTLE_MAX = 0.01
 
 # the corners that must close with margin, and the margin asked of the gate budget
 CLOSING = ("tt", "ss_hot", "ff_hot")
 GATE_MARGIN = 0.020
-# AM -3 dB over the ladder's at the first tt point (60/45 um, L 0.35 um, C_X 1 pF): 344 / 371 kHz
-BW_CALIBRATION = 0.93
+# least relative margin of k_ed, C_in and bandwidth wanted at those corners
+MARGIN_WANTED = 0.10
+# AM -3 dB over the ladder's at the chosen point, 0.894 to 0.901 over its four settled corners
+BW_CALIBRATION = 0.90
 # block current beside the wells at tt, scaled by the IREF law at each corner, against the row
 BLOCK_AT_TT = 8e-9
 IBIAS_MAX = 12e-9
 LIMITS = {"ked": 40.0, "cin_pf": 1.0, "bw_khz": 250.0}
+
+# cap_mim_m3_1 at each cap corner (parameters_cap_*.spice): F per um2, and the growth dw of
+# each side in um; the decks draw C_X with sides sqrt(C / 2 fF) - 0.15 um
+MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 WORD = re.compile(r"^(\w+)=(\S*)$")
@@ -112,6 +120,13 @@ def corner_figures(corner):
     return temp, vdd, DESIGN_RIN * hand.rin_factor(temp, res)
 
 
+def mim_value(cx, corner):
+    """C_X as the kit draws it at a corner; signoff's corners move res and cap together."""
+    area, grow = MIM[hand.CORNERS[corner][1]]
+    side = math.sqrt(cx / 2e-15) - 0.15
+    return area * (side + grow) ** 2
+
+
 def log_interpolate(x, x1, y1, x2, y2):
     """y at x, linear in ln x through (x1, y1) and (x2, y2); extrapolates."""
     t = math.log(x / x1) / math.log(x2 / x1)
@@ -160,6 +175,7 @@ def grid_row(found, conv):
     vsg_p = log_interpolate(design, low["rin"], low["vsg_p"], high["rin"], high["vsg_p"])
     # channel resistance at the design R_in, with the divider as found at 37 kOhm
     r_design = (1 / low["g"]) * design / low["rin"]
+    cx = mim_value(low["cx"], corner)
     row = {
         "corner": corner, "l": low["l"], "wn": low["wn"], "wp": low["wp"], "fb": low["fb"],
         "cx_pf": low["cx"] * 1e12,
@@ -174,10 +190,10 @@ def grid_row(found, conv):
         **well_currents(low),
         "nn": low["nn"], "np": low["np"], "cnode_ff": low["cnode"] * 1e15,
         "r37_kohm": 1e-3 / low["g"],
-        "rin37_hand": hand.rin(1 / low["g"], STAGES, low["cx"], low["cnode"]),
-        "ked_hand": hand.ked(STAGES, temp, low["nn"], low["np"], low["cx"], low["cnode"]),
-        "bw_plan_khz": hand.bandwidth(r_design, STAGES, low["cx"], low["cnode"]) / 1e3,
-        "bw_ladder_khz": hand.ladder_bandwidth(r_design, STAGES, low["cx"], low["cnode"], CLOAD) / 1e3,
+        "rin37_hand": hand.rin(1 / low["g"], STAGES, cx, low["cnode"]),
+        "ked_hand": hand.ked(STAGES, temp, low["nn"], low["np"], cx, low["cnode"]),
+        "bw_plan_khz": hand.bandwidth(r_design, STAGES, cx, low["cnode"]) / 1e3,
+        "bw_ladder_khz": hand.ladder_bandwidth(r_design, STAGES, cx, low["cnode"], CLOAD) / 1e3,
     }
     return row
 
@@ -225,19 +241,28 @@ def point_rows(paths):
             noise0, noise_plus, noise_minus = (noise[k]["density"] for k in (0.0, 1e-12, -1e-12))
         except (KeyError, IndexError) as error:
             raise TableError(f"{path}: missing figure {error}") from None
-        bw, gains = am_bandwidth(amdc, tones)
+        # a corner whose lines sit at the loop's limits is slower than the 4 us window; its
+        # conversion and bandwidth are left blank and marked unsettled, never estimated here
+        settle = abs(conv[10e-3]["vb"] / conv[10e-3]["va"] - 1)
+        settled = settle <= SETTLE_MAX
+        if settled:
+            bw, gains = am_bandwidth(amdc, tones)
+        else:
+            bw, gains = math.nan, [(0.0, math.nan)]
+            ked10 = ked20 = math.nan
         timings = read_timings(path)
         if sorted(timings) != ["am", "conv", "rf"]:
             raise TableError(f"{path}: transient times missing, found {sorted(timings)}")
         corner = setup["corner"]
         temp, vdd, design = corner_figures(corner)
         r = 1 / setup["g"]
+        cx = mim_value(setup["cx"], corner)
         row = {
             "name": setup["name"], "corner": corner, "design_kohm": design / 1e3,
             "rin_kohm": base["rin"] / 1e3, "cin_pf": base["cin"] * 1e12,
             "rin_shift_pct": 100 * max(abs(plus["rin"] / base["rin"] - 1), abs(minus["rin"] / base["rin"] - 1)),
             "ked": ked10, "ked20": ked20, "square_law": ked20 / ked10,
-            "settle_pct": 100 * abs(conv[10e-3]["vb"] / conv[10e-3]["va"] - 1),
+            "settled": int(settled), "settle_pct": 100 * settle,
             "bw_khz": bw / 1e3,
             "h100k": gains[0][1],
             **well_currents(base),
@@ -246,15 +271,22 @@ def point_rows(paths):
             "noise_nv": noise0 * 1e9,
             "noise_shift_pct": 100 * max(abs(noise_plus / noise0 - 1), abs(noise_minus / noise0 - 1)),
             "noise_ref_nv": math.sqrt(hand.noise_reference(base["rin"], STAGES, temp)) * 1e9,
-            "noise_chain_nv": math.sqrt(hand.noise_chain(r, STAGES, temp)) * 1e9,
             "cnode_ff": base["cnode"] * 1e15,
             "time_rf_s": max(timings["rf"]), "time_conv_s": max(timings["conv"]),
             "time_am_s": max(timings["am"]),
-            "rin_hand_kohm": hand.rin(r, STAGES, setup["cx"], base["cnode"]) / 1e3,
-            "ked_hand": hand.ked(STAGES, temp, setup["nn"], setup["np"], setup["cx"], base["cnode"]),
-            "bw_plan_khz": hand.bandwidth(r, STAGES, setup["cx"], base["cnode"]) / 1e3,
-            "bw_ladder_khz": hand.ladder_bandwidth(r, STAGES, setup["cx"], base["cnode"], CLOAD) / 1e3,
         }
+        # the hand figures are compared where the lines are the design's, never at the limits
+        hand_figures = {"rin_hand_kohm": math.nan, "ked_hand": math.nan, "bw_plan_khz": math.nan,
+                        "bw_ladder_khz": math.nan, "noise_chain_nv": math.nan}
+        if settled:
+            hand_figures = {
+                "rin_hand_kohm": hand.rin(r, STAGES, cx, base["cnode"]) / 1e3,
+                "ked_hand": hand.ked(STAGES, temp, setup["nn"], setup["np"], cx, base["cnode"]),
+                "bw_plan_khz": hand.bandwidth(r, STAGES, cx, base["cnode"]) / 1e3,
+                "bw_ladder_khz": hand.ladder_bandwidth(r, STAGES, cx, base["cnode"], CLOAD) / 1e3,
+                "noise_chain_nv": math.sqrt(hand.noise_chain(r, STAGES, temp)) * 1e9,
+            }
+        row.update(hand_figures)
         rows.append(row)
     return rows
 
@@ -314,7 +346,8 @@ def assess(rows_by_corner):
     for corner in hand.CORNERS:
         row, closed = pick_bias(rows_by_corner[corner], corner)
         margins = row_margins(row)
-        result["corners"][corner] = {"row": row, "closed": closed, "margins": margins}
+        passes = closed and min(margins.values()) >= 0 and min(row["vgs_n"], row["vsg_p"]) >= -PAST_VCM
+        result["corners"][corner] = {"row": row, "closed": closed, "margins": margins, "passes": passes}
         if corner in CLOSING:
             if not closed:
                 result["why"].append(f"{corner} gate budget")
@@ -331,7 +364,14 @@ def assess(rows_by_corner):
     result["feasible"] = not result["why"]
     result["score"] = min(min(result["corners"][c]["margins"].values()) for c in CLOSING)
     result["cold"] = min(result["corners"][c]["row"]["margin"] for c in hand.CORNERS if c not in CLOSING)
+    result["passing"] = sum(entry["passes"] for entry in result["corners"].values())
     return result
+
+
+def rank_key(result):
+    """Margin on every row at tt and both hot corners first, then the most corners that pass,
+    then the larger least margin, then the cold corners' gate budget."""
+    return (result["score"] >= MARGIN_WANTED, result["passing"], result["score"], result["cold"])
 
 
 def choose(rows):
@@ -339,63 +379,52 @@ def choose(rows):
     grouped = {}
     for row in usable:
         grouped.setdefault(candidate_key(row), {}).setdefault(row["corner"], []).append(row)
+    keys = {candidate_key(row) for row in rows}
     assessed = []
-    for key, by_corner in sorted(grouped.items()):
+    for key in sorted(keys):
+        by_corner = grouped.get(key, {})
         missing = [corner for corner in hand.CORNERS if corner not in by_corner]
         if missing:
-            raise TableError(f"candidate {key} has no rows at {', '.join(missing)}")
+            # every search at these corners stopped short of its target
+            assessed.append((key, {"feasible": False, "why": [f"no converged row at {', '.join(missing)}"]}))
+            continue
         assessed.append((key, assess(by_corner)))
     feasible = [item for item in assessed if item[1]["feasible"]]
     if not feasible:
         raise TableError("no candidate closes tt, ss_hot and ff_hot")
-    ranked = sorted(feasible, key=lambda item: (item[1]["score"], item[1]["cold"]), reverse=True)
+    ranked = sorted(feasible, key=lambda item: rank_key(item[1]), reverse=True)
     return ranked, assessed, len(rows) - len(usable)
 
 
-def clamped_rin(row, vcm):
-    """R_in, in kOhm, when the loops clamp the lines at a fixed VCM: each device loses
-    conductance as exp(-shortfall / (n Vt)) from the 37 kOhm point, whose divider is kept."""
-    temp, _, _ = corner_figures(row["corner"])
-    vt = hand.thermal_voltage(temp)
-    vgs_n, vsg_p = clamp_lines(row, vcm)
-    short_n = max(0.0, row["vgs_n37"] - vgs_n)
-    short_p = max(0.0, row["vsg_p37"] - vsg_p)
-    loss = (math.exp(-short_n / (row["nn"] * vt)) + math.exp(-short_p / (row["np"] * vt))) / 2
-    design_factor = row["design_kohm"] * 1e3 / row["rin37"]
-    # below the design R_in the loops hold the design value
-    return max(row["rin37"] / loss, row["rin37"] * design_factor) / 1e3
-
-
 def attempts(rows, ranked, corner):
-    """Three ways to close an open cold corner, each from the chosen candidate: wider devices
-    within C_in, more C_X within the bandwidth row, and more forward body bias (extra runs).
-    Returns (name, candidate key, row) of the best of the first two."""
-    chosen_key, chosen = ranked[0]
-    vcm = sum(chosen["vcm"]) / 2
+    """Two of the three ways to close an open cold corner, from the chosen candidate: the widest
+    devices of its length within C_in, and the next larger C_X. Each comes with its row at the
+    corner, the bias with the best gate budget, and a note where it breaks another row."""
+    chosen_key = ranked[0][0]
     by_key = {}
     for row in rows:
         if row["converged"] == 1:
             by_key.setdefault(candidate_key(row), []).append(row)
 
-    def worst(key, figure, pick):
-        return pick(row[figure] for row in by_key[key])
+    def best_at_corner(key):
+        options = [row for row in by_key[key] if row["corner"] == corner
+                   and row["iwell_na"] <= well_allowance(corner)]
+        return max(options, key=lambda row: row["margin"]) if options else None
 
-    def best_at_corner(keys):
-        options = [row for key in keys for row in by_key[key]
-                   if row["corner"] == corner and row["iwell_na"] <= well_allowance(corner)]
-        return max(options, key=lambda row: -clamped_rin(row, vcm)) if options else None
-
-    wider = [key for key in by_key if key[0] == chosen_key[0] and key[3] == chosen_key[3]
-             and key[1] >= chosen_key[1] and key[2] >= chosen_key[2]
-             and worst(key, "cin_pf", max) <= LIMITS["cin_pf"]]
-    more_cx = [key for key in by_key if key[:3] == chosen_key[:3] and key[3] >= chosen_key[3]
-               and worst(key, "bw_ladder_khz", min) * BW_CALIBRATION >= LIMITS["bw_khz"]]
     found = []
-    for name, keys in (("wider devices within C_in", wider), ("more C_X within the bandwidth row", more_cx)):
-        row = best_at_corner(keys)
-        if row is not None:
-            found.append((name, candidate_key(row), row))
-    return found
+    wider = [key for key in by_key if key[0] == chosen_key[0] and key[1] >= chosen_key[1]
+             and key[2] >= chosen_key[2] and key != chosen_key
+             and max(row["cin_pf"] for row in by_key[key]) <= LIMITS["cin_pf"]]
+    if wider:
+        key = max(wider, key=lambda key: (key[1] + key[2], -abs(key[3] - chosen_key[3])))
+        found.append(("wider devices within C_in", key, best_at_corner(key), ""))
+    larger = sorted(key for key in by_key if key[:3] == chosen_key[:3] and key[3] > chosen_key[3])
+    if larger:
+        key = larger[0]
+        bw = min(row["bw_ladder_khz"] for row in by_key[key] if row["corner"] in CLOSING) * BW_CALIBRATION
+        note = "" if bw >= LIMITS["bw_khz"] else f"bandwidth {bw:.0f} kHz at a closing corner"
+        found.append(("more C_X", key, best_at_corner(key), note))
+    return [item for item in found if item[2] is not None]
 
 
 def choice_rows(ranked):
@@ -405,7 +434,9 @@ def choice_rows(ranked):
             row = entry["row"]
             rows.append({"rank": rank, "l": key[0], "wn": key[1], "wp": key[2], "cx_pf": key[3],
                          "score": result["score"], "vcm_low": result["vcm"][0], "vcm_high": result["vcm"][1],
+                         "passing": result["passing"],
                          "corner": corner, "fb": row["fb"], "closed": int(entry["closed"]),
+                         "passes": int(entry["passes"]),
                          "vgs_n": row["vgs_n"], "vsg_p": row["vsg_p"], "margin": row["margin"],
                          "ked": row["ked"], "cin_pf": row["cin_pf"],
                          "bw_khz": row["bw_ladder_khz"] * BW_CALIBRATION,
@@ -445,10 +476,31 @@ def points_text(points):
             lines.append(f"POINTS += {target}")
             lines.append(f"{target}: POINT = {key[0]:g} {key[1]:g} {key[2]:g} {row['fb']:g} "
                          f"{key[3]:g}p {vgs_n:.5f} {vsg_p:.5f} {vcm:.5f}")
-    name, key, result = points[0]
-    for corner, entry in result["corners"].items():
-        if not entry["closed"]:
-            lines.append(f"COLDBIAS += $(RUN)/coldbias/{corner}/l{key[0]:g}_n{key[1]:g}_p{key[2]:g}/run.log")
+    return "\n".join(lines) + "\n"
+
+
+def attempt_text(rows, ranked, cold_bias):
+    """Make fragment for the open cold corners of the chosen candidate: its forward-bias runs,
+    and one point run for each attempt, with the lines at the loops' limits."""
+    chosen_key, chosen = ranked[0]
+    vcm = sum(chosen["vcm"]) / 2
+    lines = ["# attempts at the open cold corners, written by tables.py choose"]
+    for corner, entry in chosen["corners"].items():
+        if entry["closed"]:
+            continue
+        size = f"l{chosen_key[0]:g}_n{chosen_key[1]:g}_p{chosen_key[2]:g}"
+        lines.append(f"COLDBIAS += $(RUN)/coldbias/{corner}/{size}/run.log")
+        tries = [("try-wide", key, row["fb"], row) for name, key, row, _ in attempts(rows, ranked, corner)
+                 if name.startswith("wider")]
+        tries += [("try-cx", key, row["fb"], row) for name, key, row, _ in attempts(rows, ranked, corner)
+                  if name == "more C_X"]
+        tries.append(("try-bias", chosen_key, cold_bias, entry["row"]))
+        for name, key, fb, row in tries:
+            vgs_n, vsg_p = clamp_lines(dict(row, vgs_n=1.0, vsg_p=1.0), vcm)
+            target = f"$(RUN)/point/{name}/{corner}/run.log"
+            lines.append(f"POINTS += {target}")
+            lines.append(f"{target}: POINT = {key[0]:g} {key[1]:g} {key[2]:g} {fb:g} "
+                         f"{key[3]:g}p {vgs_n:.5f} {vsg_p:.5f} {vcm:.5f}")
     return "\n".join(lines) + "\n"
 
 
@@ -491,24 +543,24 @@ def refine_text(ranked, sizes=3):
 
 
 def cold_rows(rows, bias_rows):
+    """Gate budget of the chosen point and of each attempt at every open cold corner."""
     ranked, _, _ = choose(rows)
     chosen_key, chosen = ranked[0]
-    vcm = sum(chosen["vcm"]) / 2
     out = []
     for corner, entry in chosen["corners"].items():
         if entry["closed"]:
             continue
-        trials = [("chosen point", chosen_key, entry["row"])] + attempts(rows, ranked, corner)
+        trials = [("chosen point", chosen_key, entry["row"], "")] + attempts(rows, ranked, corner)
         more = [row for row in bias_rows if candidate_key(row) == chosen_key and row["corner"] == corner
                 and row["converged"] == 1 and row["iwell_na"] <= well_allowance(corner)]
         if not more:
             raise TableError(f"no forward-bias run at {corner} for the chosen size")
-        trials.append(("more forward body bias at cold", chosen_key, max(more, key=lambda row: row["margin"])))
-        for name, key, row in trials:
+        trials.append(("more forward body bias", chosen_key, max(more, key=lambda row: row["margin"]), ""))
+        for name, key, row, note in trials:
             out.append({"corner": corner, "attempt": name, "l": key[0], "wn": key[1], "wp": key[2],
                         "cx_pf": key[3], "fb": row["fb"], "sum": row["sum"], "margin": row["margin"],
-                        "rin_clamped_kohm": clamped_rin(row, vcm), "cin_pf": row["cin_pf"],
-                        "ked": row["ked"], "iwell_na": row["iwell_na"]})
+                        "cin_pf": row["cin_pf"], "ked": row["ked"], "iwell_na": row["iwell_na"],
+                        "note": note})
     return out
 
 
@@ -519,6 +571,7 @@ def main(argv):
     parser.add_argument("--cx", default="")
     parser.add_argument("--points", help="choose: write the design points as a make fragment")
     parser.add_argument("--bias", help="cold: the forward-bias runs at the open cold corners")
+    parser.add_argument("--cold-bias", type=float, default=0.4, help="choose: forward bias of the bias attempt")
     parser.add_argument("--refine", help="choose: write the sizes to refine in C_X as a make fragment")
     parser.add_argument("logs", nargs="+")
     args = parser.parse_args(argv)
@@ -545,7 +598,9 @@ def main(argv):
             print(f"# {len(ranked)} of {len(assessed)} candidates close {', '.join(CLOSING)}; "
                   f"{dropped} unconverged rows left out", file=sys.stderr)
             if args.points:
-                pathlib.Path(args.points).write_text(points_text(design_points(ranked)))
+                everything = [row for path in args.logs for row in read_sweep(path)]
+                pathlib.Path(args.points).write_text(
+                    points_text(design_points(ranked)) + attempt_text(everything, ranked, args.cold_bias))
             if args.refine:
                 pathlib.Path(args.refine).write_text(refine_text(ranked))
     except TableError as error:

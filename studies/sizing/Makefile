@@ -34,15 +34,13 @@ CX_ALL := $(CX) $(CX_FINE)
 
 SWEEP := $(foreach c,$(CORNERS),$(foreach l,$(LENGTHS),$(foreach n,$(WN),$(foreach p,$(WP),$(RUN)/sweep/$(c)/l$(l)_n$(n)_p$(p)/run.log))))
 
-# the refined sizes and the design points exist once the sweep has been chosen from; they are
-# read before the rules, whose prerequisites they name, and refine.mk before points.mk is made
-ifneq ($(filter all points refine,$(or $(MAKECMDGOALS),all)),)
-include $(RUN)/refine.mk
-endif
+# L = 0.35 um leads at every size of the grid, so the finer C_X grid runs at that length only
+REFINE := $(foreach c,$(CORNERS),$(foreach n,$(WN),$(foreach p,$(WP),$(RUN)/refine/$(c)/l0.35_n$(n)_p$(p)/run.log)))
+
+# the design points exist once the grid has been chosen from; the fragment names prerequisites,
+# so it is read before the rules
 ifneq ($(filter all points,$(or $(MAKECMDGOALS),all)),)
-ifneq ($(wildcard $(RUN)/refine.mk),)
 include $(RUN)/points.mk
-endif
 endif
 
 .PHONY: all sweep refine points clean
@@ -54,10 +52,6 @@ sweep: $(SWEEP)
 
 $(RUN)/sweep.csv: $(SWEEP) $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB)" --cx "$(CX)" $(SWEEP) > $@
-
-# the best sizes of the grid run again on a finer C_X grid, then the choice is made from both
-$(RUN)/coarse.csv $(RUN)/refine.mk &: $(RUN)/sweep.csv $(HERE)/tables.py
-	$(PYTHON) $(HERE)/tables.py choose --refine $(RUN)/refine.mk $< > $(RUN)/coarse.csv
 
 $(RUN)/refine.csv: $(REFINE) $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py sweep --fb "$(FB)" --cx "$(CX_FINE)" $(REFINE) > $@

@@ -527,43 +527,6 @@ def channel_rows(path):
              "ratio": r["rnoise"] / r["rds"]} for r in records]
 
 
-def refine_text(ranked, sizes=3):
-    """The best device sizes of the coarse grid, to be run again on a finer C_X grid."""
-    lines = ["# device sizes to refine in C_X, written by tables.py choose"]
-    seen = []
-    for key, _ in ranked:
-        if key[:3] not in seen:
-            seen.append(key[:3])
-        if len(seen) == sizes:
-            break
-    for l, wn, wp in seen:
-        for corner in hand.CORNERS:
-            lines.append(f"REFINE += $(RUN)/refine/{corner}/l{l:g}_n{wn:g}_p{wp:g}/run.log")
-    return "\n".join(lines) + "\n"
-
-
-def cold_rows(rows, bias_rows):
-    """Gate budget of the chosen point and of each attempt at every open cold corner."""
-    ranked, _, _ = choose(rows)
-    chosen_key, chosen = ranked[0]
-    out = []
-    for corner, entry in chosen["corners"].items():
-        if entry["closed"]:
-            continue
-        trials = [("chosen point", chosen_key, entry["row"], "")] + attempts(rows, ranked, corner)
-        more = [row for row in bias_rows if candidate_key(row) == chosen_key and row["corner"] == corner
-                and row["converged"] == 1 and row["iwell_na"] <= well_allowance(corner)]
-        if not more:
-            raise TableError(f"no forward-bias run at {corner} for the chosen size")
-        trials.append(("more forward body bias", chosen_key, max(more, key=lambda row: row["margin"]), ""))
-        for name, key, row, note in trials:
-            out.append({"corner": corner, "attempt": name, "l": key[0], "wn": key[1], "wp": key[2],
-                        "cx_pf": key[3], "fb": row["fb"], "sum": row["sum"], "margin": row["margin"],
-                        "cin_pf": row["cin_pf"], "ked": row["ked"], "iwell_na": row["iwell_na"],
-                        "note": note})
-    return out
-
-
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify", "channel", "cold"])
@@ -572,7 +535,6 @@ def main(argv):
     parser.add_argument("--points", help="choose: write the design points as a make fragment")
     parser.add_argument("--bias", help="cold: the forward-bias runs at the open cold corners")
     parser.add_argument("--cold-bias", type=float, default=0.4, help="choose: forward bias of the bias attempt")
-    parser.add_argument("--refine", help="choose: write the sizes to refine in C_X as a make fragment")
     parser.add_argument("logs", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -601,8 +563,6 @@ def main(argv):
                 everything = [row for path in args.logs for row in read_sweep(path)]
                 pathlib.Path(args.points).write_text(
                     points_text(design_points(ranked)) + attempt_text(everything, ranked, args.cold_bias))
-            if args.refine:
-                pathlib.Path(args.refine).write_text(refine_text(ranked))
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

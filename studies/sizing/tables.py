@@ -527,6 +527,28 @@ def channel_rows(path):
              "ratio": r["rnoise"] / r["rds"]} for r in records]
 
 
+def cold_rows(rows, bias_rows):
+    """Gate budget of the chosen point and of each attempt at every open cold corner."""
+    ranked, _, _ = choose(rows)
+    chosen_key, chosen = ranked[0]
+    out = []
+    for corner, entry in chosen["corners"].items():
+        if entry["closed"]:
+            continue
+        trials = [("chosen point", chosen_key, entry["row"], "")] + attempts(rows, ranked, corner)
+        more = [row for row in bias_rows if candidate_key(row) == chosen_key and row["corner"] == corner
+                and row["converged"] == 1 and row["iwell_na"] <= well_allowance(corner)]
+        if not more:
+            raise TableError(f"no forward-bias run at {corner} for the chosen size")
+        trials.append(("more forward body bias", chosen_key, max(more, key=lambda row: row["margin"]), ""))
+        for name, key, row, note in trials:
+            out.append({"corner": corner, "attempt": name, "l": key[0], "wn": key[1], "wp": key[2],
+                        "cx_pf": key[3], "fb": row["fb"], "sum": row["sum"], "margin": row["margin"],
+                        "cin_pf": row["cin_pf"], "ked": row["ked"], "iwell_na": row["iwell_na"],
+                        "note": note})
+    return out
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["sweep", "point", "choose", "rectify", "channel", "cold"])

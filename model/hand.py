@@ -90,16 +90,31 @@ def divider(cx, cnode):
     return cx / (cx + cnode)
 
 
-def ked(stages, temp_k, n, n_p=None, cx=None, cnode=0.0, cg=None, cgate=0.0):
+def _share(name, value):
+    value = _positive(name, value)
+    if value > 1:
+        raise HandError(f"{name} is a share of the input swing and cannot exceed 1, got {value}")
+    return value
+
+
+def ked(stages, temp_k, n, n_p=None, cx=None, cnode=0.0, cg=None, cgate=0.0,
+        source_share=None, gate_share=None):
     """Conversion constant in 1/V: change of the DC differential output over the mean square
     of the differential input. Each device adds (2ab/n + a^2) <v_rf^2> / (2 Vt), with a the
-    source share (X-node divider) and b the gate share (C_G against the gate node)."""
+    source share (X-node divider) and b the gate share (C_G against the gate node). A share
+    measured in a simulation may be given in place of its capacitances."""
     stages = _stages(stages)
     vt = thermal_voltage(temp_k)
     n_n = _slope("n", n)
     n_p = n_n if n_p is None else _slope("n_p", n_p)
-    a = 1.0 if cx is None else divider(cx, cnode)
-    b = 1.0 if cg is None else divider(cg, cgate)
+    if source_share is not None:
+        a = _share("source_share", source_share)
+    else:
+        a = 1.0 if cx is None else divider(cx, cnode)
+    if gate_share is not None:
+        b = _share("gate_share", gate_share)
+    else:
+        b = 1.0 if cg is None else divider(cg, cgate)
     per_stage = (2 * a * b / n_n + a * a) + (2 * a * b / n_p + a * a)
     return stages * per_stage / (8 * vt)
 

@@ -36,6 +36,13 @@ def test_ked_gate_divider_lowers_only_the_cross_term():
     assert gate < full
 
 
+def test_ked_from_measured_shares():
+    # a = 0.8, b = 0.9: per stage (2ab/n + a^2) for each type
+    expected = 4 * ((2 * 0.72 / 1.4 + 0.64) + (2 * 0.72 / 1.8 + 0.64)) / (8 * VT)
+    assert hand.ked(4, ROOM, 1.4, 1.8, source_share=0.8, gate_share=0.9) == pytest.approx(expected)
+    assert hand.ked(4, ROOM, 1.4, source_share=0.8, cx=1e-12, cnode=0.0) < hand.ked(4, ROOM, 1.4)
+
+
 def test_ked_slope_factors_in_either_order():
     assert hand.ked(4, ROOM, 1.3, n_p=1.8) == pytest.approx(hand.ked(4, ROOM, 1.8, n_p=1.3))
     assert hand.ked(4, ROOM, 1.3, n_p=1.8) < hand.ked(4, ROOM, 1.3)
@@ -108,6 +115,8 @@ def test_compensated_reference_is_nearly_flat():
     lambda: hand.ked(4, ROOM, 0.9),
     lambda: hand.ked(4, ROOM, 1.4, cx=1e-12, cnode=-1e-15),
     lambda: hand.ked(4, ROOM, 1.4, cx=-1e-12),
+    lambda: hand.ked(4, ROOM, 1.4, source_share=1.2),
+    lambda: hand.ked(4, ROOM, 1.4, gate_share=0.0),
     lambda: hand.rin(148e3, 0),
     lambda: hand.rin(-1, 4),
     lambda: hand.rin(float("nan"), 4),

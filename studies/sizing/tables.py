@@ -276,17 +276,21 @@ def point_rows(paths):
             "time_am_s": max(timings["am"]),
         }
         # the hand figures are compared where the lines are the design's, never at the limits
-        hand_figures = {"rin_hand_kohm": math.nan, "ked_hand": math.nan, "bw_plan_khz": math.nan,
+        hand_figures = {"rin_hand_kohm": math.nan, "ked_hand": math.nan, "ked_swing": math.nan,
+                        "bw_plan_khz": math.nan,
                         "bw_ladder_khz": math.nan, "noise_chain_nv": math.nan}
         if settled:
             hand_figures = {
                 "rin_hand_kohm": hand.rin(r, STAGES, cx, base["cnode"]) / 1e3,
                 "ked_hand": hand.ked(STAGES, temp, setup["nn"], setup["np"], cx, base["cnode"]),
+                "ked_swing": hand.ked(STAGES, temp, setup["nn"], setup["np"],
+                                      source_share=base["share_x"], gate_share=base["share_g"]),
                 "bw_plan_khz": hand.bandwidth(r, STAGES, cx, base["cnode"]) / 1e3,
                 "bw_ladder_khz": hand.ladder_bandwidth(r, STAGES, cx, base["cnode"], CLOAD) / 1e3,
                 "noise_chain_nv": math.sqrt(hand.noise_chain(r, STAGES, temp)) * 1e9,
             }
         row.update(hand_figures)
+        row.update({"share_x": base["share_x"], "share_g": base["share_g"]})
         rows.append(row)
     return rows
 

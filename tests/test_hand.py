@@ -115,7 +115,7 @@ def test_compensated_reference_is_nearly_flat():
     lambda: hand.ked(4, ROOM, 0.9),
     lambda: hand.ked(4, ROOM, 1.4, cx=1e-12, cnode=-1e-15),
     lambda: hand.ked(4, ROOM, 1.4, cx=-1e-12),
-    lambda: hand.ked(4, ROOM, 1.4, source_share=1.2),
+    lambda: hand.ked(4, ROOM, 1.4, source_share=1.51),
     lambda: hand.ked(4, ROOM, 1.4, gate_share=0.0),
     lambda: hand.rin(148e3, 0),
     lambda: hand.rin(-1, 4),

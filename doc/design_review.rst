@@ -19,7 +19,9 @@ Findings
 
 Release 1, step 1 builds the project skeleton, the pair and guard-ring
 generators and their CI grid under ``signoff run``. Only D5, D10, D12, D14 and
-D15 are covered by it, and D5 and D10 only in part.
+D15 are covered by it, and D5 and D10 only in part. The sizing study of
+release 2, step 1 (*Self-mixer sizing*, ``doc/reports/sizing.rst``) covers D7,
+and D1, D2, D3, D6, D8, D9 and D11 in part, at study level with ideal bias.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,9 @@ D15 are covered by it, and D5 and D10 only in part.
        the sizing study alike. The noise row's report shows the same 1 pA
        injection.
      - rf bench test that R_in moves by less than 2 % with 1 pA injected in
-       either direction and is monotonic in the bias.
+       either direction and is monotonic in the bias. In part now: the
+       sizing study takes R_in from a transient tone, and 1 pA either way
+       moves it by at most 0.03 % at the chosen point.
      - Release 2, step 2 (schematic and benches)
    * - D2
      - high
@@ -55,7 +59,9 @@ D15 are covered by it, and D5 and D10 only in part.
        margins. The sizing study must close tt and both hot corners before the
        schematic is drawn.
      - Sizing study, then conv and rf at every corner at schematic level with
-       the gate lines clamped at their loop limits.
+       the gate lines clamped at their loop limits. In part now: the study
+       budgets every corner against its supply less 20 mV and closes tt,
+       ss_hot and ff_hot with 53 mV or more at one common VCM.
      - Release 2, step 1 (sizing study), then step 2
    * - D3
      - high
@@ -65,7 +71,10 @@ D15 are covered by it, and D5 and D10 only in part.
        about 80 mV per device.
      - Each well has its own bias line. Its forward bias drops to almost
        nothing at the hot corners, and its current is counted in the bias row.
-     - Bias bench at ss_hot and ff_hot on the extracted netlist.
+     - Bias bench at ss_hot and ff_hot on the extracted netlist. In part now:
+       the study holds the well current to what the ibias row leaves at each
+       corner. The chosen point has no forward bias at 85 C, and 0.2 V at
+       ss_hot draws 19 nA.
      - Release 2, step 3 (layout and extraction)
    * - D4
      - medium
@@ -104,7 +113,8 @@ D15 are covered by it, and D5 and D10 only in part.
        at L of at least 4 um. The loops, replicas and well lines get at most
        7 nA beside IREF at 27 C, scaled by 1.19 at 85 C, with leakage on top.
      - Bias and rf benches at ff_hot with the transistor-level bias, before
-       layout, printing the PMOS gate line minus VCM.
+       layout, printing the PMOS gate line minus VCM. In part now: at the
+       chosen point the study's PMOS line sits 74 mV above VCM at ff_hot.
      - Release 2, step 2 (schematic and benches)
    * - D7
      - high
@@ -116,7 +126,9 @@ D15 are covered by it, and D5 and D10 only in part.
      - The hand model and the headroom budget include the divider. C_in limits
        W to about three times 60/45 um.
      - Sizing sweep of the rf bench over W and C_X at each corner, compared
-       with the hand model.
+       with the hand model. Done: the sweep searches R_in by transient at
+       every corner, and ``model/hand.py`` gives R_in within 6 % at the chosen
+       point.
      - Release 2, step 1 (hand model and sizing study)
    * - D8
      - high
@@ -126,7 +138,9 @@ D15 are covered by it, and D5 and D10 only in part.
      - C_X becomes the lever. At 1 pF the probe gives 60.2 per V at tt and
        52.2 per V at ss_hot, with R_in 44.5 kOhm and C_in 0.50 pF. The area
        plan holds up to 16 pF of MIM.
-     - conv bench at ss_hot and ff_hot on the first extracted netlist.
+     - conv bench at ss_hot and ff_hot on the first extracted netlist. In
+       part now: the study chooses C_X = 0.875 pF, which gives 49.4 per V at
+       ss_hot and 44.3 per V at ff_hot with ideal bias and no wiring.
      - Release 2, step 3 (layout and extraction)
    * - D9
      - medium
@@ -138,6 +152,9 @@ D15 are covered by it, and D5 and D10 only in part.
        285 kHz against 785, 543 and 323 kHz from the model. Bandwidth is
        measured by AM or a two-tone beat at the worst corner.
      - Hand bandwidth against the conv bench's AM -3 dB point, within 20 %.
+       In part now: at the chosen point the study's AM figure is 396 kHz, 0.75
+       of this form's 528 kHz, which misses the 20 %. The ladder in
+       ``model/hand.py`` gives 442 kHz (0.90), and the study uses it.
      - Release 2, step 1 (hand model), compared in step 2
    * - D10
      - medium
@@ -164,7 +181,8 @@ D15 are covered by it, and D5 and D10 only in part.
        down at the hot corners (D3), and its current is counted in the bias
        row.
      - rf and conv at tt with the transistor-level bias, and the bias bench at
-       ff_hot.
+       ff_hot. In part now: the study sets forward bias per corner, 0.1 V at
+       tt, none at 85 C and 0.2 V at -40 C.
      - Release 2, step 2 (schematic and benches)
    * - D12
      - medium

@@ -39,11 +39,11 @@ REFINE := $(foreach c,$(CORNERS),$(foreach n,$(WN),$(foreach p,$(WP),$(RUN)/refi
 
 # the design points exist once the grid has been chosen from; the fragment names prerequisites,
 # so it is read before the rules
-ifneq ($(filter all points,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all points results,$(or $(MAKECMDGOALS),all)),)
 include $(RUN)/points.mk
 endif
 
-.PHONY: all sweep refine points clean
+.PHONY: all sweep refine points results clean
 .DELETE_ON_ERROR:
 
 all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/cold.csv $(RUN)/rectify.csv $(RUN)/channel.csv
@@ -68,22 +68,20 @@ points: $(POINTS)
 $(RUN)/points.csv: $(POINTS) $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py point $(POINTS) > $@
 
+# every run has its own folder, one thread and the settings signoff uses
+define run-ngspice
+	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
+	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+endef
+
 # one job per corner and device size, looping over body bias and C_X inside ngspice
 define run-sweep
 	@mkdir -p $(@D)
 	@set -- $$(echo $* | sed 's#/l# #; s#_n# #; s#_p# #'); \
-	corner=$$1; \
-	case $$corner in \
-	  tt) temp=$(TEMP_tt); vdd=$(VDD_tt);; \
-	  ss_cold) temp=$(TEMP_ss_cold); vdd=$(VDD_ss_cold);; \
-	  ss_hot) temp=$(TEMP_ss_hot); vdd=$(VDD_ss_hot);; \
-	  ff_cold) temp=$(TEMP_ff_cold); vdd=$(VDD_ff_cold);; \
-	  ff_hot) temp=$(TEMP_ff_hot); vdd=$(VDD_ff_hot);; \
-	esac; \
 	sed -e "s#@HERE@#$(STUDY)#; s#@CORNER@#$$1#g; s#@L@#$$2#g; s#@WN@#$$3#g; s#@WP@#$$4#g" \
-	    -e "s#@TEMP@#$$temp#; s#@VDD@#$$vdd#; s#@FB@#$(BIAS)#; s#@CX@#$(CX)#" $< > $(@D)/run.sp
-	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
-	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+	    -e "s#@TEMP@#$(TEMP_$(firstword $(subst /, ,$*)))#; s#@VDD@#$(VDD_$(firstword $(subst /, ,$*)))#" \
+	    -e "s#@FB@#$(BIAS)#; s#@CX@#$(CX)#" $< > $(@D)/run.sp
+	$(run-ngspice)
 endef
 
 $(RUN)/sweep/%/run.log: BIAS = $(FB)
@@ -108,19 +106,11 @@ $(RUN)/coldbias.csv: $(COLDBIAS) $(HERE)/tables.py
 $(RUN)/point/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(HERE)/probe.cir $(RUN)/points.mk
 	@mkdir -p $(@D)
 	@set -- $(POINT); test $$# -eq 8 || { echo "no design point for $*" >&2; exit 1; }; \
-	corner=$(notdir $*); \
-	case $$corner in \
-	  tt) temp=$(TEMP_tt); vdd=$(VDD_tt);; \
-	  ss_cold) temp=$(TEMP_ss_cold); vdd=$(VDD_ss_cold);; \
-	  ss_hot) temp=$(TEMP_ss_hot); vdd=$(VDD_ss_hot);; \
-	  ff_cold) temp=$(TEMP_ff_cold); vdd=$(VDD_ff_cold);; \
-	  ff_hot) temp=$(TEMP_ff_hot); vdd=$(VDD_ff_hot);; \
-	esac; \
-	sed -e "s#@HERE@#$(STUDY)#; s#@NAME@#$(patsubst %/,%,$(dir $*))#g; s#@CORNER@#$$corner#g" \
+	sed -e "s#@HERE@#$(STUDY)#; s#@NAME@#$(patsubst %/,%,$(dir $*))#g; s#@CORNER@#$(notdir $*)#g" \
 	    -e "s#@L@#$$1#g; s#@WN@#$$2#g; s#@WP@#$$3#g; s#@FB@#$$4#g; s#@CX@#$$5#g" \
-	    -e "s#@VGSN@#$$6#g; s#@VSGP@#$$7#g; s#@VCM@#$$8#g; s#@TEMP@#$$temp#g; s#@VDD@#$$vdd#g" $< > $(@D)/run.sp
-	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
-	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+	    -e "s#@VGSN@#$$6#g; s#@VSGP@#$$7#g; s#@VCM@#$$8#g" \
+	    -e "s#@TEMP@#$(TEMP_$(notdir $*))#g; s#@VDD@#$(VDD_$(notdir $*))#g" $< > $(@D)/run.sp
+	$(run-ngspice)
 
 # one device's rectification from its DC curves alone, and its channel noise
 $(RUN)/rectify/run.log: $(HERE)/rectify.sp
@@ -128,8 +118,7 @@ $(RUN)/channel/run.log: $(HERE)/channel_noise.sp
 $(RUN)/rectify/run.log $(RUN)/channel/run.log:
 	@mkdir -p $(@D)
 	@sed "s#@HERE@#$(STUDY)#" $< > $(@D)/run.sp
-	@printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/.spiceinit
-	@cd $(@D) && ngspice -b run.sp > run.out 2>&1 && grep -q '^job done' run.out && mv run.out run.log
+	$(run-ngspice)
 
 $(RUN)/cold.csv: $(RUN)/sweep.csv $(RUN)/refine.csv $(RUN)/coldbias.csv $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py cold --bias $(RUN)/coldbias.csv $(RUN)/sweep.csv $(RUN)/refine.csv > $@
@@ -139,6 +128,11 @@ $(RUN)/rectify.csv: $(RUN)/rectify/run.log $(HERE)/tables.py
 
 $(RUN)/channel.csv: $(RUN)/channel/run.log $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py channel $< > $@
+
+# the small tables that the report cites, kept beside the study
+results: $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/cold.csv $(RUN)/rectify.csv $(RUN)/channel.csv
+	mkdir -p $(HERE)/results
+	cp $^ $(HERE)/results/
 
 clean:
 	rm -rf $(RUN)

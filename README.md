@@ -94,6 +94,14 @@ signoff's LVS cannot match a cell whose schematic holds no device, so the rings 
 
 `make bench-primitives` prints the generation and DRC and LVS time of every instance on one core.
 
+## Self-mixer sizing
+
+The self-mixer is not drawn yet. Its size comes from a study over every corner of the specification, reported in `doc/reports/sizing.rst`. The chosen point has NMOS of 60 um and PMOS of 90 um at L = 0.35 um, 0.875 pF of C_X on every X node, VCM at 0.159 V, and forward body bias only at tt (0.1 V) and -40 C (0.2 V). It closes tt, ss_hot and ff_hot with at least 10 % on k_ed, C_in and bandwidth, and ff_cold too. ss_cold stays out of reach at 0.475 V and is listed in `signoff/pending`.
+
+`model/hand.py` is the hand model. It gives k_ed, R_in with the X-node divider, R_out, the bandwidth of a chain held at its middle (the plan's form and an RC ladder), the noise references, R_in,opt and the IREF law of the planned reference at every corner. `python3 model/hand.py` prints its main figures. It uses numpy only, and its tests run in `make test`.
+
+The study itself is in `studies/sizing` (ngspice decks, a Makefile and `tables.py`). It runs outside CI, about 80 minutes on six cores, and its README gives the method. Its small result tables are kept in `studies/sizing/results/`, written by `make -f studies/sizing/Makefile results`.
+
 ## Repository
 
 | Folder | Contents |
@@ -101,6 +109,7 @@ signoff's LVS cannot match a cell whose schematic holds no device, so the rings 
 | `lib/` | Magic Tcl generators, rules and drawing helpers, the grid and benchmark scripts |
 | `bench/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the locked limits and `pending` |
+| `model/` | the hand model of the self-mixer |
 | `doc/` | design review table, reports |
 | `studies/` | study decks and scripts run outside CI, each with a README naming its runs |
 | `tests/` | pytest tests, `cases/` (inputs we write), `fixtures/` (files from elsewhere) |

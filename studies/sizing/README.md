@@ -30,9 +30,26 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 | `sweep.sp` | one job: one corner and one device size, with the body-bias and C_X loops and the R_in search inside ngspice |
 | `point.sp` | one design point at one corner with given lines: rf with the injection, conv at 10 and 20 mV, AM, noise |
 | `rectify.sp` | rectification of one nfet from its DC curves alone, at four lengths |
-| `tables.py` | reads the logs and writes `sweep.csv`, `choice.csv`, `points.mk` and `points.csv` |
+| `channel_noise.sp` | drain noise of one nfet and one pfet at Vds = 0, against 1/gds |
+| `tables.py` | reads the logs and writes the tables below, the choice and the design points |
 | `Makefile` | the runs, six at once by default (`JOBS=N`) |
+| `results/` | the small tables the report cites, copied from the run folder by `make ... results` |
+
+| Table | Contents |
+|---|---|
+| `sweep.csv`, `refine.csv` | every grid point: drive for 37 and 55 kOhm and for the corner's design R_in, gate budget, VCM window, C_in, k_ed, well current, slope factors, C_node and the hand figures |
+| `choice.csv` | every candidate that closes tt, ss_hot and ff_hot, ranked, with its bias and figures at each corner |
+| `points.mk` | the design points and the cold-corner attempts, as make variables |
+| `points.csv` | the measured figures of every design point at every corner, beside the hand figures |
+| `coldbias.csv`, `cold.csv` | the forward-bias runs at an open cold corner, and the gate budget of each attempt |
+| `rectify.csv`, `channel.csv` | the two single-device checks |
+
+## Choice
+
+`tables.py choose` gives each candidate (length, widths, C_X) the least forward bias at each corner that closes the gate budget within the well current the ibias row leaves there. A candidate must then keep k_ed, C_in and the bandwidth estimate inside their limits at tt, ss_hot and ff_hot, with at least 20 mV of gate budget and a common VCM window. Candidates are ranked by whether every such row keeps 10 %, then by the number of corners that pass with the loops in range, then by the least margin. The design points are the chosen candidate and the best candidate of every other C_X and length. Their lines are those the loops would set at the chosen VCM, clamped at the loops' limits where a corner needs more.
 
 ## Running
 
-From the repository root, `make -f studies/sizing/Makefile` runs the grid (135 jobs of about 3 minutes each on one core), chooses the design point, runs the design points and writes the tables to `build/study_sizing/`. `make -f studies/sizing/Makefile sweep` runs only the grid. `PYTHON=...` points at a Python with numpy (the default is the project's `.venv`). Each ngspice run uses one thread and its own folder.
+From the repository root, `make -f studies/sizing/Makefile` runs the grid (135 jobs of about 3 minutes each on one core), the finer C_X grid at L = 0.35 um (45 jobs), chooses the design point, runs the design points and the cold-corner attempts, and writes the tables to `build/study_sizing/`. The whole study takes about 80 minutes with six runs at once. `make -f studies/sizing/Makefile sweep` runs only the grid. `PYTHON=...` points at a Python with numpy (the default is the project's `.venv`). Each ngspice run uses one thread and its own folder.
+
+The report's runs were made in this order. The first 24 grid jobs (tt, and L of 0.35 and 0.5 um with every width, and L = 0.7 um with 30 and 60 um NMOS) ran while the tone sources were still part of `mixer.cir`. The block was then moved to `tone.cir` unchanged. One of those jobs (tt, 0.35 um, 30/20 um) run again on the new files printed the same lines to the last digit, so the 24 logs were kept.

@@ -1,9 +1,5 @@
-"""Hand model of the four-stage differential self-mixer and of the IREF law that biases it.
-
-Every figure follows the energy-detecting receivers thesis (Mangal, sections 2.5, 3.3.2 and
-3.4.2) with two changes: the X node divides the RF drive between C_X and the devices, and
-the chain is held at its middle, so each output sees N/2 stages. Temperatures are in kelvin.
-"""
+"""Hand model of the self-mixer and its IREF law, after Energy-Detecting Receivers for Wake-Up
+Radio Applications, sections 2.5, 3.3.2 and 3.4.2."""
 
 import math
 import sys
@@ -143,8 +139,8 @@ def rout(r, stages):
 
 
 def bandwidth(r, stages, cx, cnode=0.0):
-    """-3 dB frequency of a chain held at its middle, so each output sees N/2 stages.
-    C_stage is both X nodes of a stage, each with C_X and its devices."""
+    """The thesis's 0.46 / (N^2 r C) for a chain held at its middle, so each output sees N/2
+    stages. C_stage is both X nodes of a stage, each with C_X and its devices."""
     r = _positive("r", r)
     stages = _stages(stages, even=True)
     cstage = 2 * (_positive("cx", cx) + _not_negative("cnode", cnode))

@@ -1,12 +1,4 @@
-"""Reads the sizing runs and writes their tables.
-
-  tables.py sweep --fb "0 0.1 0.2" --cx "0.25p 1p" LOG...   one CSV row per grid point
-  tables.py point LOG...                                     figures of the design points
-  tables.py choose SWEEP_CSV...                              the chosen point and its rivals
-  tables.py rectify LOG                                      one device's rectification against the law
-  tables.py channel LOG                                      channel noise at Vds = 0 against 4kT g
-  tables.py cold SWEEP_CSV... --bias COLDBIAS_CSV           gate budget of the attempts at open cold corners
-"""
+"""Reads the sizing runs and writes their tables."""
 
 import argparse
 import csv

@@ -9,7 +9,7 @@ wells get 0.1 V of forward bias at tt, none at 85 C and 0.2 V at -40 C. The repl
 30.0 kOhm at ff_hot.
 
 This point closes tt, ss_hot and ff_hot with at least 10 % on k_ed, C_in and bandwidth, and with
-53 mV or more of gate budget. It also closes ff_cold. ss_cold is out of reach. There the gate
+53 mV or more of gate budget. It also passes every row at ff_cold. ss_cold is out of reach. There the gate
 lines would need 0.725 V against the 0.455 V the supply allows, and R_in at the loops' limits is
 571 kOhm. The MIM total is 15 pF (eight C_X and four C_G), within the 16 pF of the area plan.
 
@@ -44,7 +44,12 @@ written by the ``tables.py`` of the commit that holds this report.
    * - rectify
      - ``rectify.sp``, one nfet at four lengths
    * - channel
-     - ``channel_noise.sp``, one nfet and one pfet at the chosen tt lines
+     - ``channel_noise.sp``, one nfet and one pfet at the lines of the first tt point
+       (60/45 um, C_X = 1 pF)
+   * - timestep
+     - ``timestep.sp``, rf and conv at the first tt point with several time steps
+   * - probe
+     - the one-transistor probe of the shared studies folder, run on to 24 us
    * - hand
      - ``python3 model/hand.py`` and the hand columns of ``tables.py``
 
@@ -144,8 +149,7 @@ estimates bandwidth as the hand ladder times 0.90, the ratio of the AM figure to
 the chosen point (0.894 to 0.901 over its four settled corners, run point). Every design point
 then has its AM figure measured. The study's README gives the details.
 
-Checks of the measurement (run point and two step runs at the first tt point, 60/45 um,
-C_X = 1 pF):
+Checks of the measurement (runs point and timestep):
 
 - 1 pA forced through the chain either way moves R_in by at most 0.002 % at every settled
   corner and 0.03 % at ss_cold, against the 2 % the bench must show. ``.noise`` moves by at most
@@ -593,8 +597,8 @@ act. It rectifies 0.92 of (2 + n) / (2 n Vt) <v^2> with the device's own n, at e
 
 The lead's one-transistor probe reported 60 % of the law at L = 0.35 um and more at longer L. That
 probe had not settled. Its source node charges through 20 pF and about 150 kOhm, and it was read
-at 3 to 4 us. Run to 24 us, the same deck reads 0.535 mV at 23 to 24 us, where it read 0.349 mV
-at 3 to 4 us. That matches run rectify's 0.535 mV. Longer channels therefore do not recover
+at 3 to 4 us. Run to 24 us (run probe), the same deck reads 0.535 mV at 23 to 24 us, where it
+reads 0.349 mV at 3 to 4 us. That matches run rectify's 0.535 mV. Longer channels therefore do not recover
 rectification at 434 MHz.
 
 Bandwidth. The plan's 0.46 is the equivalent bandwidth of the thesis's erf step response, not

@@ -46,7 +46,8 @@ endif
 .PHONY: all sweep refine points results clean
 .DELETE_ON_ERROR:
 
-all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/cold.csv $(RUN)/rectify.csv $(RUN)/channel.csv
+all: $(RUN)/sweep.csv $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/cold.csv $(RUN)/rectify.csv $(RUN)/channel.csv \
+     $(RUN)/timestep/run.log $(RUN)/probe/run.log
 
 sweep: $(SWEEP)
 
@@ -112,16 +113,26 @@ $(RUN)/point/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(H
 	    -e "s#@TEMP@#$(TEMP_$(notdir $*))#g; s#@VDD@#$(VDD_$(notdir $*))#g" $< > $(@D)/run.sp
 	$(run-ngspice)
 
-# one device's rectification from its DC curves alone, and its channel noise
+# one device's rectification from its DC curves alone, its channel noise, and the time steps
 $(RUN)/rectify/run.log: $(HERE)/rectify.sp
 $(RUN)/channel/run.log: $(HERE)/channel_noise.sp
-$(RUN)/rectify/run.log $(RUN)/channel/run.log:
+$(RUN)/timestep/run.log: $(HERE)/timestep.sp $(HERE)/mixer.cir $(HERE)/tone.cir $(HERE)/probe.cir
+$(RUN)/rectify/run.log $(RUN)/channel/run.log $(RUN)/timestep/run.log:
 	@mkdir -p $(@D)
 	@sed "s#@HERE@#$(STUDY)#" $< > $(@D)/run.sp
 	$(run-ngspice)
 
 $(RUN)/cold.csv: $(RUN)/sweep.csv $(RUN)/refine.csv $(RUN)/coldbias.csv $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py cold --bias $(RUN)/coldbias.csv $(RUN)/sweep.csv $(RUN)/refine.csv > $@
+
+# the lead's one-transistor probe, run on to 24 us; the deck is read from the shared folder
+PROBE := $(ROOT)/../shared/studies/one_transistor_probe.sp
+$(RUN)/probe/run.log: $(PROBE)
+	@mkdir -p $(@D)
+	@sed -e 's#tran 0.05n 4u 0 0.05n#tran 0.05n 24u 0 0.05n#' \
+	    -e 's#^echo DV .*#meas tran v23 avg vx from=23u to=24u\necho "probe shift_3u=$$\&v1 shift_23u=$$\&v23"\necho "job done"#' $< > $(@D)/run.sp
+	@grep -q 'tran 0.05n 24u' $(@D)/run.sp || { echo "probe deck changed: $<" >&2; exit 1; }
+	$(run-ngspice)
 
 $(RUN)/rectify.csv: $(RUN)/rectify/run.log $(HERE)/tables.py
 	$(PYTHON) $(HERE)/tables.py rectify $< > $@

@@ -31,6 +31,7 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 | `point.sp` | one design point at one corner with given lines: rf with the injection, conv at 10 and 20 mV, AM, noise |
 | `rectify.sp` | rectification of one nfet from its DC curves alone, at four lengths |
 | `channel_noise.sp` | drain noise of one nfet and one pfet at Vds = 0, against 1/gds |
+| `timestep.sp` | rf and conv at one point with several time steps |
 | `tables.py` | reads the logs and writes the tables below, the choice and the design points |
 | `Makefile` | the runs, six at once by default (`JOBS=N`) |
 | `results/` | the small tables the report cites, copied from the run folder by `make ... results` |
@@ -43,6 +44,8 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 | `points.csv` | the measured figures of every design point at every corner, beside the hand figures |
 | `coldbias.csv`, `cold.csv` | the forward-bias runs at an open cold corner, and the gate budget of each attempt |
 | `rectify.csv`, `channel.csv` | the two single-device checks |
+
+The Makefile also runs the one-transistor probe of `../shared/studies` on to 24 us, reading the deck from there and lengthening its transient with sed (`build/study_sizing/probe/run.log`).
 
 ## Choice
 

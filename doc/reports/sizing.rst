@@ -9,17 +9,17 @@ wells get 0.1 V of forward bias at tt, none at 85 C and 0.2 V at -40 C. The repl
 30.0 kOhm at ff_hot.
 
 This point closes tt, ss_hot and ff_hot with at least 10 % on k_ed, C_in and bandwidth, and with
-53 mV or more of gate budget. It also passes every row at ff_cold. ss_cold is out of reach. There the gate
-lines would need 0.725 V against the 0.455 V the supply allows, and R_in at the loops' limits is
-571 kOhm. The MIM total is 15 pF (eight C_X and four C_G), within the 16 pF of the area plan.
+53 mV or more of gate budget. It also passes every row at ff_cold. ss_cold is out of reach. There
+the gate lines would need 0.725 V against the 0.455 V the supply allows, and R_in at the loops'
+limits is 571 kOhm. The MIM total is 15 pF (eight C_X and four C_G), within the 16 pF of the area plan.
 
 Runs
 ----
 
 Every figure below names one of these runs. They were made with ngspice 45 and the kit's
 continuous models on the corner files that signoff includes. Each ngspice run used one thread,
-and six ran at once on 8 cores. The decks were those of commit c824d1a, and the tables were
-written by the ``tables.py`` of the commit that holds this report.
+and six ran at once on 8 cores. The grid and point decks were those of commit c824d1a, and the
+tables were written by the ``tables.py`` of the commit that holds this report.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +121,8 @@ reference resistor.
      - 0.810
      - 30.0
 
-A tt aim of 37 kOhm centres the corners between 25 and 55 kOhm (30.0 to 45.5 kOhm), with 17 %
-to spare at each end before mismatch. At ff_hot the law is 1.47 times its tt value. If the rest
+A tt aim of 37 kOhm centres the corners between 25 and 55 kOhm. They span 30.0 to 45.5 kOhm,
+which is 17 % under the upper limit and 20 % over the lower one before mismatch. At ff_hot the law is 1.47 times its tt value. If the rest
 of the block draws 8 nA at tt and scales with IREF, it reaches 11.8 nA at ff_hot, which leaves
 0.22 nA of the 12 nA row for the wells. The same rule leaves 4.0 nA at tt and 4.2 nA at ss_hot.
 The study holds every corner's well current to that allowance.

@@ -151,7 +151,7 @@ then has its AM figure measured. The study's README gives the details.
 
 Checks of the measurement (runs point and timestep):
 
-- 1 pA forced through the chain either way moves R_in by at most 0.002 % at every settled
+- 1 pA forced through the chain either way moves R_in by at most 0.003 % at every settled
   corner and 0.03 % at ss_cold, against the 2 % the bench must show. ``.noise`` moves by at most
   0.0005 % at settled corners.
 - R_in with a 0.05 ns step is within 0.23 % of a 0.025 ns step. A 0.1 ns step reads 1.9 % high.

@@ -67,7 +67,7 @@ def test_grid_point_not_run_fails():
 
 def test_extra_point_fails():
     with pytest.raises(tables.TableError, match="expected"):
-        tables.sweep_rows([SWEEP], FBS[:1] + [], CXS)
+        tables.sweep_rows([SWEEP], FBS[:1], CXS)
 
 
 def test_garbled_number_fails(tmp_path):
@@ -388,3 +388,14 @@ def test_mim_value_at_each_corner():
     side = math.sqrt(500) - 0.15
     assert tables.mim_value(1e-12, "ss_hot") == pytest.approx(2.23e-15 * (side + 0.245) ** 2)
     assert tables.mim_value(1e-12, "ff_cold") < 1e-12 < tables.mim_value(1e-12, "ss_cold")
+
+
+def test_design_point_listed_once():
+    # the best candidate at L = 0.5 um is also the best at C_X = 1.5 pF
+    chosen = grid((0.35, 60.0, 90.0, 1.0), {("ss_cold", fb): {"margin": -0.1} for fb in (0.0, 0.1, 0.2)})
+    other = grid((0.5, 60.0, 90.0, 1.5), {("tt", 0.0): {"ked": 45.0},
+                                          **{("ss_cold", fb): {"margin": -0.1} for fb in (0.0, 0.1, 0.2)},
+                                          **{("ff_cold", fb): {"margin": -0.1} for fb in (0.0, 0.1, 0.2)}})
+    ranked, _, _ = tables.choose(chosen + other)
+    names = [name for name, _, _ in tables.design_points(ranked)]
+    assert names == ["chosen", "cx1.5"]

@@ -441,23 +441,31 @@ def choice_rows(ranked):
 
 
 def design_points(ranked):
-    """The chosen candidate, then the best of every other C_X and every other L."""
+    """The chosen candidate, then the best of every other C_X and every other L, each once."""
     chosen_key, chosen = ranked[0]
     points = [("chosen", chosen_key, chosen)]
     for index, label in ((3, "cx"), (0, "l")):
         seen = {chosen_key[index]}
         for key, result in ranked[1:]:
-            if key[index] not in seen:
-                seen.add(key[index])
+            if key[index] in seen:
+                continue
+            seen.add(key[index])
+            if all(key != listed for _, listed, _ in points):
                 points.append((f"{label}{key[index]:g}", key, result))
     return points
 
 
+def loop_limits(corner, vcm):
+    """Most drive the loops can give each line at a fixed VCM: 10 mV inside its rail."""
+    _, _, vdd = hand.CORNERS[corner]
+    return vdd - RAIL_MARGIN - vcm, vcm - RAIL_MARGIN
+
+
 def clamp_lines(row, vcm):
     """Lines a corner gets from the loops at a fixed VCM: what it needs, within the loop's range."""
-    _, _, vdd = hand.CORNERS[row["corner"]]
-    vgs_n = max(-PAST_VCM, min(row["vgs_n"], vdd - RAIL_MARGIN - vcm))
-    vsg_p = max(-PAST_VCM, min(row["vsg_p"], vcm - RAIL_MARGIN))
+    most_n, most_p = loop_limits(row["corner"], vcm)
+    vgs_n = max(-PAST_VCM, min(row["vgs_n"], most_n))
+    vsg_p = max(-PAST_VCM, min(row["vsg_p"], most_p))
     return vgs_n, vsg_p
 
 
@@ -486,13 +494,11 @@ def attempt_text(rows, ranked, cold_bias):
             continue
         size = f"l{chosen_key[0]:g}_n{chosen_key[1]:g}_p{chosen_key[2]:g}"
         lines.append(f"COLDBIAS += $(RUN)/coldbias/{corner}/{size}/run.log")
-        tries = [("try-wide", key, row["fb"], row) for name, key, row, _ in attempts(rows, ranked, corner)
-                 if name.startswith("wider")]
-        tries += [("try-cx", key, row["fb"], row) for name, key, row, _ in attempts(rows, ranked, corner)
-                  if name == "more C_X"]
-        tries.append(("try-bias", chosen_key, cold_bias, entry["row"]))
-        for name, key, fb, row in tries:
-            vgs_n, vsg_p = clamp_lines(dict(row, vgs_n=1.0, vsg_p=1.0), vcm)
+        labels = {"wider devices within C_in": "try-wide", "more C_X": "try-cx"}
+        tries = [(labels[name], key, row["fb"]) for name, key, row, _ in attempts(rows, ranked, corner)]
+        tries.append(("try-bias", chosen_key, cold_bias))
+        vgs_n, vsg_p = loop_limits(corner, vcm)
+        for name, key, fb in tries:
             target = f"$(RUN)/point/{name}/{corner}/run.log"
             lines.append(f"POINTS += {target}")
             lines.append(f"{target}: POINT = {key[0]:g} {key[1]:g} {key[2]:g} {fb:g} "

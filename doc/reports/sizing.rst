@@ -623,30 +623,33 @@ Speed
 -----
 
 The point runs time each transient with ngspice's ``rusage trantime``, with six runs at once on
-8 cores, each on one core.
+8 cores, each on one core. The times below come from the point runs whose table is committed. An
+earlier run of the same decks, with the same figures, took up to 1.6 times as long, so the load
+of the machine moves them that much.
 
 .. list-table::
    :header-rows: 1
 
    * - Transient
      - Length, step
-     - Time, settled corners (s)
-     - Time, ss_cold (s)
+     - Time, settled runs (s)
+     - Time, unsettled runs (s)
    * - rf, 1 mV tone
      - 0.4 us, 0.05 ns
-     - 2.0 to 2.7
-     - 2.2 to 3.9
+     - 1.3 to 2.6
+     - 1.4 to 2.5
    * - conv, 10 mV tone
      - 4 us, 0.2 ns
-     - 5.6 to 15
-     - 9.6 to 15
+     - 3.7 to 9.3
+     - 6.4 to 9.7
    * - conv, AM
      - 13 us, 0.2 ns
-     - 17 to 34
-     - 23 to 38
+     - 11 to 21
+     - 13 to 26
 
-The devices are lumped here (one instance per device with m set to its fingers). The plan's
-figure for split, extracted fingers was 2.7 times the lumped time (D10).
+The unsettled runs are those at ss_cold and one rival's ff_cold, where the lines sit at the loops'
+limits. The devices are lumped here (one instance per device with m set to its fingers). The
+plan's figure for split, extracted fingers was 2.7 times the lumped time (D10).
 
 Not done
 --------

@@ -6,18 +6,18 @@ source [file join [file dirname [file normalize [info script]]] cravet.tcl]
 
 if {[lindex $argv 0] eq "keys"} {
     set generator [lindex $argv 1]
-    if {[catch {set keys [set cravet::${generator}::keys]}]} {
+    if {$generator ni $cravet::generators} {
         puts stderr "cravet: generator '$generator' is unknown"
         exit 2
     }
-    puts $keys
+    puts [set cravet::${generator}::keys]
     exit 0
 }
 
 while {[gets stdin line] >= 0} {
     set words [split [string trim $line]]
     set generator [lindex $words 0]
-    if {$generator ni {pair guardring ringtest}} {
+    if {$generator ni $cravet::generators} {
         puts "error: generator '$generator' is unknown"
         continue
     }

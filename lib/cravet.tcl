@@ -1,6 +1,9 @@
 # Loads the cravet library: rules, parameter checks, generators
+namespace eval cravet {
+    variable generators {pair guardring ringtest}
+}
 set cravet_dir [file dirname [file normalize [info script]]]
-foreach part {rules params draw pair guardring ringtest} {
+foreach part [list rules params draw {*}$cravet::generators] {
     source [file join $cravet_dir $part.tcl]
 }
 unset part

@@ -7,7 +7,7 @@
 source [file join [file dirname [file normalize [info script]]] cravet.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh lib/generate.tcl pair|guardring|ringtest CELL OUTDIR key=value ..."
+    puts stderr "usage: tclsh lib/generate.tcl [join $cravet::generators |] CELL OUTDIR key=value ..."
     exit 2
 }
 
@@ -24,8 +24,8 @@ proc ring_text {rings} {
 if {[llength $argv] < 3} usage
 lassign $argv generator cell outdir
 set words [lrange $argv 3 end]
-if {$generator ni {pair guardring ringtest}} {
-    puts stderr "cravet: generator '$generator' is unknown (pair, guardring, ringtest)"
+if {$generator ni $cravet::generators} {
+    puts stderr "cravet: generator '$generator' is unknown ([join $cravet::generators {, }])"
     exit 2
 }
 if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {

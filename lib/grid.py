@@ -14,8 +14,12 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GRIDS = {"pair": "tests/cases/grid_pair.csv", "ringtest": "tests/cases/grid_ring.csv"}
-MINIMUM = {"pair": 12, "ringtest": 4}
+GRIDS = {"pair": "tests/cases/grid_pair.csv", "mirror": "tests/cases/grid_mirror.csv",
+         "ringtest": "tests/cases/grid_ring.csv"}
+MINIMUM = {"pair": 12, "mirror": 8, "ringtest": 4}
+PREFIX = {"pair": "pair", "mirror": "mirror", "ringtest": "ring"}
+# letter of a numeric key in a cell name, where its first letter is taken (ring)
+LETTER = {"ratio": "m"}
 CHOICES = {"device", "pattern", "type"}
 PAIR_BIAS_V = 0.25
 CAP_FREQUENCY_HZ = 434e6
@@ -135,12 +139,11 @@ def holds(point, need):
 
 
 def cell_name(generator, point):
-    prefix = {"pair": "pair", "ringtest": "ring"}[generator]
     parts = []
     for key, value in point.items():
         text = value.replace(".", "p")
-        parts.append(text if key in CHOICES else f"{key[0]}{text}")
-    return "_".join([prefix] + parts)
+        parts.append(text if key in CHOICES else f"{LETTER.get(key, key[0])}{text}")
+    return "_".join([PREFIX[generator]] + parts)
 
 
 def subset():

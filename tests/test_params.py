@@ -91,9 +91,9 @@ def test_ringtest_at_the_limits_writes_every_cell(built, params):
 
 
 def test_unknown_generator_fails(tmp_path):
-    result = generate("mirror", "bad", tmp_path, PAIR)
+    result = generate("bandgap", "bad", tmp_path, PAIR)
     assert result.returncode != 0
-    assert "mirror" in result.stderr
+    assert "bandgap" in result.stderr
 
 
 def test_key_without_value_fails(tmp_path):

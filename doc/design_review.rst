@@ -192,9 +192,10 @@ and D1, D2, D3, D6, D8, D9 and D11 in part, at study level with ideal bias.
        halves k_ed (45.0 to 22.2 per V).
      - Each dummy has its gate and both diffusions on the net it shares with
        the strip (the end source net), so LVS drops it as shorted.
-     - ``tests/test_pair.py::test_dummies_share_one_net`` checks every
-       dummy's three terminals now. Later, conv at ff_hot on the extracted
-       layout.
+     - ``tests/test_pair.py::test_dummies_share_one_net`` and
+       ``tests/test_mirror.py::test_extracted_devices_follow_the_parameters``
+       check every dummy's three terminals now. Later, conv at ff_hot on the
+       extracted layout.
      - Release 1, step 1, then release 2, step 3
    * - D13
      - medium

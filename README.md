@@ -1,6 +1,6 @@
 # Cravet
 
-Cravet is a SKY130 library of parameterised analog layout primitives and, built from them, the always-on wake-up front end of a sensor node. The primitives are Magic Tcl generators: a matched pair of lvt devices on one diffusion strip and guard rings, with the mirror, the res_xhigh_po array and the MIM capacitor array to follow. Each generator draws the cell from layers and writes its SPICE netlist from the same parameters by a separate code path, so LVS compares the drawing with the intended circuit. The blocks to come are a four-stage differential self-mixer energy detector at 0.5 V and 434 MHz, and the 2 nA PTAT reference that biases it. Everything is built from source and judged by `signoff`.
+Cravet is a SKY130 library of parameterised analog layout primitives and, built from them, the always-on wake-up front end of a sensor node. The primitives are Magic Tcl generators: a matched pair and a mirror of lvt devices on one diffusion strip, guard rings, a res_xhigh_po array and a MIM capacitor array. Each generator draws the cell from layers and writes its SPICE netlist from the same parameters by a separate code path, so LVS compares the drawing with the intended circuit. The blocks to come are a four-stage differential self-mixer energy detector at 0.5 V and 434 MHz, and the 2 nA PTAT reference that biases it. Everything is built from source and judged by `signoff`.
 
 ## Set-up
 
@@ -39,6 +39,37 @@ The two halves are drawn as mirror images of each other. DA runs over the A gate
 | GA, GB | gates of A and B (met1 pads at the poly bus ends) |
 | S | common source (met1 bus) |
 | B | bulk: the ring, and for pfet the n-well |
+
+### Mirror (`lib/mirror.tcl`)
+
+A reference device R and one to four outputs O1 to O4 share one diffusion strip, one gate G, one source S and the bulk. The strip is built from units of two fingers around one drain, as in the pair. R has `fingers` fingers and each output `ratio` times as many. Every finger can be a stack of `stack` gates in series, with the diffusion between them left uncontacted, so a replica of length s L is built from the unit device of length L at the same pitch. The self-mixer's bias replicas are made this way from the mixer's own finger.
+
+In `abab` order the units are interleaved so that every device stays within one unit of its share at every point along the strip. In `abba` order half of each device is placed that way and then mirrored, so the centroid of every device lies at the middle of the strip. All active gates run down to one poly bus with a contacted pad at each end. The dummy fingers run up to bars at the ends of the strip and have their gate and both diffusions on S, as in the pair. The sources go down to the S bus under the gate bus. Each drain has its own met1 bus above the strip, the reference lowest, and every drain bus spans all drain straps, so the buses are alike. The mirror sits in a p-tap ring for nfet and an n-tap ring with its n-well for pfet. The reference is not diode-connected inside the cell. DR is joined to G at the level above, or G is driven by a loop as in the self-mixer's bias.
+
+| Parameter | Values | Notes |
+|---|---|---|
+| `device` | `nfet`, `pfet` | lvt, as in the pair |
+| `w` | 0.42 to 25 um | width of one finger; the same latch-up limit as the pair |
+| `l` | 0.35 to 20 um | length of one gate; a stack of s gates acts as one device of length s L |
+| `fingers` | 2 to 16, even | fingers of R; a multiple of 4 for `abba` |
+| `ratio` | 1 to 8 | each output has `ratio` times the fingers of R |
+| `outputs` | 1 to 4 | |
+| `stack` | 1 to 8 | gates in series in every finger |
+| `pattern` | `abab`, `abba` | interdigitated, or common centroid |
+| `dummies` | 1 to 4 | dummy fingers at each end |
+| `ring` | 0.41 to 5 um | width of the guard ring |
+
+A strip longer than 1000 um is refused, with the parameters that set its length named.
+
+| Port | Description |
+|---|---|
+| DR | drain of the reference (met1 bus) |
+| D1 to Dn | drains of the outputs (met1 buses) |
+| G | common gate (met1 pad at the left end of the gate bus) |
+| S | common source (met1 bus) |
+| B | bulk: the ring, and for pfet the n-well |
+
+Unstacked fingers are netlisted as one line per device with `m` and `mult` equal to its finger count, as in the pair. netgen does not merge devices in series, so stacked fingers are written one stack at a time, each gate with `m=1` and inner nodes of its own (for example `XO1_3_2` is the second gate of the third stack of O1, between `o1_3_1` and `o1_3_2`).
 
 ### Guard ring (`lib/guardring.tcl`)
 

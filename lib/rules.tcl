@@ -72,3 +72,17 @@ namespace eval cravet::rule {
     variable latchup_reach 15.0
     variable pair_w_max 25.0
 }
+
+# resarray
+namespace eval cravet::rule {
+    # res_xhigh_po: body in uhrpoly, heads in xpc
+    variable res_widths {0.35 0.69 1.41 2.85 5.73}
+    variable res_head 2.16          ;# xpc past the body (licon.1c + li.5)
+    variable res_space 0.21         ;# poly.2, between precision resistors
+    variable res_tap_space 0.48     ;# poly.9, precision resistor to diffusion
+    variable res_l_min 0.5
+    variable res_l_max 200
+    variable res_units_max 32
+    # Magic extracts l as the body plus 0.08 um of each head (device rsubcircuit)
+    variable res_l_extra 0.16
+}

@@ -60,3 +60,19 @@ def devices(spice):
                      for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", rest)}
             found.append((drain, gate, source, bulk, model, sizes))
     return found
+
+
+RESISTOR = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_\S+)(.*)$")
+
+
+def resistors(spice):
+    """(r0, r1, sub, model, sizes) of every kit resistor in the SPICE text."""
+    found = []
+    for line in spice.splitlines():
+        match = RESISTOR.match(line)
+        if match:
+            first, second, sub, model, rest = match.groups()
+            sizes = {key.lower(): float(value)
+                     for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", rest)}
+            found.append((first, second, sub, model, sizes))
+    return found

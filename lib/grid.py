@@ -14,9 +14,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GRIDS = {"pair": "tests/cases/grid_pair.csv", "ringtest": "tests/cases/grid_ring.csv"}
-MINIMUM = {"pair": 12, "ringtest": 4}
-CHOICES = {"device", "pattern", "type"}
+GRIDS = {"pair": "tests/cases/grid_pair.csv", "ringtest": "tests/cases/grid_ring.csv",
+         "resarray": "tests/cases/grid_resarray.csv"}
+MINIMUM = {"pair": 12, "ringtest": 4, "resarray": 6}
+CHOICES = {"device", "pattern", "type", "connect"}
 PAIR_BIAS_V = 0.25
 CAP_FREQUENCY_HZ = 434e6
 CAP_MAX_PCT = 1
@@ -135,7 +136,7 @@ def holds(point, need):
 
 
 def cell_name(generator, point):
-    prefix = {"pair": "pair", "ringtest": "ring"}[generator]
+    prefix = {"pair": "pair", "ringtest": "ring", "resarray": "res"}[generator]
     parts = []
     for key, value in point.items():
         text = value.replace(".", "p")

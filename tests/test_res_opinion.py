@@ -1,0 +1,134 @@
+import tempfile
+
+import pytest
+
+import extract
+import res_opinion
+from conftest import generate
+from res_opinion import OpinionError
+
+SERIES = {"w": "0.35", "l": "10", "units": "3", "connect": "series", "ring": "0.41"}
+HEADER = "* nominal R {unit} Ohm per unit{total} (tt, 27 C, no temperature coefficient)\n"
+
+
+@pytest.fixture(scope="module")
+def instance(tmp_path_factory):
+    """One series array: built, extracted by Magic, simulated once."""
+    out = tmp_path_factory.mktemp("opinion")
+    result = generate("resarray", "dut", out, SERIES)
+    assert result.returncode == 0, result.stderr[-2000:]
+    schematic = out / "netlist/dut.spice"
+    extracted = out / "dut_extracted.spice"
+    with tempfile.TemporaryDirectory() as work:
+        extracted.write_text(extract.extract(out / "gds/dut.gds", "dut", work))
+    cell, nominal, simulated, delta = res_opinion.opinion(schematic, extracted)
+    return {"schematic": schematic, "extracted": extracted, "cell": cell, "nominal": nominal,
+            "simulated": simulated, "delta": delta}
+
+
+def test_real_instance_agrees(instance):
+    assert instance["cell"] == "dut"
+    assert instance["nominal"] == pytest.approx(224180.3)
+    assert abs(instance["delta"]) < 0.001
+
+
+def test_real_instance_reported_just_past_the_limit_fails(instance):
+    # the same simulation against a header that ngspice misses by 5.01 %, both ways
+    for scale in (1.0501, 0.9499):
+        with pytest.raises(OpinionError, match="more than 5 %"):
+            res_opinion.judge(instance["simulated"] / scale, instance["simulated"])
+
+
+@pytest.mark.parametrize("simulated,passes", [(104.99, True), (105.01, False),
+                                              (95.01, True), (94.99, False)])
+def test_limit_is_five_percent(simulated, passes):
+    if passes:
+        res_opinion.judge(100.0, simulated)
+    else:
+        with pytest.raises(OpinionError):
+            res_opinion.judge(100.0, simulated)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "Circuit: * dut\nNo. of Data Rows : 1\n",
+    "resistance = \n",
+    "resistance = abc\n",
+    "resistance = nan\n",
+    "resistance = -224179\n",
+    "resistance = 0\n",
+    "resistance = 224179\nresistance = 224179\n",
+    "resistance = 224179 Ohm\n",
+])
+def test_missing_or_garbled_output_fails(output):
+    with pytest.raises(OpinionError):
+        res_opinion.measured(output)
+
+
+def test_ngspice_output_is_read():
+    assert res_opinion.measured("Note: x\nresistance = 2.24179e+05\n") == 224179.0
+
+
+def test_missing_ngspice_fails():
+    with pytest.raises(OpinionError, match="not found"):
+        res_opinion.simulate("* empty\n.end\n", ngspice="ngspice-nowhere")
+
+
+def test_ngspice_error_fails():
+    with pytest.raises(OpinionError, match="ngspice exited"):
+        res_opinion.simulate("* bad\nV1 a 0 1\nX1 a 0 nosuch\n.control\nop\n.endc\n.end\n")
+
+
+def test_missing_extraction_fails(instance, tmp_path):
+    with pytest.raises(OpinionError, match="no such file"):
+        res_opinion.opinion(instance["schematic"], tmp_path / "absent.spice")
+
+
+def test_extraction_of_another_cell_fails(instance, tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(instance["extracted"].read_text().replace("dut", "other"))
+    with pytest.raises(OpinionError, match="not dut"):
+        res_opinion.deck("dut", other, "A", "Z", res_opinion.kit_library())
+
+
+def test_extraction_without_the_port_fails(instance, tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(instance["extracted"].read_text().replace(" A Z B", " A Y B"))
+    with pytest.raises(OpinionError, match="no port Z"):
+        res_opinion.deck("dut", bad, "A", "Z", res_opinion.kit_library())
+
+
+SUBCKT = ".subckt dut {ports}\n.ends dut\n"
+
+
+@pytest.mark.parametrize("text,says", [
+    (SUBCKT.format(ports="A Z B"), "no '\\* nominal R"),
+    (HEADER.format(unit="100.0", total="") + SUBCKT.format(ports="A Z B"), "without a total"),
+    (HEADER.format(unit="1e3x", total="") + SUBCKT.format(ports="A1 Z1 B"), "not a number"),
+    (HEADER.format(unit="100.0", total="") + SUBCKT.format(ports="P Q B"), "neither"),
+    (HEADER.format(unit="100.0", total=""), "no .subckt"),
+])
+def test_garbled_schematic_fails(text, says):
+    with pytest.raises(OpinionError, match=says):
+        res_opinion.reported(text)
+
+
+def test_separate_array_is_judged_on_unit_one():
+    text = HEADER.format(unit="3740.8", total="") + SUBCKT.format(ports="A1 Z1 A2 Z2 B")
+    assert res_opinion.reported(text) == ("dut", 3740.8, "A1", "Z1")
+
+
+def test_series_array_is_judged_on_the_total():
+    text = HEADER.format(unit="100.0", total=", 300.0 Ohm total") + SUBCKT.format(ports="A Z B")
+    assert res_opinion.reported(text) == ("dut", 300.0, "A", "Z")
+
+
+def test_unknown_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(OpinionError, match="nokit"):
+        res_opinion.kit_library()
+
+
+def test_command_fails_on_a_missing_file(tmp_path, capsys):
+    assert res_opinion.main([str(tmp_path / "a.spice"), str(tmp_path / "b.spice")]) == 1
+    assert "no such file" in capsys.readouterr().err

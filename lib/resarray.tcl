@@ -13,11 +13,16 @@ namespace eval cravet::resarray {
     variable polycd 0.0
     variable crowding 0.0672
     variable crowding_width 0.69
+    variable body_tc [list [expr {-1.47e-3 - 5e-7 * 2000.0}] 2.7e-6]
+    variable head_tc {-4.3e-4 -1.3e-5}
+    variable tnom 25.0
+    variable temperature 27.0
 
-    # Unit resistance, l the extracted length in um; the first term is the two heads. ngspice
-    # leaves out the temperature coefficient, so this is also its figure at 27 C.
-    variable formula "R = 2 * 188.2 / (we + 1.41) + 2000 * (l - 0.0592) / we,\
-        we = w - 0.056 + 2 sw_polycd - 0.0672 * max(0.69 - w, 0), sw_polycd = 0"
+    # Unit resistance, l the extracted length in um, T in C; the first term is the two heads.
+    variable formula [join {
+        "R = 2 * 188.2 / (we + 1.41) * (1 - 4.3e-4 dT - 1.3e-5 dT^2)"
+        "  + 2000 * (l - 0.0592) / we * (1 - 2.47e-3 dT + 2.7e-6 dT^2),"
+        "we = w - 0.056 + 2 sw_polycd - 0.0672 * max(0.69 - w, 0), sw_polycd = 0, dT = T - 25"} "\n* "]
 }
 
 proc cravet::resarray::check {params} {
@@ -51,7 +56,7 @@ proc cravet::resarray::length {l} {
     return [expr {$l + $cravet::rule::res_l_extra}]
 }
 
-# nominal unit resistance at tt, by the formula above
+# nominal unit resistance at tt and 27 C, by the formula above
 proc cravet::resarray::ohms {w l} {
     variable sheet
     variable head_ohm_um
@@ -61,9 +66,18 @@ proc cravet::resarray::ohms {w l} {
     variable polycd
     variable crowding
     variable crowding_width
+    variable body_tc
+    variable head_tc
+    variable tnom
+    variable temperature
     set effective [expr {$w - $width_cut + 2 * $polycd - $crowding * max($crowding_width - $w, 0)}]
     set heads [expr {2 * $head_ohm_um / ($effective + $head_width)}]
     set body [expr {$sheet * ([length $l] - $length_cut) / $effective}]
+    set delta [expr {$temperature - $tnom}]
+    lassign $head_tc tc1 tc2
+    set heads [expr {$heads * (1 + $tc1 * $delta + $tc2 * $delta ** 2)}]
+    lassign $body_tc tc1 tc2
+    set body [expr {$body * (1 + $tc1 * $delta + $tc2 * $delta ** 2)}]
     return [expr {$heads + $body}]
 }
 
@@ -110,7 +124,7 @@ proc cravet::resarray::netlist {cell params} {
     if {[dict get $p connect] eq "series"} {
         append text ", [format %.1f [expr {$units * $unit_ohms}]] Ohm total"
     }
-    append text " (tt, 27 C, no temperature coefficient)\n"
+    append text " (tt, 27 C)\n"
     append text "* $cravet::resarray::formula\n"
     append text ".subckt $cell [join [ports $p]]\n"
     set unit 1

@@ -8,7 +8,7 @@ from conftest import generate
 from res_opinion import OpinionError
 
 SERIES = {"w": "0.35", "l": "10", "units": "3", "connect": "series", "ring": "0.41"}
-HEADER = "* nominal R {unit} Ohm per unit{total} (tt, 27 C, no temperature coefficient)\n"
+HEADER = "* nominal R {unit} Ohm per unit{total} (tt, 27 C)\n"
 
 
 @pytest.fixture(scope="module")
@@ -27,9 +27,10 @@ def instance(tmp_path_factory):
 
 
 def test_real_instance_agrees(instance):
+    # ngspice drops the body's temperature coefficient, -0.49 % at 27 C, and keeps the heads'
     assert instance["cell"] == "dut"
-    assert instance["nominal"] == pytest.approx(224180.3)
-    assert abs(instance["delta"]) < 0.001
+    assert instance["nominal"] == pytest.approx(223077.9)
+    assert instance["delta"] == pytest.approx(0.00494, abs=1e-4)
 
 
 def test_real_instance_reported_just_past_the_limit_fails(instance):

@@ -15,12 +15,12 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GRIDS = {"pair": "tests/cases/grid_pair.csv", "mirror": "tests/cases/grid_mirror.csv",
-         "ringtest": "tests/cases/grid_ring.csv"}
-MINIMUM = {"pair": 12, "mirror": 8, "ringtest": 4}
-PREFIX = {"pair": "pair", "mirror": "mirror", "ringtest": "ring"}
+         "ringtest": "tests/cases/grid_ring.csv", "resarray": "tests/cases/grid_resarray.csv"}
+MINIMUM = {"pair": 12, "mirror": 8, "ringtest": 4, "resarray": 6}
+PREFIX = {"pair": "pair", "mirror": "mirror", "ringtest": "ring", "resarray": "res"}
 # letter of a numeric key in a cell name, where its first letter is taken (ring)
 LETTER = {"ratio": "m"}
-CHOICES = {"device", "pattern", "type"}
+CHOICES = {"device", "pattern", "type", "connect"}
 PAIR_BIAS_V = 0.25
 CAP_FREQUENCY_HZ = 434e6
 CAP_MAX_PCT = 1

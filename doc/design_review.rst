@@ -208,6 +208,10 @@ and D1, D2, D3, D6, D8, D9 and D11 in part, at study level with ideal bias.
        run fed by the transistor-level reference (extended to every row by
        R2-3).
      - PTAT ratio against a hand calculation with the kit's coefficients.
+       ``doc/reports/resarray_r.rst`` narrows the finding: ngspice drops the
+       coefficients of the body only and keeps those of the two heads, and the
+       second opinion on the array's resistance is made at 27 C for that
+       reason.
      - Release 3 (PTAT reference)
    * - D14
      - medium

@@ -1,6 +1,6 @@
 # Loads the cravet library: rules, parameter checks, generators
 namespace eval cravet {
-    variable generators {pair guardring ringtest}
+    variable generators {pair guardring ringtest caparray}
 }
 set cravet_dir [file dirname [file normalize [info script]]]
 foreach part [list rules params draw {*}$cravet::generators] {

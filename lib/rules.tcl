@@ -72,3 +72,22 @@ namespace eval cravet::rule {
     variable latchup_reach 15.0
     variable pair_w_max 25.0
 }
+
+# caparray: MIM (cap_mim_m3_1) unit arrays
+namespace eval cravet::rule {
+    variable capm_width 1.0             ;# capm.1
+    variable capm_space 0.84            ;# capm.2a
+    variable capm_m3_enc 0.14           ;# capm.3
+    variable capm_mimcc_enc 0.08        ;# capm.4, mimcc inside capm (Magic adds the via3 border)
+    variable mimcc_width 0.32           ;# one via3 with its border
+    variable mimcc_m4_enc 0.005         ;# met4.3 less the via3 border
+    # capm.11: Magic flags any met3 within 1.34 um outside capm that is not the plate
+    # around it, whatever its net, so a bus keeps this distance from every capm.
+    variable capm_m3_space 1.34
+    # capm.2b: bottom plates of different capacitors 1.2 um apart; with capm.3 on both
+    # sides that is 1.48 um between their capm, the same as capm.11 from capm to met3.
+    variable capm_plate_space 1.2
+    variable mim_size_max 30.0
+    variable mim_units_max 16
+    variable mim_rows_max 8
+}

@@ -1,8 +1,6 @@
-# MIM capacitor array: square cap_mim_m3_1 units of one size, shared by two matched
-# capacitors A and B in columns ordered ABBA BAAB ..., so both have their centroid in the
-# middle of the array. A column holds units of one capacitor on one met3 bottom plate.
-# A takes its top plate up and its bottom plate down to buses across the array, B the
-# other way round, so both see the same wiring mirrored.
+# MIM capacitor array: cap_mim_m3_1 units in columns ordered ABBA BAAB ..., one capacitor
+# per column on one met3 bottom plate. A's top plate goes up and its bottom plate down to
+# buses across the array, B's the other way round.
 
 namespace eval cravet::caparray {
     variable keys {size units rows}
@@ -25,12 +23,13 @@ proc cravet::caparray::check {params} {
     set why [dict create low "the capm width (capm.1)"]
     set size [cravet::check_length $params size $cravet::rule::capm_width \
                   $cravet::rule::mim_size_max $why]
-    set units [cravet::check_count $params units 1 $cravet::rule::mim_units_max]
-    set rows [cravet::check_count $params rows 1 $cravet::rule::mim_rows_max]
-    if {$units % 2} {
-        error "cravet: parameter units: $units is odd, A and B share a centroid only with an\
+    set count [dict get $params units]
+    if {[string is integer -strict $count] && $count >= 1 && $count % 2} {
+        error "cravet: parameter units: $count is odd, A and B share a centroid only with an\
             even count of units each (columns ABBA)"
     }
+    set units [cravet::check_count $params units 2 $cravet::rule::mim_units_max]
+    set rows [cravet::check_count $params rows 1 $cravet::rule::mim_rows_max]
     if {$units % $rows || ($units / $rows) % 2} {
         error "cravet: parameter rows: $units units in $rows rows is not an even count of\
             columns per capacitor, which the ABBA column order needs"
@@ -82,8 +81,8 @@ proc cravet::caparray::order {columns} {
     return $order
 }
 
-# Geometry shared by the drawing and the tests. capm of column i, row j has its lower-left
-# corner at (i * pitch_x, j * pitch_y).
+# Geometry of the drawing. The capm of column i, row j has its lower-left corner at
+# (i * pitch_x, j * pitch_y).
 proc cravet::caparray::plan {p} {
     variable bus
     variable bus_gap
@@ -120,7 +119,7 @@ proc cravet::caparray::plan {p} {
     variable contact_share
     set grid2 [expr {2 * $cravet::rule::grid}]
     set most [expr {$size - 2 * $cravet::rule::capm_mimcc_enc}]
-    set steps [expr {round(($size - max($cravet::rule::mimcc_width, $contact_share * $size)) / $grid2)}]
+    set steps [expr {floor(($size - max($cravet::rule::mimcc_width, $contact_share * $size)) / $grid2 + 1e-6)}]
     set contact [expr {min($most, $size - $steps * $grid2)}]
     set contact_x [expr {($size - $contact) / 2}]
     return [dict create columns $columns order $order pitch_x $pitch_x pitch_y $pitch_y \
@@ -157,10 +156,10 @@ proc cravet::caparray::draw {params} {
 
         # A: top plate up, bottom plate down; B the other way
         if {$name eq "A"} {
-            cravet::rect metal4 $m1 $inset $m2 [lindex $top_m4 0]
+            cravet::rect metal4 $m1 [expr {$height - $inset}] $m2 [lindex $top_m4 0]
             cravet::rect metal3 [expr {$x1 - $enc}] [lindex $bottom_m3 1] [expr {$x2 + $enc}] [expr {-$enc}]
         } else {
-            cravet::rect metal4 $m1 [lindex $bottom_m4 1] $m2 [expr {$height - $inset}]
+            cravet::rect metal4 $m1 [lindex $bottom_m4 1] $m2 $inset
             cravet::rect metal3 [expr {$x1 - $enc}] [expr {$height + $enc}] [expr {$x2 + $enc}] [lindex $top_m3 0]
         }
         incr i

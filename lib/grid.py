@@ -14,8 +14,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GRIDS = {"pair": "tests/cases/grid_pair.csv", "ringtest": "tests/cases/grid_ring.csv"}
-MINIMUM = {"pair": 12, "ringtest": 4}
+GRIDS = {"pair": "tests/cases/grid_pair.csv", "ringtest": "tests/cases/grid_ring.csv",
+         "caparray": "tests/cases/grid_caparray.csv"}
+MINIMUM = {"pair": 12, "ringtest": 4, "caparray": 5}
 CHOICES = {"device", "pattern", "type"}
 PAIR_BIAS_V = 0.25
 CAP_FREQUENCY_HZ = 434e6
@@ -135,7 +136,7 @@ def holds(point, need):
 
 
 def cell_name(generator, point):
-    prefix = {"pair": "pair", "ringtest": "ring"}[generator]
+    prefix = {"pair": "pair", "ringtest": "ring", "caparray": "cap"}[generator]
     parts = []
     for key, value in point.items():
         text = value.replace(".", "p")

@@ -1,0 +1,193 @@
+import re
+import tempfile
+from fractions import Fraction
+
+import pytest
+
+import extract
+from conftest import CASES, generate
+
+CAP = {"size": "2.5", "units": "4", "rows": "2"}
+MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM = re.compile(rf"^X\S*\s+(\S+)\s+(\S+)\s+{MODEL}\s+(.*)$", re.MULTILINE)
+
+
+def changed(drop=None, **values):
+    params = {key: value for key, value in CAP.items() if key != drop}
+    params.update(values)
+    return params
+
+
+BAD = [
+    (changed(size="0.995"), "parameter size"),
+    (changed(size="30.005"), "parameter size"),
+    (changed(size="2.5025"), "parameter size"),
+    (changed(size="-2"), "parameter size"),
+    (changed(size="wide"), "parameter size"),
+    (changed(drop="size"), "parameter size"),
+    (changed(units="0"), "parameter units"),
+    (changed(units="-4"), "parameter units"),
+    (changed(units="2.5"), "parameter units"),
+    (changed(units="four"), "parameter units"),
+    (changed(units="1", rows="1"), "parameter units"),
+    (changed(units="3", rows="1"), "parameter units"),
+    (changed(units="18"), "parameter units"),
+    (changed(drop="units"), "parameter units"),
+    (changed(rows="0"), "parameter rows"),
+    (changed(rows="9"), "parameter rows"),
+    (changed(rows="3"), "parameter rows"),
+    (changed(units="2", rows="2"), "parameter rows"),
+    (changed(units="12", rows="4"), "parameter rows"),
+    (changed(rows="two"), "parameter rows"),
+    (changed(drop="rows"), "parameter rows"),
+    (changed(ring="1"), "parameter ring"),
+]
+
+
+@pytest.mark.parametrize("params,named", BAD, ids=[f"{case[1]}-{i}" for i, case in enumerate(BAD)])
+def test_bad_parameter_stops_and_writes_nothing(tmp_path, params, named):
+    result = generate("caparray", "bad", tmp_path, params)
+    assert result.returncode != 0
+    assert named in result.stderr
+    assert list(tmp_path.rglob("*")) == []
+
+
+@pytest.mark.parametrize("params", [
+    {"size": "1", "units": "2", "rows": "1"},
+    {"size": "30", "units": "16", "rows": "8"},
+    {"size": "1", "units": "16", "rows": "1"},
+])
+def test_values_at_the_limits_are_drawn(built, params):
+    out = built("caparray", "edge", params)
+    for path in ("mag/edge.mag", "gds/edge.gds", "netlist/edge.spice", "netlist/edge.rings"):
+        assert (out / path).is_file()
+
+
+def test_netlist_matches_hand_written(built):
+    out = built("caparray", "small", CAP)
+    assert (out / "netlist/small.spice").read_text() == (CASES / "caparray_small.spice").read_text()
+
+
+def test_ring_list_holds_no_ring(built):
+    out = built("caparray", "small", CAP)
+    lines = (out / "netlist/small.rings").read_text().splitlines()
+    assert lines == ["# type x1 y1 x2 y2 width (um, outer box)"]
+
+
+def mim_devices(spice):
+    """(top, bottom, sizes) of every MIM device in the SPICE text."""
+    return [(top, bottom, {key.lower(): float(value) for key, value in re.findall(r"(\w+)=([0-9.eE+-]+)", rest)})
+            for top, bottom, rest in MIM.findall(spice)]
+
+
+EXTRACTED = [
+    {"size": "2.5", "units": "4", "rows": "2"},
+    {"size": "1", "units": "8", "rows": "1"},
+    {"size": "7.005", "units": "6", "rows": "3"},
+]
+
+
+@pytest.mark.parametrize("params", EXTRACTED, ids=lambda p: "_".join(p.values()))
+def test_extracted_devices_match_the_schematic(built, params):
+    out = built("caparray", "dut", params)
+    with tempfile.TemporaryDirectory() as work:
+        layout = mim_devices(extract.extract(out / "gds/dut.gds", "dut", work))
+    schematic = mim_devices((out / "netlist/dut.spice").read_text())
+    units = int(params["units"])
+    size = float(params["size"])
+    assert [(top, bottom) for top, bottom, _ in schematic] == [("TA", "BA"), ("TB", "BB")]
+    assert all(sizes["m"] == units and sizes["mult"] == units for _, _, sizes in schematic)
+    assert len(layout) == 2 * units
+    for top, bottom in (("TA", "BA"), ("TB", "BB")):
+        half = [sizes for t, b, sizes in layout if (t, b) == (top, bottom)]
+        assert len(half) == units
+        assert all(sizes["w"] == pytest.approx(size) and sizes["l"] == pytest.approx(size) for sizes in half)
+
+
+# layers of the top plate side and which of them join where they touch
+TOUCHING = {frozenset({"metal4"}), frozenset({"metal4", "mimcapcontact"}),
+            frozenset({"mimcapcontact", "mimcap"}), frozenset({"mimcap"}), frozenset({"mimcapcontact"})}
+
+
+def mag_shapes(path):
+    """Rectangles by layer and the port labels of a .mag file, in its own units."""
+    rects, labels, layer = [], {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if line.startswith("<< "):
+            layer = words[1]
+        elif words[:1] == ["rect"]:
+            rects.append((layer, *map(int, words[1:5])))
+        elif words[:1] == ["rlabel"]:
+            labels[words[7]] = (words[1], *map(int, words[2:6]))
+    return rects, labels
+
+
+def touch(a, b):
+    return a[1] <= b[3] and b[1] <= a[3] and a[2] <= b[4] and b[2] <= a[4]
+
+
+def top_plates(path):
+    """Capm rectangles (mimcap and its contacts) joined to TA and to TB through met4."""
+    rects, labels = mag_shapes(path)
+    shapes = [rect for rect in rects if rect[0] in ("metal4", "mimcapcontact", "mimcap")]
+    group = list(range(len(shapes)))
+
+    def root(i):
+        while group[i] != i:
+            group[i] = group[group[i]]
+            i = group[i]
+        return i
+
+    for i, a in enumerate(shapes):
+        for j in range(i):
+            b = shapes[j]
+            if frozenset({a[0], b[0]}) in TOUCHING and touch(a, b):
+                group[root(i)] = root(j)
+    plates = {}
+    for port in ("TA", "TB"):
+        label = labels[port]
+        assert label[0] == "metal4"
+        start = next(i for i, shape in enumerate(shapes) if shape[0] == "metal4" and touch(shape, label))
+        plates[port] = [shape for i, shape in enumerate(shapes)
+                        if root(i) == root(start) and shape[0] != "metal4"]
+    capm = [shape for shape in shapes if shape[0] != "metal4"]
+    assert sorted(plates["TA"] + plates["TB"]) == sorted(capm), "a capm belongs to neither or both"
+    return plates
+
+
+def centroid(shapes):
+    area = sum((x2 - x1) * (y2 - y1) for _, x1, y1, x2, y2 in shapes)
+    x = sum(Fraction((x2 - x1) * (y2 - y1) * (x1 + x2), 2) for _, x1, y1, x2, y2 in shapes)
+    y = sum(Fraction((x2 - x1) * (y2 - y1) * (y1 + y2), 2) for _, x1, y1, x2, y2 in shapes)
+    return area, x / area, y / area
+
+
+@pytest.mark.parametrize("params", [
+    {"size": "2.5", "units": "2", "rows": "1"},
+    {"size": "2.5", "units": "4", "rows": "1"},
+    {"size": "1.005", "units": "6", "rows": "1"},
+    {"size": "3", "units": "12", "rows": "2"},
+    {"size": "2", "units": "16", "rows": "8"},
+], ids=lambda p: "_".join(p.values()))
+def test_centroids_of_a_and_b_coincide(built, params):
+    out = built("caparray", "dut", params)
+    plates = top_plates(out / "mag/dut.mag")
+    area_a, *middle_a = centroid(plates["TA"])
+    area_b, *middle_b = centroid(plates["TB"])
+    assert area_a == area_b
+    assert middle_a == middle_b
+
+
+def test_centroid_check_sees_a_shifted_unit(built):
+    # one capm of B moved by one grid step must show as a different centroid
+    out = built("caparray", "dut", CAP)
+    path = out / "mag/dut.mag"
+    plates = top_plates(path)
+    _, x1, y1, x2, y2 = plates["TB"][0]
+    text = path.read_text()
+    old = f"rect {x1} {y1} {x2} {y2}"
+    assert old in text
+    path.write_text(text.replace(old, f"rect {x1 + 1} {y1} {x2 + 1} {y2}", 1))
+    moved = top_plates(path)
+    assert centroid(moved["TA"])[1:] != centroid(moved["TB"])[1:]

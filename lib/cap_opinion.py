@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Second opinion on a capacitor array: the nominal C that the generator writes in the
+netlist header against an ngspice AC run of the extracted netlist at tt, 27 C.
+
+    python3 lib/cap_opinion.py CELL [--schematic build/netlist/CELL.spice]
+                                    [--extracted build/extracted/CELL.spice]
+
+Each capacitor's top plate is driven by a 1 V tone with every other port and the substrate
+at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B both agree within 5 %.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMIT_PCT = 5.0
+FREQUENCY_HZ = 1e6
+TEMPERATURE_C = 27
+PORTS = ("TA", "BA", "TB", "BB")
+# driven top plate of each capacitor
+DRIVEN = {"A": "TA", "B": "TB"}
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+NOMINAL = re.compile(r"^\*.*\bnominal C ([0-9.eE+-]+) fF each\b", re.MULTILINE)
+RESULT = re.compile(r"^cap_([ab])_F = (\S+)\s*$", re.MULTILINE)
+
+
+class OpinionError(Exception):
+    pass
+
+
+def read(path, what):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise OpinionError(f"{path}: no {what}")
+    return path.read_text()
+
+
+def reported_fF(schematic):
+    """The nominal C of one capacitor from the generator's netlist header."""
+    found = NOMINAL.findall(schematic)
+    if len(found) != 1:
+        raise OpinionError("the netlist header states no single 'nominal C ... fF each'")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise OpinionError(f"nominal C '{found[0]}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise OpinionError(f"nominal C {found[0]} fF is not a capacitance")
+    return value
+
+
+def subckt_ports(extracted, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", extracted, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise OpinionError(f"the extracted netlist holds no subcircuit {cell}")
+    ports = match.group(1).split()
+    if sorted(ports) != sorted(PORTS):
+        raise OpinionError(f"subcircuit {cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    return ports
+
+
+def deck_text(cell, extracted_path, ports):
+    """One copy of the cell per capacitor, its top plate driven and every other port grounded."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", "sky130A"))
+    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise OpinionError(f"no combined models at {models}")
+    lines = [f"* second opinion on the capacitance of {cell}",
+             f'.lib "{models}" tt',
+             f'.include "{pathlib.Path(extracted_path).resolve()}"',
+             f".temp {TEMPERATURE_C}"]
+    for name, port in DRIVEN.items():
+        nodes = [f"top_{name.lower()}" if p == port else "0" for p in ports]
+        lines.append(f"V{name.lower()} top_{name.lower()} 0 dc 0 ac 1")
+        lines.append(f"X{name.lower()} {' '.join(nodes)} {cell}")
+    control = [".control", f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}"]
+    for name in DRIVEN:
+        # ngspice's source current flows from + through the source, so a capacitor reads -j w C
+        control.append(f"let cap_{name.lower()} = -imag(i(v{name.lower()})) / (2 * pi * {FREQUENCY_HZ:g})")
+        control.append(f'echo "cap_{name.lower()}_F = $&cap_{name.lower()}"')
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def parse_output(text):
+    """C of A and B in fF from ngspice's output; both must be there once, finite and positive."""
+    found = {}
+    for name, value in RESULT.findall(text):
+        if name in found:
+            raise OpinionError(f"ngspice printed cap_{name} twice")
+        try:
+            farad = float(value)
+        except ValueError:
+            raise OpinionError(f"ngspice printed cap_{name} = {value}, not a number") from None
+        if not math.isfinite(farad) or farad <= 0:
+            raise OpinionError(f"ngspice printed cap_{name} = {value}, not a capacitance")
+        found[name] = farad * 1e15
+    missing = [name for name in ("a", "b") if name not in found]
+    if missing:
+        raise OpinionError(f"ngspice printed no {' or '.join('cap_' + name for name in missing)}")
+    return {"A": found["a"], "B": found["b"]}
+
+
+def run_ngspice(deck):
+    if shutil.which("ngspice") is None:
+        raise OpinionError("ngspice is not on the PATH")
+    with tempfile.TemporaryDirectory() as work:
+        pathlib.Path(work, ".spiceinit").write_text(SPICEINIT)
+        pathlib.Path(work, "run.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL, check=False)
+    if result.returncode:
+        raise OpinionError(f"ngspice exited with {result.returncode}: {result.stderr.strip()[-500:]}")
+    return result.stdout
+
+
+def compare(reported, measured, limit=LIMIT_PCT):
+    """Rows (capacitor, reported fF, ngspice fF, difference %, within limit)."""
+    rows = []
+    for name in ("A", "B"):
+        difference = 100 * (measured[name] - reported) / reported
+        rows.append((name, reported, measured[name], difference, abs(difference) <= limit))
+    return rows
+
+
+def opinion(cell, schematic_path, extracted_path):
+    reported = reported_fF(read(schematic_path, "schematic netlist"))
+    ports = subckt_ports(read(extracted_path, "extracted netlist"), cell)
+    measured = parse_output(run_ngspice(deck_text(cell, extracted_path, ports)))
+    return compare(reported, measured)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("cell")
+    parser.add_argument("--schematic")
+    parser.add_argument("--extracted")
+    args = parser.parse_args(argv)
+    schematic = args.schematic or ROOT / "build" / "netlist" / f"{args.cell}.spice"
+    extracted = args.extracted or ROOT / "build" / "extracted" / f"{args.cell}.spice"
+    try:
+        rows = opinion(args.cell, schematic, extracted)
+    except OpinionError as error:
+        print(f"cap_opinion: {args.cell}: {error}", file=sys.stderr)
+        return 1
+    print(f"{'cell':32} cap {'reported fF':>12} {'ngspice fF':>12} {'diff %':>8}")
+    for name, reported, measured, difference, good in rows:
+        verdict = "" if good else f"more than {LIMIT_PCT:g} % off"
+        print(f"{args.cell:32} {name:3} {reported:12.2f} {measured:12.2f} {difference:8.2f} {verdict}")
+    return 0 if all(row[4] for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,5 +1,5 @@
-# MIM capacitor array: cap_mim_m3_1 units in columns ordered ABBA BAAB ..., one capacitor
-# per column on one met3 bottom plate. A's top plate goes up and its bottom plate down to
+# MIM capacitor array: cap_mim_m3_1 units in common-centroid columns, one capacitor per
+# column on one met3 bottom plate. A's top plate goes up and its bottom plate down to
 # buses across the array, B's the other way round.
 
 namespace eval cravet::caparray {
@@ -71,12 +71,34 @@ proc cravet::caparray::rings {params} {
     return {}
 }
 
-# capacitor of each column, in blocks ABBA and BAAB taking turns; each block has both
-# centroids in its own middle
+# Capacitor of each column. Column k and its mirror column hold one unit of A and one of B,
+# so the array maps onto itself under a half turn that swaps A and B, wiring included.
+# A takes the left one of a pair where the pair's offset d (columns - 1 - 2k) has a +,
+# and the offsets of A and B then add up alike. Two columns each admit only ABBA, where
+# A holds both ends.
 proc cravet::caparray::order {columns} {
-    set order {}
-    for {set block 0} {$block < $columns / 4} {incr block} {
-        lappend order {*}[expr {$block % 2 ? {B A A B} : {A B B A}}]
+    set pairs [expr {$columns / 2}]
+    if {$pairs == 2} {
+        return {A B B A}
+    }
+    set signs [dict create]
+    set d 1
+    if {$pairs % 4 == 2} {
+        # 11 + 7 = 9 + 5 + 3 + 1
+        set signs [dict create 1 - 3 - 5 - 7 + 9 - 11 +]
+        set d 13
+    }
+    for {} {$d < $columns} {incr d 8} {
+        foreach step {0 2 4 6} sign {+ - - +} {
+            dict set signs [expr {$d + $step}] $sign
+        }
+    }
+    set order [lrepeat $columns {}]
+    for {set k 0} {$k < $pairs} {incr k} {
+        set left [expr {[dict get $signs [expr {$columns - 1 - 2 * $k}]] eq "+" ? "A" : "B"}]
+        set right [expr {$left eq "A" ? "B" : "A"}]
+        lset order $k $left
+        lset order end-$k $right
     }
     return $order
 }

@@ -191,3 +191,26 @@ def test_centroid_check_sees_a_shifted_unit(built):
     path.write_text(text.replace(old, f"rect {x1 + 1} {y1} {x2 + 1} {y2}", 1))
     moved = top_plates(path)
     assert centroid(moved["TA"])[1:] != centroid(moved["TB"])[1:]
+
+
+def half_turn(shapes, x_sum, y_sum):
+    return sorted((layer, x_sum - x2, y_sum - y2, x_sum - x1, y_sum - y1) for layer, x1, y1, x2, y2 in shapes)
+
+
+@pytest.mark.parametrize("params", [
+    {"size": "2.5", "units": "4", "rows": "1"},
+    {"size": "1.005", "units": "6", "rows": "1"},
+    {"size": "3", "units": "12", "rows": "2"},
+    {"size": "1", "units": "16", "rows": "1"},
+], ids=lambda p: "_".join(p.values()))
+def test_half_turn_swaps_a_and_b(built, params):
+    # from four columns per capacitor on, the drawing maps onto itself under a half turn
+    # about the middle of the array and A's top plates land on B's
+    out = built("caparray", "dut", params)
+    rects, _ = mag_shapes(out / "mag/dut.mag")
+    drawn = [rect for rect in rects if rect[0] != "checkpaint"]
+    x_sum = min(r[1] for r in drawn) + max(r[3] for r in drawn)
+    y_sum = min(r[2] for r in drawn) + max(r[4] for r in drawn)
+    assert half_turn(drawn, x_sum, y_sum) == sorted(drawn)
+    plates = top_plates(out / "mag/dut.mag")
+    assert half_turn(plates["TA"], x_sum, y_sum) == sorted(plates["TB"])

@@ -2,11 +2,11 @@
 """Second opinion on a capacitor array: the nominal C that the generator writes in the
 netlist header against an ngspice AC run of the extracted netlist at tt, 27 C.
 
-    python3 lib/cap_opinion.py CELL [--schematic build/netlist/CELL.spice]
-                                    [--extracted build/extracted/CELL.spice]
+    python3 lib/cap_opinion.py CELL ...          netlists in build/netlist and build/extracted
+    python3 lib/cap_opinion.py CELL --schematic FILE --extracted FILE
 
 Each capacitor's top plate is driven by a 1 V tone with every other port and the substrate
-at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B both agree within 5 %.
+at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B of every cell agree within 5 %.
 """
 
 import argparse
@@ -139,22 +139,29 @@ def opinion(cell, schematic_path, extracted_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("cell")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--schematic")
     parser.add_argument("--extracted")
     args = parser.parse_args(argv)
-    schematic = args.schematic or ROOT / "build" / "netlist" / f"{args.cell}.spice"
-    extracted = args.extracted or ROOT / "build" / "extracted" / f"{args.cell}.spice"
-    try:
-        rows = opinion(args.cell, schematic, extracted)
-    except OpinionError as error:
-        print(f"cap_opinion: {args.cell}: {error}", file=sys.stderr)
-        return 1
+    if len(args.cells) > 1 and (args.schematic or args.extracted):
+        parser.error("--schematic and --extracted name the files of one cell")
     print(f"{'cell':32} cap {'reported fF':>12} {'ngspice fF':>12} {'diff %':>8}")
-    for name, reported, measured, difference, good in rows:
-        verdict = "" if good else f"more than {LIMIT_PCT:g} % off"
-        print(f"{args.cell:32} {name:3} {reported:12.2f} {measured:12.2f} {difference:8.2f} {verdict}")
-    return 0 if all(row[4] for row in rows) else 1
+    status = 0
+    for cell in args.cells:
+        schematic = args.schematic or ROOT / "build" / "netlist" / f"{cell}.spice"
+        extracted = args.extracted or ROOT / "build" / "extracted" / f"{cell}.spice"
+        try:
+            rows = opinion(cell, schematic, extracted)
+        except OpinionError as error:
+            print(f"cap_opinion: {cell}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for name, reported, measured, difference, good in rows:
+            verdict = "" if good else f"more than {LIMIT_PCT:g} % off"
+            print(f"{cell:32} {name:3} {reported:12.2f} {measured:12.2f} {difference:8.2f} {verdict}")
+            if not good:
+                status = 1
+    return status
 
 
 if __name__ == "__main__":

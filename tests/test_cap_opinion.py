@@ -18,19 +18,22 @@ schematic = "{out}/netlist/{{cell}}.spice"
 """
 
 
-@pytest.fixture(scope="module")
-def instance(tmp_path_factory):
-    """The instance drawn, and its netlist extracted by signoff, in a folder of its own."""
-    out = tmp_path_factory.mktemp("opinion")
-    result = generate("caparray", CELL, out, PARAMS)
+def extracted_instance(out, cell, params):
+    """The instance drawn in out, and its netlist extracted by signoff beside it."""
+    result = generate("caparray", cell, out, params)
     assert result.returncode == 0, result.stderr[-2000:]
     config = out / "opinion.toml"
-    config.write_text(CONFIG.format(cell=CELL, out=out))
-    result = subprocess.run(["signoff", "extract", str(config), CELL], cwd=ROOT,
+    config.write_text(CONFIG.format(cell=cell, out=out))
+    result = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT,
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stdout + result.stderr
-    shutil.move(ROOT / "build" / "extracted" / f"{CELL}.spice", out / "extracted.spice")
+    shutil.move(ROOT / "build" / "extracted" / f"{cell}.spice", out / "extracted.spice")
     return out
+
+
+@pytest.fixture(scope="module")
+def instance(tmp_path_factory):
+    return extracted_instance(tmp_path_factory.mktemp("opinion"), CELL, PARAMS)
 
 
 def run(instance, schematic=None, extracted=None):
@@ -50,6 +53,14 @@ def test_real_instance_agrees(rows):
         assert measured > reported
         assert 0 < difference < 5
         assert good
+
+
+def test_smallest_instance_agrees(tmp_path):
+    # Known to fail: at 1 um the buses and the contact strip add about a third to the
+    # 5.29 fF of each capacitor; the second opinion holds from about 6 um (two units, one row).
+    out = extracted_instance(tmp_path, "opinion_small", {"size": "1", "units": "2", "rows": "1"})
+    rows = cap_opinion.opinion("opinion_small", out / "netlist/opinion_small.spice", out / "extracted.spice")
+    assert all(row[4] for row in rows), rows
 
 
 @pytest.mark.parametrize("factor,verdict", [(1.0505, 1), (1.0495, 0)])
@@ -133,3 +144,14 @@ def test_kit_missing_fails(instance, monkeypatch, capsys):
     monkeypatch.setenv("PDK", "nokit")
     assert run(instance) == 1
     assert "no combined models" in capsys.readouterr().err
+
+
+def test_every_cell_is_judged(capsys):
+    assert cap_opinion.main(["nocell_one", "nocell_two"]) == 1
+    err = capsys.readouterr().err
+    assert "nocell_one: " in err and "nocell_two: " in err
+
+
+def test_files_of_one_cell_only(instance):
+    with pytest.raises(SystemExit):
+        cap_opinion.main([CELL, CELL, "--extracted", str(instance / "extracted.spice")])

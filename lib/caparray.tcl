@@ -54,7 +54,8 @@ proc cravet::caparray::netlist {cell params} {
     dict with p {}
     set side [cravet::num $size]
     set each [cravet::num [nominal $size $units] 2]
-    set text "* $cell: $model array, A and B of $units units of $side x $side um in $rows rows,\
+    set lines [expr {$rows == 1 ? "row" : "rows"}]
+    set text "* $cell: $model array, A and B of $units units of $side x $side um in $rows $lines,\
         common centroid, written by lib/caparray.tcl\n"
     append text "* nominal C $each fF each at tt ([cravet::num $area_cap] fF/um^2 x (w + [cravet::num\
         $size_delta]) x (l + [cravet::num $size_delta]) x $units)\n"

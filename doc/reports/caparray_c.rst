@@ -1,0 +1,176 @@
+MIM capacitor array: nominal C against the extracted array
+===========================================================
+
+The capacitor array generator writes the nominal capacitance of each of its two capacitors in
+the netlist header, from the kit's model alone::
+
+    C = units x sw_cap_mim_ca x (w + sw_cap_mim_dw) x (l + sw_cap_mim_dw)
+
+with the tt values of ``parameters_cap_nom.spice``, 2 fF/um^2 and 0.15 um, and w = l = size. A
+pair of 14.65 um units reads ``* nominal C 876.16 fF each``. ``lib/cap_opinion.py`` checks that
+figure once against an independent one, an ngspice AC run of Magic's extraction of the drawn
+array, parasitic capacitance included.
+
+The comparison
+--------------
+
+The extracted netlist is the one ``signoff extract`` writes (``build/extracted/CELL.spice``). It
+holds every unit as its own ``sky130_fd_pr__cap_mim_m3_1`` and the wiring capacitors ``Cw*``
+between the four ports and the substrate, which the extraction ties to ground through 1 mOhm.
+The deck loads the combined models at tt and 27 C and places the cell twice. In one copy TA is
+driven by a 1 V AC source and BA, TB and BB are at ground, and in the other TB is driven the same
+way. One AC point at 1 MHz gives C = -Im(I) / (2 pi f) for each capacitor. The extraction has
+no wire resistance (signoff's default ``parasitics = "c"``), so the frequency does not matter.
+
+The reading is the whole capacitance of the top plate node, the MIM and every wiring capacitor on
+it, so it must sit a little above the nominal figure. Both capacitors must agree within 5 %. An
+error in the formula or the unit count (``m`` counted twice, the area without dw, a unit missing
+from one capacitor) shows as tens of percent or a factor of 2. The script fails when a figure is
+missing, garbled, not positive or printed twice, when ngspice or the kit's models cannot be
+found, or when the extracted subcircuit does not have exactly the ports TA, BA, TB and BB.
+
+Results
+-------
+
+.. list-table:: Nominal C against ngspice on the extracted array, tt, 27 C
+   :header-rows: 1
+
+   * - Instance
+     - Reported (fF)
+     - ngspice A (fF)
+     - ngspice B (fF)
+     - A (%)
+     - B (%)
+   * - cap_s1_u2_r1, smallest
+     - 5.29
+     - 7.23
+     - 7.13
+     - 36.59
+     - 34.78
+   * - cap_s1_u16_r1
+     - 42.32
+     - 56.23
+     - 56.23
+     - 32.86
+     - 32.86
+   * - cap_s1_u16_r8
+     - 42.32
+     - 48.51
+     - 47.72
+     - 14.64
+     - 12.77
+   * - cap_s5_u2_r1
+     - 106.09
+     - 112.04
+     - 111.66
+     - 5.61
+     - 5.25
+   * - cap_s6_u2_r1
+     - 151.29
+     - 158.38
+     - 157.97
+     - 4.69
+     - 4.42
+   * - cap_s10p35_u4_r2, 0.875 pF class
+     - 882.00
+     - 902.57
+     - 902.43
+     - 2.33
+     - 2.32
+   * - cap_s14p65_u2_r1, 0.875 pF class
+     - 876.16
+     - 895.86
+     - 895.83
+     - 2.25
+     - 2.25
+   * - cap_s30_u2_r1
+     - 3636.09
+     - 3690.33
+     - 3690.33
+     - 1.49
+     - 1.49
+   * - cap_s30_u16_r8, largest
+     - 29088.72
+     - 29431.90
+     - 29431.90
+     - 1.18
+     - 1.18
+
+The cell names give size (s, p for the decimal point), units per capacitor (u) and rows (r).
+From 6 um units on, every instance agrees within 5 %. The 0.875 pF class reads 2.3 % over and
+the largest array 1.2 %. Below about 6 um (two units in one row) the wiring outgrows the limit,
+and the smallest instance reads 37 % over. That is no error of the reported figure, which is the
+MIM alone. The four buses run the full width of the array, so their capacitance grows with the
+column pitch while the MIM grows with the square of the unit. At 1 um the TA bus alone adds about
+0.8 fF to a 5.29 fF capacitor, so no routing of ours can bring that instance within 5 %. It is
+kept as the failing case ``test_smallest_instance_agrees`` in ``tests/test_cap_opinion.py``.
+More rows help, because a column of units shares one stretch of bus (cap_s1_u16_r8 reads 15 %
+against 33 % for cap_s1_u16_r1, the same 16 units in one row).
+
+Where the difference comes from
+-------------------------------
+
+For cap_s14p65_u2_r1 the wiring on TA adds 19.70 fF. The two largest parts follow from the drawing
+and Magic's coefficients for met4 (84.03 aF/um^2 and 70.52 aF/um over met3, 8.42 aF/um^2 and
+36.68 aF/um over the substrate).
+
+.. list-table:: Wiring capacitance on TA, cap_s14p65_u2_r1
+   :header-rows: 1
+
+   * - To
+     - What it is
+     - Hand (fF)
+     - Extracted (fF)
+   * - BA
+     - met4 contact strip over the bottom plate, 2.94 x 14.49 um with its edges, two columns
+     - 11.77
+     - 11.76
+   * - substrate
+     - TA bus, 63.32 x 1 um, and the two met4 risers beyond the bottom plate
+     - 5.88
+     - 6.02
+   * - BB
+     - risers across the BB bus, and the TA bus beside it
+     -
+     - 1.70
+   * - TB
+     - across the array
+     -
+     - 0.22
+   * - all
+     -
+     -
+     - 19.70
+
+Most of the first row is not in the silicon. Magic counts met4 over met3 as wiring even where the
+capm lies between them, though the capm is tied to the met4 and shields the met3. This is why the
+generator contacts each unit through one strip down its middle, a fifth of its width, where the
+kit's own cell covers the whole capm with met4. A first draft with met4 over the whole unit read
+41.5 fF from TA to BA on a pair of 15 um units, 4.5 % of the nominal figure on its own, and would
+have failed the comparison on the generator's main use (its layout was not kept).
+
+A against B
+-----------
+
+From four columns per capacitor on, the array maps onto itself under a half turn that swaps A and
+B, wiring included, and the two read the same to 0.01 fF. With two columns each the only
+common-centroid order is ABBA, where A holds both end columns and sees more of the substrate at
+its outer edges. The difference is 0.41 fF (0.3 %) on 6 um units, 1.6 % on 1 um units in eight
+rows, and 0.03 fF (0.003 %) on the 0.875 pF class.
+
+Run
+---
+
+The figures come from the generator and script of commit 9d27eb1, with every instance
+built into ``build`` and named in ``build/opinion.toml``, a scratch configuration of the form
+that ``signoff help drawn`` gives (``include = "signoff/primitives.limits.toml"``, the cells
+above, ``layout = "build/gds/{cell}.gds"``, ``schematic = "build/netlist/{cell}.spice"``)::
+
+    tclsh lib/generate.tcl caparray cap_s14p65_u2_r1 build size=14.65 units=2 rows=1
+    (and so on for each instance)
+    signoff extract build/opinion.toml cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
+        cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
+    python3 lib/cap_opinion.py cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
+        cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
+
+ngspice 45 takes about 7 s per cell, most of it loading the models, on one thread.

@@ -15,9 +15,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GRIDS = {"pair": "tests/cases/grid_pair.csv", "mirror": "tests/cases/grid_mirror.csv",
-         "ringtest": "tests/cases/grid_ring.csv", "resarray": "tests/cases/grid_resarray.csv"}
-MINIMUM = {"pair": 12, "mirror": 8, "ringtest": 4, "resarray": 6}
-PREFIX = {"pair": "pair", "mirror": "mirror", "ringtest": "ring", "resarray": "res"}
+         "ringtest": "tests/cases/grid_ring.csv", "resarray": "tests/cases/grid_resarray.csv",
+         "caparray": "tests/cases/grid_caparray.csv"}
+MINIMUM = {"pair": 12, "mirror": 8, "ringtest": 4, "resarray": 6, "caparray": 5}
+PREFIX = {"pair": "pair", "mirror": "mirror", "ringtest": "ring", "resarray": "res", "caparray": "cap"}
 # letter of a numeric key in a cell name, where its first letter is taken (ring)
 LETTER = {"ratio": "m"}
 CHOICES = {"device", "pattern", "type", "connect"}

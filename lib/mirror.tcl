@@ -12,26 +12,10 @@ proc cravet::mirror::check {params} {
     variable keys
     variable strip_max
     cravet::require_keys $params $keys
-    set device [cravet::check_choice $params device {nfet pfet}]
-    set why [dict create high "because the middle of a wider finger lies more than\
-        [cravet::num $cravet::rule::latchup_reach] um from the ring's taps (LU.2, LU.3); use more fingers"]
-    set w [cravet::check_length $params w $cravet::rule::fet_w_min $cravet::rule::pair_w_max $why]
-    set l [cravet::check_length $params l $cravet::rule::lvt_l_min 20]
-    set fingers [cravet::check_count $params fingers 2 16]
-    set ratio [cravet::check_count $params ratio 1 8]
-    set outputs [cravet::check_count $params outputs 1 4]
-    set stack [cravet::check_count $params stack 1 8]
-    set pattern [cravet::check_choice $params pattern {abab abba}]
-    set dummies [cravet::check_count $params dummies 1 4]
-    set ring [cravet::check_length $params ring $cravet::rule::tap_width 5]
-    if {$fingers % 2} {
-        error "cravet: parameter fingers: $fingers is odd, a unit is two fingers around one drain"
-    }
-    if {$pattern eq "abba" && $fingers % 4} {
-        error "cravet: parameter fingers: $fingers is not a multiple of 4, which common centroid (abba) needs"
-    }
-    set p [dict create device $device w $w l $l fingers $fingers ratio $ratio outputs $outputs \
-               stack $stack pattern $pattern dummies $dummies ring $ring]
+    set p [cravet::pair::check_strip $params 16]
+    dict set p ratio [cravet::check_count $params ratio 1 8]
+    dict set p outputs [cravet::check_count $params outputs 1 4]
+    dict set p stack [cravet::check_count $params stack 1 8]
     set length [dict get [plan $p] length]
     if {$length > $strip_max} {
         error "cravet: parameters l, fingers, ratio, outputs, stack: the strip would be\
@@ -157,18 +141,9 @@ proc cravet::mirror::roles {p} {
 
 # Geometry shared by the drawing and the ring list
 proc cravet::mirror::plan {p} {
-    set w [dict get $p w]
-    set l [dict get $p l]
     lassign [roles $p] gates regions
-    set region [expr {$cravet::rule::licon + 2 * $cravet::rule::licon_gate}]
-    set pitch [expr {$l + $region}]
-    set length [expr {[llength $gates] * $l + [llength $regions] * $region}]
-    set band [expr {$cravet::rule::licon + 2 * $cravet::rule::licon_poly_enc_end}]
-    set top1 [expr {$w + $cravet::rule::poly_endcap + $cravet::rule::poly_space}]
-    set top2 [expr {$top1 + $band}]
-    set bottom2 [expr {-$cravet::rule::poly_endcap - $cravet::rule::poly_space}]
-    set bottom1 [expr {$bottom2 - $band}]
-    set bus [expr {$cravet::rule::mcon + 2 * $cravet::rule::m1_mcon_enc_end}]
+    set g [cravet::pair::strip [dict get $p w] [dict get $p l] $gates $regions]
+    dict with g {}
     set track [expr {$bus + $cravet::rule::m1_space}]
     # drain buses from the middle of the top band upwards, reference lowest
     set drain1 [expr {$top1 + ($band - $bus) / 2}]
@@ -182,11 +157,9 @@ proc cravet::mirror::plan {p} {
     set inner [list [expr {-$reach - $pad - $margin}] [expr {$sourceb1 - $margin}] \
                    [expr {$length + $reach + $pad + $margin}] [expr {$drain_top + $margin}]]
     set ringtype [expr {[dict get $p device] eq "nfet" ? "ptap" : "ntap"}]
-    return [dict create gates $gates regions $regions region $region pitch $pitch \
-                length $length band $band top1 $top1 top2 $top2 bottom1 $bottom1 \
-                bottom2 $bottom2 bus $bus track $track drain1 $drain1 \
-                sourceb1 $sourceb1 sourceb2 $sourceb2 pad $pad reach $reach \
-                inner $inner ringtype $ringtype]
+    return [dict merge $g [dict create gates $gates regions $regions track $track \
+                drain1 $drain1 sourceb1 $sourceb1 sourceb2 $sourceb2 pad $pad reach $reach \
+                inner $inner ringtype $ringtype]]
 }
 
 proc cravet::mirror::rings {params} {
@@ -203,11 +176,7 @@ proc cravet::mirror::draw {params} {
     set w [dict get $p w]
     set l [dict get $p l]
     set dummies [dict get $p dummies]
-    if {[dict get $p device] eq "nfet"} {
-        set diff ndiff; set gate nfetlvt; set contact ndc
-    } else {
-        set diff pdiff; set gate pfetlvt; set contact pdc
-    }
+    lassign [cravet::pair::layers [dict get $p device]] diff gate contact
     set enc_end $cravet::rule::licon_diff_enc_end
     set li_end [expr {$cravet::rule::li_licon_enc_end - $enc_end}]
     set gap $cravet::rule::licon_gate

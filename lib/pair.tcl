@@ -9,12 +9,17 @@ namespace eval cravet::pair {
 proc cravet::pair::check {params} {
     variable keys
     cravet::require_keys $params $keys
+    return [check_strip $params 64]
+}
+
+# Keys of a strip of lvt fingers, shared with the mirror
+proc cravet::pair::check_strip {params fingers_max} {
     set device [cravet::check_choice $params device {nfet pfet}]
     set why [dict create high "because the middle of a wider finger lies more than\
         [cravet::num $cravet::rule::latchup_reach] um from the ring's taps (LU.2, LU.3); use more fingers"]
     set w [cravet::check_length $params w $cravet::rule::fet_w_min $cravet::rule::pair_w_max $why]
     set l [cravet::check_length $params l $cravet::rule::lvt_l_min 20]
-    set fingers [cravet::check_count $params fingers 2 64]
+    set fingers [cravet::check_count $params fingers 2 $fingers_max]
     set pattern [cravet::check_choice $params pattern {abab abba}]
     set dummies [cravet::check_count $params dummies 1 4]
     set ring [cravet::check_length $params ring $cravet::rule::tap_width 5]
@@ -26,6 +31,11 @@ proc cravet::pair::check {params} {
     }
     return [dict create device $device w $w l $l fingers $fingers \
                 pattern $pattern dummies $dummies ring $ring]
+}
+
+# Magic types of the diffusion, the lvt gate and the diffusion contact
+proc cravet::pair::layers {device} {
+    return [dict get {nfet {ndiff nfetlvt ndc} pfet {pdiff pfetlvt pdc}} $device]
 }
 
 proc cravet::pair::model {device} {
@@ -97,20 +107,25 @@ proc cravet::pair::roles {p} {
     return [list $fingers $regions]
 }
 
-# Geometry shared by the drawing and the ring list
-proc cravet::pair::plan {p} {
-    set w [dict get $p w]
-    set l [dict get $p l]
-    lassign [roles $p] fingers regions
+# Strip geometry shared with the mirror: diffusion regions and gates along x, a poly band
+# above and below the strip, met1 buses as tall as a contacted band
+proc cravet::pair::strip {w l gates regions} {
     set region [expr {$cravet::rule::licon + 2 * $cravet::rule::licon_gate}]
-    set pitch [expr {$l + $region}]
-    set length [expr {[llength $fingers] * $l + [llength $regions] * $region}]
     set band [expr {$cravet::rule::licon + 2 * $cravet::rule::licon_poly_enc_end}]
     set top1 [expr {$w + $cravet::rule::poly_endcap + $cravet::rule::poly_space}]
-    set top2 [expr {$top1 + $band}]
     set bottom2 [expr {-$cravet::rule::poly_endcap - $cravet::rule::poly_space}]
-    set bottom1 [expr {$bottom2 - $band}]
-    set bus [expr {$cravet::rule::mcon + 2 * $cravet::rule::m1_mcon_enc_end}]
+    return [dict create region $region pitch [expr {$l + $region}] \
+                length [expr {[llength $gates] * $l + [llength $regions] * $region}] \
+                band $band top1 $top1 top2 [expr {$top1 + $band}] \
+                bottom1 [expr {$bottom2 - $band}] bottom2 $bottom2 \
+                bus [expr {$cravet::rule::mcon + 2 * $cravet::rule::m1_mcon_enc_end}]]
+}
+
+# Geometry shared by the drawing and the ring list
+proc cravet::pair::plan {p} {
+    lassign [roles $p] fingers regions
+    set g [strip [dict get $p w] [dict get $p l] $fingers $regions]
+    dict with g {}
     set source1 [expr {$top2 - ($band - $bus) / 2 + $cravet::rule::m1_space}]
     set source2 [expr {$source1 + $bus}]
     # a second S bus below mirrors the first, so DA and DB see the same neighbours
@@ -123,11 +138,9 @@ proc cravet::pair::plan {p} {
     set inner [list [expr {-$reach - $pad - $margin}] [expr {$sourceb1 - $margin}] \
                    [expr {$length + $reach + $pad + $margin}] [expr {$source2 + $margin}]]
     set ringtype [expr {[dict get $p device] eq "nfet" ? "ptap" : "ntap"}]
-    return [dict create fingers $fingers regions $regions region $region pitch $pitch \
-                length $length band $band top1 $top1 top2 $top2 bottom1 $bottom1 \
-                bottom2 $bottom2 bus $bus source1 $source1 source2 $source2 \
-                sourceb1 $sourceb1 sourceb2 $sourceb2 pad $pad \
-                reach $reach inner $inner ringtype $ringtype]
+    return [dict merge $g [dict create fingers $fingers regions $regions \
+                source1 $source1 source2 $source2 sourceb1 $sourceb1 sourceb2 $sourceb2 \
+                pad $pad reach $reach inner $inner ringtype $ringtype]]
 }
 
 proc cravet::pair::rings {params} {
@@ -144,11 +157,7 @@ proc cravet::pair::draw {params} {
     dict with g {}
     set w [dict get $p w]
     set l [dict get $p l]
-    if {[dict get $p device] eq "nfet"} {
-        set diff ndiff; set gate nfetlvt; set contact ndc
-    } else {
-        set diff pdiff; set gate pfetlvt; set contact pdc
-    }
+    lassign [cravet::pair::layers [dict get $p device]] diff gate contact
     set enc_end $cravet::rule::licon_diff_enc_end
     set li_end [expr {$cravet::rule::li_licon_enc_end - $enc_end}]
     set gap $cravet::rule::licon_gate

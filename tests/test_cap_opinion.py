@@ -55,7 +55,7 @@ def test_real_instance_agrees(rows):
         assert good
 
 
-# listed in signoff/pending as miss:caparray:opinion-1um
+# listed in signoff/pending as miss:caparray:opinion-small
 @pytest.mark.xfail(strict=True, reason="at 1 um the buses and the contact strip add about a third "
                    "to the 5.29 fF of each capacitor; the second opinion holds from about 6 um")
 def test_smallest_instance_agrees(tmp_path):

@@ -103,7 +103,9 @@ and the smallest instance reads 37 % over. That is no error of the reported figu
 MIM alone. The four buses run the full width of the array, so their capacitance grows with the
 column pitch while the MIM grows with the square of the unit. At 1 um the TA bus alone adds about
 0.8 fF to a 5.29 fF capacitor, so no routing of ours can bring that instance within 5 %. It is
-kept as the failing case ``test_smallest_instance_agrees`` in ``tests/test_cap_opinion.py``.
+kept as the failing case ``test_smallest_instance_agrees`` in ``tests/test_cap_opinion.py``,
+marked as an expected failure and listed in ``signoff/pending`` as
+``miss:caparray:opinion-small``.
 More rows help, because a column of units shares one stretch of bus (cap_s1_u16_r8 reads 15 %
 against 33 % for cap_s1_u16_r1, the same 16 units in one row).
 

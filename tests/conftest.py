@@ -14,6 +14,13 @@ PAIR = {"device": "nfet", "w": "0.42", "l": "0.35", "fingers": "2", "pattern": "
 RING = {"type": "ptap", "width": "2", "height": "2", "ring": "0.41"}
 
 
+def varied(base, drop=None, **values):
+    """Parameters of base without the key drop, with values changed or added."""
+    params = {key: value for key, value in base.items() if key != drop}
+    params.update(values)
+    return params
+
+
 def words(params):
     return [f"{key}={value}" for key, value in params.items()]
 

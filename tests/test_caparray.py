@@ -1,3 +1,4 @@
+import functools
 import re
 import tempfile
 from fractions import Fraction
@@ -5,17 +6,14 @@ from fractions import Fraction
 import pytest
 
 import extract
-from conftest import CASES, generate
+from conftest import CASES, generate, varied
 
 CAP = {"size": "2.5", "units": "4", "rows": "2"}
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM = re.compile(rf"^X\S*\s+(\S+)\s+(\S+)\s+{MODEL}\s+(.*)$", re.MULTILINE)
 
 
-def changed(drop=None, **values):
-    params = {key: value for key, value in CAP.items() if key != drop}
-    params.update(values)
-    return params
+changed = functools.partial(varied, CAP)
 
 
 BAD = [

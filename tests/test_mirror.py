@@ -1,19 +1,17 @@
+import functools
 import subprocess
 import tempfile
 
 import pytest
 
 import extract
-from conftest import CASES, ROOT, generate
+from conftest import CASES, ROOT, generate, varied
 
 MIRROR = {"device": "nfet", "w": "1", "l": "0.35", "fingers": "2", "ratio": "1", "outputs": "1",
           "stack": "1", "pattern": "abab", "dummies": "1", "ring": "0.41"}
 
 
-def changed(drop=None, **values):
-    params = {key: value for key, value in MIRROR.items() if key != drop}
-    params.update(values)
-    return params
+changed = functools.partial(varied, MIRROR)
 
 
 BAD = [

@@ -1,13 +1,7 @@
 import pytest
 
 from conftest import PAIR, RING, generate
-
-
-def changed(base, drop=None, **values):
-    params = {key: value for key, value in base.items() if key != drop}
-    params.update(values)
-    return params
-
+from conftest import varied as changed
 
 BAD = [
     ("pair", changed(PAIR, l="0.345"), "parameter l"),

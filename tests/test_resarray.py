@@ -1,3 +1,4 @@
+import functools
 import subprocess
 import tempfile
 from collections import Counter
@@ -6,16 +7,13 @@ import pytest
 
 import extract
 import res_opinion
-from conftest import CASES, ROOT, generate
+from conftest import CASES, ROOT, generate, varied
 from test_netlist import TAPS, mag_box, ring_rows
 
 RES = {"w": "0.35", "l": "10", "units": "3", "connect": "series", "ring": "0.41"}
 
 
-def changed(drop=None, **values):
-    params = {key: value for key, value in RES.items() if key != drop}
-    params.update(values)
-    return params
+changed = functools.partial(varied, RES)
 
 
 BAD = [

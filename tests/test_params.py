@@ -3,6 +3,7 @@ import pytest
 from conftest import PAIR, RING, generate
 from conftest import varied as changed
 
+
 BAD = [
     ("pair", changed(PAIR, l="0.345"), "parameter l"),
     ("pair", changed(PAIR, device="nmos"), "parameter device"),

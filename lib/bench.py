@@ -17,18 +17,24 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = pathlib.Path("build/bench")
 GENERATE_MARK_S = 2
 SIGNOFF_MARK_S = 30
-CONFIG = """include = "signoff/primitives.limits.toml"
-name = "bench-{cell}"
-
-[library]
-cells = ["{cell}"]
-layout = "{work}/gds/{{cell}}.gds"
-schematic = "{work}/netlist/{{cell}}.spice"
-"""
 
 
 class BenchError(Exception):
     pass
+
+
+def config_text(name, cells, folder):
+    """A signoff configuration of the primitives' limits over cells built into folder (absolute,
+    or relative to the project's root, from where signoff reads paths)."""
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    return f"""include = "signoff/primitives.limits.toml"
+name = "{name}"
+
+[library]
+cells = [{listed}]
+layout = "{folder}/gds/{{cell}}.gds"
+schematic = "{folder}/netlist/{{cell}}.spice"
+"""
 
 
 def read_instances(path):
@@ -74,7 +80,7 @@ def bench(generator, cell, words):
                    cwd=ROOT, check=True, capture_output=True)
     generate_s = time.monotonic() - start
     config = ROOT / work / "bench.toml"
-    config.write_text(CONFIG.format(cell=cell, work=work))
+    config.write_text(config_text(f"bench-{cell}", [cell], work))
     # signoff cannot match a bare ring, which holds no device, so it is timed for DRC alone
     checks = ("drc",) if generator == "guardring" else ("drc", "lvs")
     subprocess.run([*one_core(), "signoff", "run", str(config.relative_to(ROOT)), "--only", ",".join(checks)],

@@ -11,13 +11,11 @@ at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B of every cell agree 
 
 import argparse
 import math
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
+
+import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMIT_PCT = 5.0
@@ -26,13 +24,11 @@ TEMPERATURE_C = 27
 PORTS = ("TA", "BA", "TB", "BB")
 # driven top plate of each capacitor
 DRIVEN = {"A": "TA", "B": "TB"}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NOMINAL = re.compile(r"^\*.*\bnominal C ([0-9.eE+-]+) fF each\b", re.MULTILINE)
 RESULT = re.compile(r"^cap_([ab])_F = (\S+)\s*$", re.MULTILINE)
 
 
-class OpinionError(Exception):
-    pass
+OpinionError = spice.SpiceError
 
 
 def read(path, what):
@@ -68,10 +64,7 @@ def subckt_ports(extracted, cell):
 
 def deck_text(cell, extracted_path, ports):
     """One copy of the cell per capacitor, its top plate driven and every other port grounded."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", "sky130A"))
-    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise OpinionError(f"no combined models at {models}")
+    models = spice.kit_library()
     lines = [f"* second opinion on the capacitance of {cell}",
              f'.lib "{models}" tt',
              f'.include "{pathlib.Path(extracted_path).resolve()}"',
@@ -108,19 +101,6 @@ def parse_output(text):
     return {"A": found["a"], "B": found["b"]}
 
 
-def run_ngspice(deck):
-    if shutil.which("ngspice") is None:
-        raise OpinionError("ngspice is not on the PATH")
-    with tempfile.TemporaryDirectory() as work:
-        pathlib.Path(work, ".spiceinit").write_text(SPICEINIT)
-        pathlib.Path(work, "run.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, check=False)
-    if result.returncode:
-        raise OpinionError(f"ngspice exited with {result.returncode}: {result.stderr.strip()[-500:]}")
-    return result.stdout
-
-
 def compare(reported, measured, limit=LIMIT_PCT):
     """Rows (capacitor, reported fF, ngspice fF, difference %, within limit)."""
     rows = []
@@ -133,7 +113,7 @@ def compare(reported, measured, limit=LIMIT_PCT):
 def opinion(cell, schematic_path, extracted_path):
     reported = reported_fF(read(schematic_path, "schematic netlist"))
     ports = subckt_ports(read(extracted_path, "extracted netlist"), cell)
-    measured = parse_output(run_ngspice(deck_text(cell, extracted_path, ports)))
+    measured = parse_output(spice.run(deck_text(cell, extracted_path, ports)))
     return compare(reported, measured)
 
 

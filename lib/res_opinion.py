@@ -9,13 +9,11 @@ cell's GDS (signoff extract or tests/extract.py). Exits 1 when any instance diff
 than 5 % or cannot be measured.
 """
 
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
+
+import spice
 
 LIMIT = 0.05
 DRIVE_V = 0.01
@@ -27,8 +25,7 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 RESULT = re.compile(r"^resistance = (\S+)\s*$")
 
 
-class OpinionError(Exception):
-    pass
+OpinionError = spice.SpiceError
 
 
 def number(text, what):
@@ -101,15 +98,6 @@ def deck(cell, extracted, drive, ground, kit_lib):
         ""])
 
 
-def kit_library():
-    root = os.environ.get("PDK_ROOT", "")
-    kit = os.environ.get("PDK", "sky130A")
-    path = pathlib.Path(root, kit, "libs.tech", "combined", "sky130.lib.spice")
-    if not path.is_file():
-        raise OpinionError(f"no model library for kit '{kit}' under PDK_ROOT '{root}'")
-    return path
-
-
 def measured(output, where="ngspice"):
     """The one 'resistance = X' line of the ngspice output."""
     values = [RESULT.match(line.strip()) for line in output.splitlines()]
@@ -117,20 +105,6 @@ def measured(output, where="ngspice"):
     if len(values) != 1:
         raise OpinionError(f"{where}: expected one 'resistance = ' line, found {len(values)}")
     return number(values[0], where)
-
-
-def simulate(text, ngspice="ngspice"):
-    if shutil.which(ngspice) is None:
-        raise OpinionError(f"{ngspice}: not found")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with tempfile.TemporaryDirectory() as work:
-        path = pathlib.Path(work, "opinion.sp")
-        path.write_text(text)
-        result = subprocess.run([ngspice, "-b", str(path)], cwd=work, env=env, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, check=False)
-    if result.returncode:
-        raise OpinionError(f"ngspice exited with {result.returncode}: {result.stderr.strip()[-500:]}")
-    return result.stdout
 
 
 def difference(nominal, simulated):
@@ -149,7 +123,7 @@ def judge(nominal, simulated, limit=LIMIT):
 def opinion(schematic, extracted, ngspice="ngspice"):
     """(cell, reported, ngspice, difference) of one instance; raises on any failure."""
     cell, nominal, drive, ground = reported(read(schematic), str(schematic))
-    output = simulate(deck(cell, extracted, drive, ground, kit_library()), ngspice)
+    output = spice.run(deck(cell, extracted, drive, ground, spice.kit_library()), ngspice)
     simulated = measured(output)
     return cell, nominal, simulated, judge(nominal, simulated)
 

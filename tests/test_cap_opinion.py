@@ -3,19 +3,13 @@ import subprocess
 
 import pytest
 
+import bench
 import cap_opinion
 from conftest import ROOT, generate
 
 CELL = "opinion_dut"
 # 0.875 pF class: 2 x 2 fF/um^2 x 14.8^2 um^2 = 876.16 fF each
 PARAMS = {"size": "14.65", "units": "2", "rows": "1"}
-CONFIG = """include = "signoff/primitives.limits.toml"
-name = "opinion"
-[library]
-cells = ["{cell}"]
-layout = "{out}/gds/{{cell}}.gds"
-schematic = "{out}/netlist/{{cell}}.spice"
-"""
 
 
 def extracted_instance(out, cell, params):
@@ -23,7 +17,7 @@ def extracted_instance(out, cell, params):
     result = generate("caparray", cell, out, params)
     assert result.returncode == 0, result.stderr[-2000:]
     config = out / "opinion.toml"
-    config.write_text(CONFIG.format(cell=cell, out=out))
+    config.write_text(bench.config_text("opinion", [cell], out))
     result = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT,
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -4,17 +4,11 @@ import subprocess
 
 import pytest
 
+import bench
+
 from conftest import ROOT, words
 
 WORK = ROOT / "build" / "tests" / "latchup"
-CONFIG = """include = "signoff/primitives.limits.toml"
-name = "test-latchup"
-
-[library]
-cells = [{cells}]
-layout = "build/tests/latchup/gds/{{cell}}.gds"
-schematic = "build/tests/latchup/netlist/{{cell}}.spice"
-"""
 # the case of issue 9 at the widest finger of the range
 WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92"}
 
@@ -38,8 +32,8 @@ def drc():
     for device in ("nfet", "pfet"):
         draw(ROOT / "lib", f"widest_{device}", device, "25")
         draw(faulty / "lib", f"wider_{device}", device, "27")
-    cells = ", ".join(f'"{prefix}_{device}"' for prefix in ("widest", "wider") for device in ("nfet", "pfet"))
-    (WORK / "latchup.toml").write_text(CONFIG.format(cells=cells))
+    cells = [f"{prefix}_{device}" for prefix in ("widest", "wider") for device in ("nfet", "pfet")]
+    (WORK / "latchup.toml").write_text(bench.config_text("test-latchup", cells, WORK.relative_to(ROOT)))
     subprocess.run(["signoff", "run", "build/tests/latchup/latchup.toml", "--only", "drc"],
                    cwd=ROOT, capture_output=True, check=False)
     report = json.loads((ROOT / "build/signoff/test-latchup/report.json").read_text())

@@ -4,6 +4,7 @@ import pytest
 
 import extract
 import res_opinion
+import spice
 from conftest import generate
 from res_opinion import OpinionError
 
@@ -70,16 +71,6 @@ def test_ngspice_output_is_read():
     assert res_opinion.measured("Note: x\nresistance = 2.24179e+05\n") == 224179.0
 
 
-def test_missing_ngspice_fails():
-    with pytest.raises(OpinionError, match="not found"):
-        res_opinion.simulate("* empty\n.end\n", ngspice="ngspice-nowhere")
-
-
-def test_ngspice_error_fails():
-    with pytest.raises(OpinionError, match="ngspice exited"):
-        res_opinion.simulate("* bad\nV1 a 0 1\nX1 a 0 nosuch\n.control\nop\n.endc\n.end\n")
-
-
 def test_missing_extraction_fails(instance, tmp_path):
     with pytest.raises(OpinionError, match="no such file"):
         res_opinion.opinion(instance["schematic"], tmp_path / "absent.spice")
@@ -89,14 +80,14 @@ def test_extraction_of_another_cell_fails(instance, tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(instance["extracted"].read_text().replace("dut", "other"))
     with pytest.raises(OpinionError, match="not dut"):
-        res_opinion.deck("dut", other, "A", "Z", res_opinion.kit_library())
+        res_opinion.deck("dut", other, "A", "Z", spice.kit_library())
 
 
 def test_extraction_without_the_port_fails(instance, tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text(instance["extracted"].read_text().replace(" A Z B", " A Y B"))
     with pytest.raises(OpinionError, match="no port Z"):
-        res_opinion.deck("dut", bad, "A", "Z", res_opinion.kit_library())
+        res_opinion.deck("dut", bad, "A", "Z", spice.kit_library())
 
 
 SUBCKT = ".subckt dut {ports}\n.ends dut\n"
@@ -122,12 +113,6 @@ def test_separate_array_is_judged_on_unit_one():
 def test_series_array_is_judged_on_the_total():
     text = HEADER.format(unit="100.0", total=", 300.0 Ohm total") + SUBCKT.format(ports="A Z B")
     assert res_opinion.reported(text) == ("dut", 300.0, "A", "Z")
-
-
-def test_unknown_kit_fails(monkeypatch):
-    monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(OpinionError, match="nokit"):
-        res_opinion.kit_library()
 
 
 def test_command_fails_on_a_missing_file(tmp_path, capsys):

@@ -14,7 +14,8 @@ header of the generated netlist and Magic's extraction of the GDS (``signoff ext
 an ngspice operating point with ``.lib sky130.lib.spice tt`` and ``.temp 27``, and takes
 R = V / I. The two must agree within 5 %. A missing ngspice, an ngspice error, a missing or
 garbled ``resistance =`` line, a header without the figure and an extraction without the ports
-all fail. ``tests/test_res_opinion.py`` covers each of these, and a real instance at 5.01 % off
+all fail. ``tests/test_res_opinion.py`` covers each of these (the ngspice run itself, shared with the
+capacitor array's check, is ``lib/spice.py`` with ``tests/test_spice.py``), and a real instance at 5.01 % off
 in both directions.
 
 Both sides use the same model equations, so the comparison does not test the kit's model. What it

@@ -34,7 +34,7 @@ grid:
 	python3 lib/grid.py subset
 
 bench-primitives: $(VENV)/.done
-	$(PYTHON) lib/bench.py $(INSTANCES)
+	$(PYTHON) checks/bench.py $(INSTANCES)
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests

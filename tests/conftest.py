@@ -8,6 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "lib"))
+sys.path.insert(0, str(ROOT / "checks"))
 
 PAIR = {"device": "nfet", "w": "0.42", "l": "0.35", "fingers": "2", "pattern": "abab",
         "dummies": "1", "ring": "0.41"}

@@ -7,7 +7,7 @@ the netlist header, from the kit's model alone::
     C = units x sw_cap_mim_ca x (w + sw_cap_mim_dw) x (l + sw_cap_mim_dw)
 
 with the tt values of ``parameters_cap_nom.spice``, 2 fF/um^2 and 0.15 um, and w = l = size. A
-pair of 14.65 um units reads ``* nominal C 876.16 fF each``. ``lib/cap_opinion.py`` checks that
+pair of 14.65 um units reads ``* nominal C 876.16 fF each``. ``checks/cap_opinion.py`` checks that
 figure once against an independent one, an ngspice AC run of Magic's extraction of the drawn
 array, parasitic capacitance included.
 
@@ -172,7 +172,7 @@ above, ``layout = "build/gds/{cell}.gds"``, ``schematic = "build/netlist/{cell}.
     (and so on for each instance)
     signoff extract build/opinion.toml cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
         cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
-    python3 lib/cap_opinion.py cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
+    python3 checks/cap_opinion.py cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
         cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
 
 ngspice 45 takes about 7 s per cell, most of it loading the models, on one thread.

@@ -8,14 +8,14 @@ rs = 2000 Ohm/sq, sw_polycd = 0 (``parameters_fet_tt.spice``), both heads, and t
 coefficients of body and heads about their tnom of 25 C. The length is the one Magic extracts,
 the drawn body plus 0.16 um.
 
-``lib/res_opinion.py`` checks that figure against a simulation of the layout. It reads the
+``checks/res_opinion.py`` checks that figure against a simulation of the layout. It reads the
 header of the generated netlist and Magic's extraction of the GDS (``signoff extract``), puts
 10 mV on A with Z and B at 0 V, or on A1 with every other port at 0 V for a separate array, runs
 an ngspice operating point with ``.lib sky130.lib.spice tt`` and ``.temp 27``, and takes
 R = V / I. The two must agree within 5 %. A missing ngspice, an ngspice error, a missing or
 garbled ``resistance =`` line, a header without the figure and an extraction without the ports
 all fail. ``tests/test_res_opinion.py`` covers each of these (the ngspice run itself, shared with the
-capacitor array's check, is ``lib/spice.py`` with ``tests/test_spice.py``), and a real instance at 5.01 % off
+capacitor array's check, is ``checks/spice.py`` with ``tests/test_spice.py``), and a real instance at 5.01 % off
 in both directions.
 
 Both sides use the same model equations, so the comparison does not test the kit's model. What it
@@ -132,7 +132,7 @@ cells of ``signoff/primitives.instances`` and res_w0p35_l100_u14_series_r0p41:
    tclsh lib/generate.tcl resarray res_w0p35_l100_u14_series_r0p41 build \
        w=0.35 l=100 units=14 connect=series ring=0.41
    signoff extract build/scratch.toml
-   python3 lib/res_opinion.py build/netlist/CELL.spice build/extracted/CELL.spice ...
+   python3 checks/res_opinion.py build/netlist/CELL.spice build/extracted/CELL.spice ...
 
 with one netlist and extraction pair per cell. The command took 73 s for ten cells, one ngspice
 run each on one thread, most of it spent loading the tt library.

@@ -2,8 +2,8 @@
 """Second opinion on a capacitor array: the nominal C that the generator writes in the
 netlist header against an ngspice AC run of the extracted netlist at tt, 27 C.
 
-    python3 lib/cap_opinion.py CELL ...          netlists in build/netlist and build/extracted
-    python3 lib/cap_opinion.py CELL --schematic FILE --extracted FILE
+    python3 checks/cap_opinion.py CELL ...          netlists in build/netlist and build/extracted
+    python3 checks/cap_opinion.py CELL --schematic FILE --extracted FILE
 
 Each capacitor's top plate is driven by a 1 V tone with every other port and the substrate
 at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B of every cell agree within 5 %.

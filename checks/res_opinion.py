@@ -2,7 +2,7 @@
 """Second opinion on a resistor array's nominal resistance: the figure lib/resarray.tcl writes
 into the netlist header against an ngspice operating point of the extracted layout at tt, 27 C.
 
-    python3 lib/res_opinion.py SCHEMATIC EXTRACTED [SCHEMATIC EXTRACTED ...]
+    python3 checks/res_opinion.py SCHEMATIC EXTRACTED [SCHEMATIC EXTRACTED ...]
 
 SCHEMATIC is the generator's build/netlist/CELL.spice, EXTRACTED Magic's extraction of the
 cell's GDS (signoff extract or tests/extract.py). Exits 1 when any instance differs by more

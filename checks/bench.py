@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Generation and sign-off time of every primitive instance, one at a time on one core.
 
-    python3 lib/bench.py signoff/primitives.instances
+    python3 checks/bench.py signoff/primitives.instances
 
 Marks (a benchmark, not a gate): generation under 2 s, DRC plus LVS under 30 s.
 """

@@ -185,11 +185,19 @@ def ladder_response(freq, r, stages, cx, cnode=0.0, cload=0.0):
     return np.array([solve(f) / dc for f in freq])
 
 
+# bracket of the -3 dB search, in Hz
+LADDER_LOW = 1.0
+LADDER_HIGH = 1e10
+
+
 def ladder_bandwidth(r, stages, cx, cnode=0.0, cload=0.0):
-    """-3 dB frequency of ladder_response, by bisection in log frequency."""
-    low, high = 1.0, 1e10
+    """-3 dB frequency of ladder_response, by bisection in log frequency. A -3 dB point
+    outside the bracket is refused, never returned as the bracket's end."""
+    low, high = LADDER_LOW, LADDER_HIGH
+    if abs(ladder_response(low, r, stages, cx, cnode, cload)[0]) <= 2 ** -0.5:
+        raise HandError(f"ladder bandwidth below {low:g} Hz")
     if abs(ladder_response(high, r, stages, cx, cnode, cload)[0]) > 2 ** -0.5:
-        raise HandError("ladder bandwidth above 10 GHz")
+        raise HandError(f"ladder bandwidth above {high:g} Hz")
     for _ in range(80):
         middle = math.sqrt(low * high)
         if abs(ladder_response(middle, r, stages, cx, cnode, cload)[0]) > 2 ** -0.5:

@@ -84,6 +84,36 @@ def test_ladder_bandwidth_below_the_plan_formula():
     assert ladder < hand.bandwidth(r, 4, 1e-12, 87e-15)
 
 
+def one_stage_r(f3, cx=1e-12):
+    """r that puts the one-stage ladder's -3 dB point at f3: (2 + jx) / (2 + 2jx) with
+    x = 2 pi f r C_X falls to 1/sqrt(2) at x = sqrt(2)."""
+    return math.sqrt(2) / (2 * math.pi * f3 * cx)
+
+
+def test_ladder_bandwidth_of_one_stage():
+    f3 = hand.ladder_bandwidth(one_stage_r(250e3), 2, 1e-12)
+    assert f3 == pytest.approx(250e3, rel=1e-9)
+    assert abs(hand.ladder_response(f3, one_stage_r(250e3), 2, 1e-12)[0]) == pytest.approx(2 ** -0.5)
+
+
+@pytest.mark.parametrize("f3", [hand.LADDER_LOW * 1.02, hand.LADDER_HIGH / 1.02])
+def test_ladder_bandwidth_just_inside_the_bracket(f3):
+    assert hand.ladder_bandwidth(one_stage_r(f3), 2, 1e-12) == pytest.approx(f3, rel=1e-9)
+
+
+@pytest.mark.parametrize("f3, end", [(hand.LADDER_LOW / 1.02, "below"), (hand.LADDER_HIGH * 1.02, "above")])
+def test_ladder_bandwidth_just_past_the_bracket_fails(f3, end):
+    with pytest.raises(hand.HandError, match=end):
+        hand.ladder_bandwidth(one_stage_r(f3), 2, 1e-12)
+
+
+def test_ladder_bandwidth_far_below_the_bracket_fails():
+    # the plan formula gives 0.058 Hz here
+    assert hand.bandwidth(1e12, 4, 1e-12) == pytest.approx(0.0575)
+    with pytest.raises(hand.HandError, match="below"):
+        hand.ladder_bandwidth(1e12, 4, 1e-12)
+
+
 def test_noise_figures():
     # 4 k T 16 R_in
     assert hand.noise_reference(37e3, 4, ROOM) == pytest.approx(9.81e-15, rel=1e-3)

@@ -399,3 +399,231 @@ def test_design_point_listed_once():
     ranked, _, _ = tables.choose(chosen + other)
     names = [name for name, _, _ in tables.design_points(ranked)]
     assert names == ["chosen", "cx1.5"]
+
+
+# every pick of a worst, least or greatest, with unequal values in each order
+
+@pytest.mark.parametrize("plus, minus", [("6.5E-08", "6.7E-08"), ("6.7E-08", "6.5E-08")])
+def test_noise_shift_is_the_larger_either_way(tmp_path, plus, minus):
+    # 2.0 % under and 1.0 % over the 66.3331 nV of no injection
+    path = edited(tmp_path, POINT, "inj=1p density=6.6333E-08", f"inj=1p density={plus}")
+    path = edited(tmp_path, path, "inj=-1p density=6.63332E-08", f"inj=-1p density={minus}")
+    (row,) = tables.point_rows([path])
+    assert row["noise_shift_pct"] == pytest.approx(100 * (1 - 6.5 / 6.63331))
+
+
+@pytest.mark.parametrize("rf_first, conv_first, rf, conv", [
+    ("1.86409", "5.20107", 2.25827, 6.18569),
+    ("3.5", "7.25", 3.5, 7.25),
+])
+def test_transient_time_is_the_longest(tmp_path, rf_first, conv_first, rf, conv):
+    path = edited(tmp_path, POINT, "time = 1.86409", f"time = {rf_first}")
+    path = edited(tmp_path, path, "time = 5.20107", f"time = {conv_first}")
+    (row,) = tables.point_rows([path])
+    assert (row["time_rf_s"], row["time_conv_s"], row["time_am_s"]) == (rf, conv, 19.5378)
+
+
+def test_am_bandwidth_takes_the_first_crossing():
+    # a response that falls under -3 dB between 100 and 300 kHz, recovers, and falls again
+    dc = 1e-3
+    total = 1 + tables.TONES * tables.MODULATION ** 2 / 2
+    gains = (1.0, 0.5, 0.9, 0.6, 0.5, 0.4, 0.3)
+    tones = [((2 * k + 1) * 1e5, gain * tables.MODULATION * dc / total, 0.0) for k, gain in enumerate(gains)]
+    f3, _ = tables.am_bandwidth(dc, tones)
+    assert 100e3 < f3 < 300e3
+
+
+@pytest.mark.parametrize("margins", [(-0.05, -0.03, -0.04), (-0.04, -0.05, -0.03)])
+def test_open_corner_over_the_allowance_keeps_its_best_margin(margins):
+    over = tables.well_allowance("ss_cold") * 1.01
+    rows = grid(changes={("ss_cold", fb): {"margin": margin, "iwell_na": over}
+                         for fb, margin in zip((0.0, 0.1, 0.2), margins)})
+    row, closed = tables.pick_bias(options(rows, "ss_cold"), "ss_cold")
+    assert (row["margin"], closed) == (-0.03, False)
+
+
+def assessed(rows):
+    by_corner = {}
+    for row in rows:
+        by_corner.setdefault(row["corner"], []).append(row)
+    return tables.assess(by_corner)
+
+
+@pytest.mark.parametrize("change", [{"ked": 39.9}, {"bw_ladder_khz": 250 / tables.BW_CALIBRATION * 0.999}])
+def test_corner_with_one_row_under_its_limit_does_not_pass(change):
+    result = assessed(grid(changes={("ff_cold", 0.0): change}))
+    assert result["corners"]["ff_cold"]["passes"] is False
+    assert result["passing"] == 4
+    assert result["feasible"]
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "ff_cold"])
+@pytest.mark.parametrize("vgs_n, vsg_p", [(0.2, -0.101), (-0.101, 0.2)])
+def test_line_past_vcm_either_way(corner, vgs_n, vsg_p):
+    result = assessed(grid(changes={(corner, 0.0): {"vgs_n": vgs_n, "vsg_p": vsg_p}}))
+    assert result["corners"][corner]["passes"] is False
+    assert ("ff_hot line past VCM" in result["why"]) == (corner == "ff_hot")
+    inside = assessed(grid(changes={(corner, 0.0): {"vgs_n": vgs_n + 0.002, "vsg_p": vsg_p + 0.002}}))
+    assert inside["corners"][corner]["passes"] is True
+    assert inside["feasible"]
+
+
+@pytest.mark.parametrize("tt, ff_hot", [((0.13, 0.19), (0.12, 0.17)), ((0.12, 0.17), (0.13, 0.19))])
+def test_vcm_window_is_the_intersection(tt, ff_hot):
+    # the cold corners' windows are narrower still and do not count
+    windows = {"tt": tt, "ff_hot": ff_hot, "ss_cold": (0.16, 0.161), "ff_cold": (0.14, 0.15)}
+    rows = grid(changes={(corner, fb): {"vcm_low": low, "vcm_high": high}
+                         for corner, (low, high) in windows.items() for fb in (0.0, 0.1, 0.2)})
+    result = assessed(rows)
+    assert result["vcm"] == (0.13, 0.17)
+    ranked, _, _ = tables.choose(rows)
+    point = next(line for line in tables.points_text(tables.design_points(ranked)).splitlines()
+                 if line.startswith("$(RUN)/point/chosen/tt/run.log:"))
+    assert float(point.split()[-1]) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("worst", [("tt", "ked", 45.0), ("ff_hot", "ked", 45.0),
+                                   ("tt", "bw_ladder_khz", 312.5), ("ff_hot", "bw_ladder_khz", 312.5)])
+def test_score_is_the_least_margin_of_the_closing_corners(worst):
+    corner, name, value = worst
+    # a cold corner's thinner row does not count
+    rows = grid(changes={(corner, 0.0): {name: value}, ("ss_cold", 0.0): {"ked": 41.0}})
+    assert assessed(rows)["score"] == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("ss_cold, ff_cold", [(-0.2, -0.1), (-0.1, -0.2)])
+def test_cold_is_the_least_cold_margin(ss_cold, ff_cold):
+    rows = grid(changes={(corner, fb): {"margin": margin} for corner, margin in
+                         (("ss_cold", ss_cold), ("ff_cold", ff_cold)) for fb in (0.0, 0.1, 0.2)})
+    assert assessed(rows)["cold"] == -0.2
+
+
+def open_cold(key, ss_cold, ff_cold):
+    return grid(key, {(corner, fb): {"margin": margin} for corner, margin in
+                      (("ss_cold", ss_cold), ("ff_cold", ff_cold)) for fb in (0.0, 0.1, 0.2)})
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_larger_cold_margin_breaks_a_tie(better):
+    # equal at tt and both hot corners, and both open at the two cold corners; the better one's
+    # least cold margin is -0.2 V, the other's -0.3 V although its ss_cold is -0.1 V
+    keys = [(0.35, 30.0, 45.0, 0.5), (0.35, 60.0, 90.0, 1.0)]
+    rows = open_cold(keys[better], -0.2, -0.2) + open_cold(keys[1 - better], -0.1, -0.3)
+    ranked, _, _ = tables.choose(rows)
+    assert [key for key, _ in ranked] == [keys[better], keys[1 - better]]
+    assert (ranked[0][1]["cold"], ranked[1][1]["cold"]) == (-0.2, -0.3)
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_larger_least_margin_ranks_first_either_way(better):
+    keys = [(0.35, 30.0, 45.0, 1.0), (0.35, 60.0, 45.0, 1.0)]
+    rows = (grid(keys[better], {("ss_hot", 0.0): {"ked": 46.0}})
+            + grid(keys[1 - better], {("ss_hot", 0.0): {"ked": 44.5}}))
+    ranked, _, _ = tables.choose(rows)
+    assert [key for key, _ in ranked] == [keys[better], keys[1 - better]]
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_more_passing_corners_rank_first_either_way(better):
+    keys = [(0.35, 30.0, 45.0, 0.5), (0.35, 60.0, 90.0, 1.0)]
+    four = grid(keys[better], {("ss_hot", 0.0): {"ked": 45.0},
+                               **{("ss_cold", fb): {"margin": -0.2} for fb in (0.0, 0.1, 0.2)}})
+    three = grid(keys[1 - better], {("ss_hot", 0.0): {"ked": 48.0},
+                                    **{(c, fb): {"margin": -0.2} for c in ("ss_cold", "ff_cold")
+                                       for fb in (0.0, 0.1, 0.2)}})
+    ranked, _, _ = tables.choose(four + three)
+    assert [key for key, _ in ranked] == [keys[better], keys[1 - better]]
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_margin_wanted_ranks_first_either_way(better):
+    keys = [(0.35, 30.0, 45.0, 0.5), (0.35, 60.0, 90.0, 1.0)]
+    wide = grid(keys[better], {("ss_hot", 0.0): {"ked": 44.1},
+                               **{("ff_cold", fb): {"margin": -0.2} for fb in (0.0, 0.1, 0.2)}})
+    thin = grid(keys[1 - better], {("ss_hot", 0.0): {"ked": 43.9}})
+    ranked, _, _ = tables.choose(wide + thin)
+    assert [key for key, _ in ranked] == [keys[better], keys[1 - better]]
+
+
+CHOSEN = (0.35, 30.0, 45.0, 1.0)
+
+
+def attempt(rows, name, corner="ss_cold"):
+    found = {item[0]: item for item in tables.attempts(rows, [(CHOSEN, None)], corner)}
+    return found.get(name)
+
+
+@pytest.mark.parametrize("margins", [(-0.3, -0.2, -0.25), (-0.25, -0.3, -0.2)])
+def test_attempt_takes_the_best_margin_of_its_size(margins):
+    wide = (0.35, 60.0, 90.0, 1.0)
+    rows = grid(CHOSEN) + grid(wide, {("ss_cold", fb): {"margin": margin}
+                                      for fb, margin in zip((0.0, 0.1, 0.2), margins)})
+    _, key, row, _ = attempt(rows, "wider devices within C_in")
+    assert (key, row["margin"]) == (wide, -0.2)
+
+
+@pytest.mark.parametrize("widths", [[(60.0, 45.0), (30.0, 90.0), (60.0, 90.0)],
+                                    [(60.0, 90.0), (30.0, 90.0), (60.0, 45.0)]])
+def test_widest_devices_are_tried(widths):
+    # a narrower size and another length are never tried
+    rows = grid(CHOSEN) + grid((0.35, 15.0, 90.0, 1.0)) + grid((0.5, 120.0, 90.0, 1.0))
+    for wn, wp in widths:
+        rows += grid((0.35, wn, wp, 1.0))
+    assert attempt(rows, "wider devices within C_in")[1] == (0.35, 60.0, 90.0, 1.0)
+
+
+@pytest.mark.parametrize("cxs, nearest", [((0.75, 1.5), 0.75), ((1.25, 0.5), 1.25)])
+def test_equal_widths_take_the_nearest_cx(cxs, nearest):
+    rows = grid(CHOSEN)
+    for cx in cxs:
+        rows += grid((0.35, 60.0, 90.0, cx))
+    assert attempt(rows, "wider devices within C_in")[1] == (0.35, 60.0, 90.0, nearest)
+
+
+@pytest.mark.parametrize("where", [("tt", 0.0), ("ff_hot", 0.2), ("ss_cold", 0.1)])
+def test_wider_size_over_c_in_anywhere_is_not_tried(where):
+    # 60/90 um reads 1.01 pF at one corner and bias, so 60/45 um is the widest within C_in
+    rows = (grid(CHOSEN) + grid((0.35, 60.0, 90.0, 1.0), {where: {"cin_pf": 1.01}})
+            + grid((0.35, 60.0, 45.0, 1.0)))
+    assert attempt(rows, "wider devices within C_in")[1] == (0.35, 60.0, 45.0, 1.0)
+
+
+@pytest.mark.parametrize("cxs", [(1.5, 1.25, 0.75), (0.75, 1.25, 1.5)])
+def test_next_larger_cx_is_tried(cxs):
+    rows = grid(CHOSEN)
+    for cx in cxs:
+        rows += grid(CHOSEN[:3] + (cx,))
+    assert attempt(rows, "more C_X")[1] == CHOSEN[:3] + (1.25,)
+
+
+@pytest.mark.parametrize("low, high", [(("tt", 0.0), ("ff_hot", 0.0)), (("ff_hot", 0.0), ("tt", 0.0))])
+def test_bandwidth_note_gives_the_lowest_closing_corner(low, high):
+    # 270 and 300 kHz over the calibration: 243 kHz fails the 250 kHz row, 270 kHz passes;
+    # a cold corner's lower bandwidth does not count
+    larger = CHOSEN[:3] + (1.5,)
+    rows = grid(CHOSEN) + grid(larger, {low: {"bw_ladder_khz": 270.0}, high: {"bw_ladder_khz": 300.0},
+                                        ("ss_cold", 0.0): {"bw_ladder_khz": 100.0}})
+    assert attempt(rows, "more C_X")[3] == "bandwidth 243 kHz at a closing corner"
+    rows = grid(CHOSEN) + grid(larger, {low: {"bw_ladder_khz": 280.0},
+                                        ("ss_cold", 0.0): {"bw_ladder_khz": 100.0}})
+    assert attempt(rows, "more C_X")[3] == ""
+
+
+@pytest.mark.parametrize("order", [[1, 2], [2, 1]])
+def test_design_point_is_the_best_of_its_cx(order):
+    keys = {1: (0.35, 30.0, 45.0, 0.5), 2: (0.35, 60.0, 45.0, 0.5)}
+    ranked = [((0.35, 60.0, 90.0, 1.0), {})] + [(keys[index], {}) for index in order]
+    points = tables.design_points(ranked)
+    assert [(name, key) for name, key, _ in points] == [("chosen", (0.35, 60.0, 90.0, 1.0)),
+                                                        ("cx0.5", keys[order[0]])]
+
+
+@pytest.mark.parametrize("need, lines", [
+    ((0.5, 0.1), (0.475 - 0.01 - 0.2, 0.1)),
+    ((0.1, 0.5), (0.1, 0.2 - 0.01)),
+    ((-0.15, 0.1), (-0.1, 0.1)),
+    ((0.1, -0.15), (0.1, -0.1)),
+])
+def test_lines_are_clamped_at_the_loop_limits(need, lines):
+    row = {"corner": "ss_cold", "vgs_n": need[0], "vsg_p": need[1]}
+    assert tables.clamp_lines(row, 0.2) == pytest.approx(lines)

@@ -41,6 +41,8 @@ tables were written by the ``tables.py`` of the commit that holds this report.
        set them at the chosen VCM (``points.csv``, copied to ``studies/sizing/results/``)
    * - coldbias
      - the sweep deck at ss_cold for the chosen size with 0.3 and 0.4 V of forward bias
+       (``coldbias.csv``), and ``tables.py cold`` over sweep, refine and coldbias for the gate
+       budget of every attempt (``cold.csv``, copied to ``studies/sizing/results/``)
    * - rectify
      - ``rectify.sp``, one nfet at four lengths
    * - channel
@@ -427,9 +429,12 @@ Ranks 2 and 4 need 0.1 V of forward bias at ss_hot. That draws 0.75 nA from the 
 Margins at the chosen point
 ---------------------------
 
-Every figure below is measured on the chosen point at its own corner (run point). The lines are
-those the loops would set with VCM = 0.159 V, and are clamped at the loops' limits where a corner
-asks for more.
+R_in, C_in, k_ed, bandwidth and well current are measured on the chosen point at its own corner
+(run point). The lines of that run are those the loops would set with VCM = 0.159 V, clamped at
+the loops' limits where a corner asks for more. Their gate margin is therefore 17.5 mV at
+ff_cold, where the PMOS line sits at its limit, and 0 at ss_cold, where both lines do. The margin
+that each corner needs, for the lines that give its design R_in, comes from the grid (run
+choice). The second row of the table names the run of each column.
 
 .. list-table::
    :header-rows: 1
@@ -439,13 +444,23 @@ asks for more.
      - C_in (pF)
      - k_ed (1/V)
      - Bandwidth (kHz)
-     - Gate margin (mV)
+     - Gate margin, lines as set (mV)
+     - Gate margin, lines needed (mV)
      - Well current (nA)
+   * - run
+     - point
+     - point
+     - point
+     - point
+     - point
+     - choice
+     - point
    * - limit
      - 25 to 55
      - at most 1
      - at least 40
      - at least 250
+     -
      - at least 0
      - see above
    * - tt
@@ -454,12 +469,14 @@ asks for more.
      - 53.9
      - 396
      - 53
+     - 53
      - 0.054
    * - ss_hot
      - 45.5
      - 0.643
      - 49.4
      - 282
+     - 66
      - 66
      - 0.000
    * - ff_hot
@@ -468,12 +485,14 @@ asks for more.
      - 44.3
      - 569
      - 333
+     - 333
      - 0.000
    * - ff_cold
      - 33.2
      - 0.627
      - 60.0
      - 511
+     - 17.5 (PMOS line at its limit)
      - 10
      - 0.096
    * - ss_cold
@@ -481,33 +500,42 @@ asks for more.
      - 0.591
      - not settled
      - not settled
+     - 0 (both lines at their limits)
      - -270
      - 0.096
 
-The binding rows are k_ed at ff_hot (10.7 %), bandwidth at ss_hot (12.7 %) and R_in at ss_cold.
+The binding rows are k_ed at ff_hot (10.7 %), bandwidth at ss_hot (12.7 %) and R_in at ss_cold
+(run point).
 
 The VCM windows are [0.133, 0.186] V at tt, [0.121, 0.187] V at ss_hot and [-0.064, 0.269] V at
-ff_hot. Their intersection is [0.133, 0.186] V, and VCM = 0.159 V at its centre leaves 26 mV
-either way. At ff_cold the window is [0.167, 0.177] V. The fixed VCM lies 8 mV under it, so the
-PMOS line stops 10 mV above VSS, 8 mV short of its need. R_in there reads 33.2 kOhm instead of
-30.4 kOhm, within the row. A VCM generator that tracks the window would remove this. The well
-lines return at most 0.02 nA through VCM at any corner.
+ff_hot (run choice). Their intersection is [0.133, 0.186] V, and VCM = 0.159 V at its centre
+leaves 26 mV either way. At ff_cold the window is [0.167, 0.177] V. The fixed VCM lies 8 mV under
+it, so the PMOS line stops 10 mV above VSS, 8 mV short of its need. R_in there reads 33.2 kOhm
+instead of 30.4 kOhm (run point), within the row. A VCM generator that tracks the window would
+remove this. The well lines return at most 0.02 nA through VCM at any corner (run point).
 
 ss_cold
 -------
 
-At ss_cold the lines need 0.725 V with 0.2 V of forward bias, and the corner gives 0.455 V. With
-both lines at their limits, R_in is 571 kOhm. The conv output does not settle within 4 us there,
-so k_ed and bandwidth are not measured. The bandwidth would fall roughly in proportion to R_in,
-to some tens of kHz. We made three attempts, each at ss_cold with the lines at their limits (runs
-coldbias and point).
+At ss_cold the lines need 0.725 V with 0.2 V of forward bias (run choice), and the corner gives
+0.455 V. With both lines at their limits, R_in is 571 kOhm (run point). The conv output does not
+settle within 4 us there, so k_ed and bandwidth are left blank and no run has measured them.
+
+The bandwidth there is an estimate of about 22 kHz, against at least 250 kHz. It is made by hand
+from two tables. The grid's estimate at ss_cold for the design R_in of 45.0 kOhm is 285 kHz (the
+hand ladder times 0.90, run choice). The ladder's bandwidth goes as 1/r at fixed capacitance, so
+we scale it by 45.0 over the 571 kOhm measured with the lines at their limits (run point).
+
+We made three attempts, each at ss_cold with the lines at their limits. The gate margin of each
+is the one its lines need, from the grid and the forward-bias runs (runs sweep, refine and
+coldbias, table ``cold.csv``). R_in is measured with the lines at their limits (run point).
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Change
-     - Gate margin (mV)
+     - Gate margin needed (mV)
      - R_in (kOhm)
      - Cost
    * - chosen point
@@ -519,22 +547,22 @@ coldbias and point).
      - 120/90 um
      - -262
      - 437
-     - C_in 0.87 pF at ss_cold, k_ed at ff_hot falls below 40
+     - C_in 0.87 pF at ss_cold (run point), k_ed at ff_hot falls below 40 (run refine)
    * - 2, larger C_X
      - C_X = 1 pF
      - -268
      - 560
-     - bandwidth at ss_hot 227 kHz by the estimate
+     - bandwidth at ss_hot 227 kHz by the estimate (``cold.csv``)
    * - 3, more forward bias at -40 C
      - 0.4 V on both wells
      - -157
      - 135
-     - 0.23 nA of well current
+     - 0.23 nA of well current (run point)
 
 The best figure is 135 kOhm, with 0.4 V of forward bias, against at most 55 kOhm. More bias helps
 most, because at -40 C the junctions draw almost nothing. The margin improves by about 57 mV
-per 0.1 V of bias (-270, -217 and -157 mV at 0.2, 0.3 and 0.4 V), so closing the corner would
-take about 0.7 V, where the junctions conduct even at -40 C. A supply above the corner's
+per 0.1 V of bias (-270, -217 and -157 mV at 0.2, 0.3 and 0.4 V, runs refine and coldbias), so
+closing the corner would take about 0.7 V, where the junctions conduct even at -40 C. A supply above the corner's
 0.475 V is the other way. The rows rin and bw at ss_cold
 are listed in ``signoff/pending`` as ``miss:sizing:ss_cold-rin`` and ``miss:sizing:ss_cold-bw``
 until the self-mixer's configuration holds them.

@@ -1,5 +1,7 @@
+import csv
 import math
 import sys
+import tomllib
 
 import pytest
 
@@ -627,3 +629,34 @@ def test_design_point_is_the_best_of_its_cx(order):
 def test_lines_are_clamped_at_the_loop_limits(need, lines):
     row = {"corner": "ss_cold", "vgs_n": need[0], "vsg_p": need[1]}
     assert tables.clamp_lines(row, 0.2) == pytest.approx(lines)
+
+
+# listed misses at ss_cold: the study's own rows, held to the locked limits
+def study_row(name, corner):
+    with open(ROOT / "studies" / "sizing" / "results" / "points.csv", newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if (row["name"], row["corner"]) == (name, corner)]
+    assert len(rows) == 1, f"{len(rows)} rows for {name} at {corner}"
+    return {key: float(value) for key, value in rows[0].items() if key not in ("name", "corner")}
+
+
+def locked_row(name):
+    limits = tomllib.loads((ROOT / "signoff" / "selfmixer.limits.toml").read_text())
+    return next(row for row in limits["spec"] if row["name"] == name)
+
+
+def test_ss_cold_figures_are_those_listed():
+    chosen, best = study_row("chosen", "ss_cold"), study_row("try-bias", "ss_cold")
+    assert chosen["rin_kohm"] == pytest.approx(571, abs=0.5)
+    assert best["rin_kohm"] == pytest.approx(135, abs=0.5)
+    assert chosen["settled"] == 0 and math.isnan(chosen["bw_khz"])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:sizing:ss_cold-rin")
+def test_ss_cold_rin_within_the_row():
+    rin, row = study_row("chosen", "ss_cold")["rin_kohm"], locked_row("rin")
+    assert row["min"] <= rin <= row["max"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:sizing:ss_cold-bw")
+def test_ss_cold_bandwidth_meets_the_row():
+    assert study_row("chosen", "ss_cold")["bw_khz"] >= locked_row("bw")["min"]

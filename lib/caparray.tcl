@@ -23,8 +23,8 @@ proc cravet::caparray::check {params} {
     set why [dict create low "the capm width (capm.1)"]
     set size [cravet::check_length $params size $cravet::rule::capm_width \
                   $cravet::rule::mim_size_max $why]
-    set count [dict get $params units]
-    if {[string is integer -strict $count] && $count >= 1 && $count % 2} {
+    set count [cravet::decimal [dict get $params units] {^[+-]?[0-9]+$}]
+    if {$count ne "" && $count >= 1 && $count % 2} {
         error "cravet: parameter units: $count is odd, A and B share a centroid only with an\
             even count of units each (columns ABBA)"
     }

@@ -41,12 +41,21 @@ proc cravet::check_choice {params key choices} {
     return $value
 }
 
+# Text that matches pattern, with its leading zeros dropped, or "" if it does not match.
+# Tcl itself reads 066 as octal 54 and 0x42 as hex, so only decimal digits get through.
+proc cravet::decimal {text pattern} {
+    if {![regexp $pattern $text]} {
+        return ""
+    }
+    return [regsub {^([+-]?)0+(?=[0-9])} $text {\1}]
+}
+
 # A length in um on the 5 nm grid, within [low, high]. The optional why is a dict with
 # keys low and high, words that say why a value past that end cannot be drawn.
 proc cravet::check_length {params key low high {why {}}} {
-    set value [dict get $params $key]
-    if {![string is double -strict $value]} {
-        error "cravet: parameter $key: '$value' is not a number"
+    set value [decimal [dict get $params $key] {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}]
+    if {$value eq ""} {
+        error "cravet: parameter $key: '[dict get $params $key]' is not a number"
     }
     foreach {side bound failed text} [list low $low [expr {$value < $low - 1e-9}] under \
                                           high $high [expr {$value > $high + 1e-9}] over] {
@@ -67,9 +76,9 @@ proc cravet::check_length {params key low high {why {}}} {
 }
 
 proc cravet::check_count {params key low high} {
-    set value [dict get $params $key]
-    if {![string is integer -strict $value]} {
-        error "cravet: parameter $key: '$value' is not a whole number"
+    set value [decimal [dict get $params $key] {^[+-]?[0-9]+$}]
+    if {$value eq ""} {
+        error "cravet: parameter $key: '[dict get $params $key]' is not a whole number"
     }
     if {$value < $low || $value > $high} {
         error "cravet: parameter $key: $value is outside $low to $high"

@@ -29,6 +29,7 @@ BAD = [
     (changed(units="four"), "parameter units"),
     (changed(units="1", rows="1"), "parameter units"),
     (changed(units="3", rows="1"), "parameter units"),
+    (changed(units="09", rows="1"), "parameter units"),
     (changed(units="18"), "parameter units"),
     (changed(drop="units"), "parameter units"),
     (changed(rows="0"), "parameter rows"),

@@ -19,6 +19,10 @@ BAD = [
     ("pair", changed(PAIR, w="25.005"), "LU.2, LU.3"),
     ("pair", changed(PAIR, w="100"), "parameter w"),
     ("pair", changed(PAIR, ring="0.405"), "parameter ring"),
+    # leading zeros are decimal, not Tcl's octal (066 would be 54, 024 would be 20)
+    ("pair", changed(PAIR, fingers="066"), "parameter fingers"),
+    ("pair", changed(PAIR, l="024"), "parameter l"),
+    ("pair", changed(PAIR, fingers="0x10"), "parameter fingers"),
     ("pair", changed(PAIR, extra="1"), "parameter extra"),
     ("guardring", changed(RING, type="ntub"), "parameter type"),
     ("guardring", changed(RING, width="-1"), "parameter width"),
@@ -83,6 +87,11 @@ def test_ringtest_at_the_limits_writes_every_cell(built, params):
     written = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
     assert written == ["gds/edge.gds", "mag/edge.mag", "mag/edge_ring.mag",
                        "netlist/edge.rings", "netlist/edge.spice"]
+
+
+def test_leading_zeros_are_decimal(built):
+    out = built("pair", "zeros", changed(PAIR, l="020", fingers="012"))
+    assert "L=20 m=12 mult=12" in (out / "netlist/zeros.spice").read_text()
 
 
 def test_unknown_generator_fails(tmp_path):

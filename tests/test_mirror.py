@@ -25,6 +25,7 @@ BAD = [
     (changed(fingers="3"), "parameter fingers"),
     (changed(fingers="18"), "parameter fingers"),
     (changed(fingers="6", pattern="abba"), "parameter fingers"),
+    (changed(fingers="20", pattern="abba"), "parameter fingers"),
     (changed(ratio="0"), "parameter ratio"),
     (changed(ratio="-1"), "parameter ratio"),
     (changed(ratio="1.5"), "parameter ratio"),
@@ -37,7 +38,9 @@ BAD = [
     (changed(stack="9"), "parameter stack"),
     (changed(pattern="aabb"), "parameter pattern"),
     (changed(dummies="0"), "parameter dummies"),
+    (changed(dummies="5"), "parameter dummies"),
     (changed(ring="0.405"), "parameter ring"),
+    (changed(ring="5.005"), "parameter ring"),
     (changed(drop="stack"), "parameter stack"),
     (changed(extra="1"), "parameter extra"),
     # 18 fingers of 8 gates and 2 dummies: 146 gates of 6.57 um and 147 regions, 1000.38 um
@@ -51,6 +54,17 @@ def test_bad_parameter_stops_and_writes_nothing(tmp_path, params, named):
     assert result.returncode != 0
     assert named in result.stderr
     assert list(tmp_path.rglob("*")) == []
+
+
+@pytest.mark.parametrize("params", [
+    changed(w="0.42"),
+    changed(device="pfet", w="25", l="20", fingers="16", pattern="abba", dummies="4", ring="5"),
+    changed(w="0.42", ratio="8", outputs="4", stack="8"),
+], ids=["low", "wide_long", "most_gates"])
+def test_values_at_the_limits_are_drawn(built, params):
+    out = built("mirror", "edge", params)
+    written = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
+    assert written == ["gds/edge.gds", "mag/edge.mag", "netlist/edge.rings", "netlist/edge.spice"]
 
 
 def test_longest_strip_is_drawn(built):

@@ -6,7 +6,12 @@ from conftest import varied as changed
 
 BAD = [
     ("pair", changed(PAIR, l="0.345"), "parameter l"),
+    ("pair", changed(PAIR, l="20.005"), "parameter l"),
     ("pair", changed(PAIR, device="nmos"), "parameter device"),
+    ("pair", changed(PAIR, pattern="aabb"), "parameter pattern"),
+    ("pair", changed(PAIR, fingers="0"), "parameter fingers"),
+    ("pair", changed(PAIR, fingers="66"), "parameter fingers"),
+    ("pair", changed(PAIR, pattern="abba", fingers="68"), "parameter fingers"),
     ("pair", changed(PAIR, pattern="abba", fingers="6"), "parameter fingers"),
     ("pair", changed(PAIR, pattern="abba", fingers="3"), "parameter fingers"),
     ("pair", changed(PAIR, fingers="3"), "parameter fingers"),
@@ -14,11 +19,13 @@ BAD = [
     ("pair", changed(PAIR, w="1.0x"), "parameter w"),
     ("pair", changed(PAIR, dummies="one"), "parameter dummies"),
     ("pair", changed(PAIR, dummies="0"), "parameter dummies"),
+    ("pair", changed(PAIR, dummies="5"), "parameter dummies"),
     ("pair", changed(PAIR, drop="dummies"), "parameter dummies"),
     ("pair", changed(PAIR, w="0.4225"), "parameter w"),
     ("pair", changed(PAIR, w="25.005"), "LU.2, LU.3"),
     ("pair", changed(PAIR, w="100"), "parameter w"),
     ("pair", changed(PAIR, ring="0.405"), "parameter ring"),
+    ("pair", changed(PAIR, ring="5.005"), "parameter ring"),
     # leading zeros are decimal, not Tcl's octal (066 would be 54, 024 would be 20)
     ("pair", changed(PAIR, fingers="066"), "parameter fingers"),
     ("pair", changed(PAIR, l="024"), "parameter l"),

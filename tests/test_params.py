@@ -6,7 +6,12 @@ from conftest import varied as changed
 
 BAD = [
     ("pair", changed(PAIR, l="0.345"), "parameter l"),
+    ("pair", changed(PAIR, l="20.005"), "parameter l"),
     ("pair", changed(PAIR, device="nmos"), "parameter device"),
+    ("pair", changed(PAIR, pattern="aabb"), "parameter pattern"),
+    ("pair", changed(PAIR, fingers="0"), "parameter fingers"),
+    ("pair", changed(PAIR, fingers="66"), "parameter fingers"),
+    ("pair", changed(PAIR, pattern="abba", fingers="68"), "parameter fingers"),
     ("pair", changed(PAIR, pattern="abba", fingers="6"), "parameter fingers"),
     ("pair", changed(PAIR, pattern="abba", fingers="3"), "parameter fingers"),
     ("pair", changed(PAIR, fingers="3"), "parameter fingers"),
@@ -14,11 +19,17 @@ BAD = [
     ("pair", changed(PAIR, w="1.0x"), "parameter w"),
     ("pair", changed(PAIR, dummies="one"), "parameter dummies"),
     ("pair", changed(PAIR, dummies="0"), "parameter dummies"),
+    ("pair", changed(PAIR, dummies="5"), "parameter dummies"),
     ("pair", changed(PAIR, drop="dummies"), "parameter dummies"),
     ("pair", changed(PAIR, w="0.4225"), "parameter w"),
     ("pair", changed(PAIR, w="25.005"), "LU.2, LU.3"),
     ("pair", changed(PAIR, w="100"), "parameter w"),
     ("pair", changed(PAIR, ring="0.405"), "parameter ring"),
+    ("pair", changed(PAIR, ring="5.005"), "parameter ring"),
+    # leading zeros are decimal, not Tcl's octal (066 would be 54, 024 would be 20)
+    ("pair", changed(PAIR, fingers="066"), "parameter fingers"),
+    ("pair", changed(PAIR, l="024"), "parameter l"),
+    ("pair", changed(PAIR, fingers="0x10"), "parameter fingers"),
     ("pair", changed(PAIR, extra="1"), "parameter extra"),
     ("guardring", changed(RING, type="ntub"), "parameter type"),
     ("guardring", changed(RING, width="-1"), "parameter width"),
@@ -83,6 +94,11 @@ def test_ringtest_at_the_limits_writes_every_cell(built, params):
     written = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
     assert written == ["gds/edge.gds", "mag/edge.mag", "mag/edge_ring.mag",
                        "netlist/edge.rings", "netlist/edge.spice"]
+
+
+def test_leading_zeros_are_decimal(built):
+    out = built("pair", "zeros", changed(PAIR, l="020", fingers="012"))
+    assert "L=20 m=12 mult=12" in (out / "netlist/zeros.spice").read_text()
 
 
 def test_unknown_generator_fails(tmp_path):

@@ -51,19 +51,62 @@ def read_instances(path):
     return instances
 
 
-def check_seconds(report_path, checks=("drc", "lvs")):
-    """Seconds of each named check in a signoff report; each must be there and have passed."""
+def read_report(path, name, checks):
+    """The signoff report at path, which must be the run called name and hold a section for each
+    of checks."""
     try:
-        report = json.loads(pathlib.Path(report_path).read_text())
+        report = json.loads(pathlib.Path(path).read_text())
     except (OSError, ValueError) as error:
-        raise BenchError(f"{report_path}: unreadable report ({error})") from None
+        raise BenchError(f"{path}: unreadable report ({error})") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise BenchError(f"{path}: no checks in the report")
+    if report.get("name") != name:
+        raise BenchError(f"{path}: report of the run {report.get('name')!r}, not {name!r}")
+    for check in checks:
+        section = report["checks"].get(check)
+        if not isinstance(section, dict) or "status" not in section or not isinstance(section.get("items"), list):
+            raise BenchError(f"{path}: no {check} section")
+    return report
+
+
+def run_signoff(config, name, checks, prefix=()):
+    """signoff run on config, relative to the project's root, for checks alone, and the fresh
+    report of the run called name. A run that signoff refuses or that ends without a verdict
+    fails, and so does a report of another run."""
+    if shutil.which("signoff") is None:
+        raise BenchError("signoff is not on the PATH")
+    path = ROOT / "build" / "signoff" / name / "report.json"
+
+    # signoff keeps the last report when it refuses a configuration
+    path.unlink(missing_ok=True)
+    result = subprocess.run([*prefix, "signoff", "run", str(config), "--only", ",".join(checks)],
+                            cwd=ROOT, capture_output=True, text=True, check=False)
+    if result.returncode not in (0, 1):
+        said = (result.stdout + result.stderr).strip().splitlines()
+        raise BenchError(f"signoff run {config} exited {result.returncode}: "
+                         f"{said[-1] if said else 'no output'}")
+
+    report = read_report(path, name, checks)
+    check_verdict(report, result.returncode)
+    return report
+
+
+def check_verdict(report, returncode):
+    """signoff exits 1 on FAIL and 0 on PASS, OPEN and PARTIAL."""
+    verdict = report.get("verdict")
+    if verdict not in {0: ("PASS", "OPEN", "PARTIAL"), 1: ("FAIL",)}.get(returncode, ()):
+        raise BenchError(f"report of {report.get('name')}: verdict {verdict} after exit {returncode}")
+
+
+def check_seconds(report, checks=("drc", "lvs")):
+    """Seconds of each named check in a signoff report; each must be there and have passed."""
     seconds = {}
     for name in checks:
         check = report.get("checks", {}).get(name)
         if not isinstance(check, dict) or "seconds" not in check:
-            raise BenchError(f"{report_path}: no {name} section")
+            raise BenchError(f"report of {report.get('name')}: no {name} section")
         if check.get("status") != "pass":
-            raise BenchError(f"{report_path}: {name} is {check.get('status')}")
+            raise BenchError(f"report of {report.get('name')}: {name} is {check.get('status')}")
         seconds[name] = float(check["seconds"])
     return seconds
 
@@ -83,9 +126,8 @@ def bench(generator, cell, words):
     config.write_text(config_text(f"bench-{cell}", [cell], work))
     # signoff cannot match a bare ring, which holds no device, so it is timed for DRC alone
     checks = ("drc",) if generator == "guardring" else ("drc", "lvs")
-    subprocess.run([*one_core(), "signoff", "run", str(config.relative_to(ROOT)), "--only", ",".join(checks)],
-                   cwd=ROOT, check=False, capture_output=True)
-    seconds = check_seconds(ROOT / "build/signoff" / f"bench-{cell}" / "report.json", checks)
+    report = run_signoff(config.relative_to(ROOT), f"bench-{cell}", checks, prefix=one_core())
+    seconds = check_seconds(report, checks)
     return generate_s, seconds["drc"], seconds.get("lvs")
 
 

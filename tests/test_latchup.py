@@ -1,4 +1,3 @@
-import json
 import shutil
 import subprocess
 
@@ -34,9 +33,7 @@ def drc():
         draw(faulty / "lib", f"wider_{device}", device, "27")
     cells = [f"{prefix}_{device}" for prefix in ("widest", "wider") for device in ("nfet", "pfet")]
     (WORK / "latchup.toml").write_text(bench.config_text("test-latchup", cells, WORK.relative_to(ROOT)))
-    subprocess.run(["signoff", "run", "build/tests/latchup/latchup.toml", "--only", "drc"],
-                   cwd=ROOT, capture_output=True, check=False)
-    report = json.loads((ROOT / "build/signoff/test-latchup/report.json").read_text())
+    report = bench.run_signoff("build/tests/latchup/latchup.toml", "test-latchup", ("drc",))
     return {item["name"]: item for item in report["checks"]["drc"]["items"]}
 
 

@@ -6,7 +6,7 @@ into the netlist header against an ngspice operating point of the extracted layo
 
 SCHEMATIC is the generator's build/netlist/CELL.spice, EXTRACTED Magic's extraction of the
 cell's GDS (signoff extract or tests/extract.py). Exits 1 when any instance differs by more
-than 5 % or cannot be measured.
+than LIMIT or cannot be measured.
 """
 
 import pathlib
@@ -15,7 +15,11 @@ import sys
 
 import spice
 
-LIMIT = 0.05
+# ngspice reads a right header 0 to +0.5 % high, because it drops the body's temperature
+# coefficient at 27 C (D13). One unit of the longest series array (32 units) moves the total by
+# at least 1/33, which is still 2.5 % with that offset. 1 % keeps twice the offset and stays
+# 1.5 % clear of one unit.
+LIMIT = 0.01
 DRIVE_V = 0.01
 TEMP_C = 27
 CORNER = "tt"

@@ -1,3 +1,4 @@
+import re
 import tempfile
 
 import pytest
@@ -5,18 +6,20 @@ import pytest
 import extract
 import res_opinion
 import spice
-from conftest import generate
+from conftest import ROOT, generate
 from res_opinion import OpinionError
 
 SERIES = {"w": "0.35", "l": "10", "units": "3", "connect": "series", "ring": "0.41"}
+# the CI subset's 32-unit series array of short units
+LONGEST = {"w": "1.41", "l": "0.5", "units": "32", "connect": "series", "ring": "5"}
+# ngspice above a right header: body tc left out at 27 C, at most 0.495 % (D13)
+OFFSET = 0.00495
 HEADER = "* nominal R {unit} Ohm per unit{total} (tt, 27 C)\n"
 
 
-@pytest.fixture(scope="module")
-def instance(tmp_path_factory):
+def simulated_instance(out, params):
     """One series array: built, extracted by Magic, simulated once."""
-    out = tmp_path_factory.mktemp("opinion")
-    result = generate("resarray", "dut", out, SERIES)
+    result = generate("resarray", "dut", out, params)
     assert result.returncode == 0, result.stderr[-2000:]
     schematic = out / "netlist/dut.spice"
     extracted = out / "dut_extracted.spice"
@@ -27,6 +30,16 @@ def instance(tmp_path_factory):
             "simulated": simulated, "delta": delta}
 
 
+@pytest.fixture(scope="module")
+def instance(tmp_path_factory):
+    return simulated_instance(tmp_path_factory.mktemp("opinion"), SERIES)
+
+
+@pytest.fixture(scope="module")
+def longest(tmp_path_factory):
+    return simulated_instance(tmp_path_factory.mktemp("longest"), LONGEST)
+
+
 def test_real_instance_agrees(instance):
     # ngspice drops the body's temperature coefficient, -0.49 % at 27 C, and keeps the heads'
     assert instance["cell"] == "dut"
@@ -35,20 +48,58 @@ def test_real_instance_agrees(instance):
 
 
 def test_real_instance_reported_just_past_the_limit_fails(instance):
-    # the same simulation against a header that ngspice misses by 5.01 %, both ways
-    for scale in (1.0501, 0.9499):
-        with pytest.raises(OpinionError, match="more than 5 %"):
+    # the same simulation against a header that ngspice misses by 1.01 %, both ways
+    for scale in (1.0101, 0.9899):
+        with pytest.raises(OpinionError, match="more than 1 %"):
             res_opinion.judge(instance["simulated"] / scale, instance["simulated"])
 
 
-@pytest.mark.parametrize("simulated,passes", [(104.99, True), (105.01, False),
-                                              (95.01, True), (94.99, False)])
-def test_limit_is_five_percent(simulated, passes):
+@pytest.mark.parametrize("simulated,passes", [(100.99, True), (101.01, False),
+                                              (99.01, True), (98.99, False)])
+def test_limit_is_one_percent(simulated, passes):
     if passes:
         res_opinion.judge(100.0, simulated)
     else:
         with pytest.raises(OpinionError):
             res_opinion.judge(100.0, simulated)
+
+
+def test_longest_series_array_agrees(longest):
+    assert longest["nominal"] == pytest.approx(32612.0)
+    assert longest["delta"] == pytest.approx(0.00429, abs=1e-4)
+
+
+@pytest.mark.parametrize("units", [31, 33])
+def test_longest_series_array_one_unit_off_fails(longest, units):
+    # the header of the real 32-unit array rewritten for one unit less or more
+    text = longest["schematic"].read_text()
+    unit = float(re.search(r"nominal R (\S+) Ohm per unit", text).group(1))
+    text = re.sub(r"\S+ Ohm total", f"{units * unit:.1f} Ohm total", text)
+    cell, nominal, drive, ground = res_opinion.reported(text)
+    assert nominal == pytest.approx(units * unit, abs=0.1)
+    with pytest.raises(OpinionError, match="more than 1 %"):
+        res_opinion.judge(nominal, longest["simulated"])
+
+
+def units_max():
+    rules = (ROOT / "lib/rules.tcl").read_text()
+    return int(re.search(r"variable res_units_max (\d+)", rules).group(1))
+
+
+@pytest.mark.parametrize("offset", [0, OFFSET])
+def test_one_unit_is_past_the_limit_at_every_count(offset):
+    # a chain of n units read with the known offset, against headers of n - 1, n and n + 1 units
+    for units in range(1, units_max() + 1):
+        simulated = units * (1 + offset)
+        assert abs(res_opinion.judge(units, simulated)) <= res_opinion.LIMIT
+        for header in (units - 1, units + 1):
+            if header:
+                with pytest.raises(OpinionError):
+                    res_opinion.judge(header, simulated)
+
+
+def test_limit_clears_the_known_offset():
+    assert OFFSET < res_opinion.LIMIT / 2
 
 
 @pytest.mark.parametrize("output", [

@@ -13,14 +13,19 @@ PARAMS = {"size": "14.65", "units": "2", "rows": "1"}
 
 
 def extracted_instance(out, cell, params):
-    """The instance drawn in out, and its netlist extracted by signoff beside it."""
+    """The instance drawn in out, and its netlist extracted by signoff beside it. A step that
+    fails raises RuntimeError, so that it never reads as the AssertionError of an expected miss."""
     result = generate("caparray", cell, out, params)
-    assert result.returncode == 0, result.stderr[-2000:]
+    if result.returncode:
+        raise RuntimeError(f"caparray {cell}: {result.stderr[-2000:]}")
+    if shutil.which("signoff") is None:
+        raise RuntimeError("signoff is not on the PATH")
     config = out / "opinion.toml"
     config.write_text(bench.config_text("opinion", [cell], out))
     result = subprocess.run(["signoff", "extract", str(config), cell], cwd=ROOT,
                             capture_output=True, text=True, check=False)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if result.returncode:
+        raise RuntimeError(f"signoff extract {cell}: {result.stdout + result.stderr}")
     shutil.move(ROOT / "build" / "extracted" / f"{cell}.spice", out / "extracted.spice")
     return out
 
@@ -49,12 +54,49 @@ def test_real_instance_agrees(rows):
         assert good
 
 
-# listed in signoff/pending as miss:caparray:opinion-small
-@pytest.mark.xfail(strict=True, reason="at 1 um the buses and the contact strip add about a third "
-                   "to the 5.29 fF of each capacitor; the second opinion holds from about 6 um")
-def test_smallest_instance_agrees(tmp_path):
-    out = extracted_instance(tmp_path, "opinion_small", {"size": "1", "units": "2", "rows": "1"})
-    rows = cap_opinion.opinion("opinion_small", out / "netlist/opinion_small.spice", out / "extracted.spice")
+def test_header_without_dw_passes_at_14p65(rows):
+    # doc/reports/caparray_c.rst: the area without dw is 2.02 % low and reads 4.35 % under ngspice
+    without = 2 * 2 * 14.65 ** 2
+    assert 100 * (without / 876.16 - 1) == pytest.approx(-2.02, abs=0.005)
+    compared = cap_opinion.compare(without, {row[0]: row[2] for row in rows})
+    assert [round(row[3], 2) for row in compared] == [4.35, 4.35]
+    assert all(row[4] for row in compared)
+
+
+def test_a_against_b_at_14p65(rows):
+    # doc/reports/caparray_c.rst: A reads 0.03 fF (0.003 %) over B
+    (_, reported, a_fF, _, _), (_, _, b_fF, _, _) = rows
+    assert a_fF - b_fF == pytest.approx(0.03, abs=0.005)
+    assert 100 * (a_fF - b_fF) / reported == pytest.approx(0.003, abs=0.0005)
+
+
+# listed in signoff/pending as miss:caparray:opinion-small, with the figures of
+# doc/reports/caparray_c.rst (A and B over the nominal C, %)
+SMALL = {"cap_s1_u2_r1": ({"size": "1", "units": "2", "rows": "1"}, (36.59, 34.78)),
+         "cap_s5_u2_r1": ({"size": "5", "units": "2", "rows": "1"}, (5.61, 5.25))}
+# half the last printed digit of the report, in percentage points
+FIGURE_TOLERANCE = 0.005
+
+
+@pytest.fixture(scope="module")
+def small(tmp_path_factory):
+    rows = {}
+    for cell, (params, _) in SMALL.items():
+        out = extracted_instance(tmp_path_factory.mktemp(cell), cell, params)
+        rows[cell] = cap_opinion.opinion(cell, out / f"netlist/{cell}.spice", out / "extracted.spice")
+    return rows
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="below about 6 um the buses and the contact strip add more than 5 % to the MIM")
+@pytest.mark.parametrize("cell", SMALL)
+def test_small_instance_agrees(small, cell):
+    rows = small[cell]
+    figures = [round(row[3], 3) for row in rows]
+    # another figure than the listed miss is a failure, not the expected one
+    if [row[0] for row in rows] != ["A", "B"] or any(
+            abs(figure - listed) > FIGURE_TOLERANCE for figure, listed in zip(figures, SMALL[cell][1])):
+        pytest.fail(f"{cell} reads {figures} % over the nominal C, not the listed {SMALL[cell][1]} %")
     assert all(row[4] for row in rows), rows
 
 

@@ -63,11 +63,29 @@ def test_header_without_dw_passes_at_14p65(rows):
     assert all(row[4] for row in compared)
 
 
+@pytest.mark.parametrize("units,size,header_units,dw,measured,header,reading,good", [
+    (2, 6, 2, 0, 158.38, -4.82, 9.99, False),
+    (4, 10.35, 4, 0, 902.57, -2.84, 5.32, False),
+    (2, 14.65, 2, 0, 895.86, -2.02, 4.35, True),
+    (16, 30, 16, 0, 29431.90, -0.99, 2.19, True),
+    (16, 30, 17, 0.15, 29431.90, 6.25, -4.77, True),
+    (16, 30, 15, 0.15, 29431.90, -6.25, 7.93, False),
+    (2, 14.65, 4, 0.15, 895.86, 100.0, -48.88, False),
+])
+def test_wrong_header_table_of_the_report(units, size, header_units, dw, measured, header, reading, good):
+    # doc/reports/caparray_c.rst: a wrong header against the reading of A in the results table
+    right = units * 2 * (size + 0.15) ** 2
+    wrong = header_units * 2 * (size + dw) ** 2
+    assert round(100 * (wrong / right - 1), 2) == header
+    (_, _, _, difference, within), _ = cap_opinion.compare(wrong, {"A": measured, "B": measured})
+    assert (round(difference, 2), within) == (reading, good)
+
+
 def test_a_against_b_at_14p65(rows):
-    # doc/reports/caparray_c.rst: A reads 0.03 fF (0.003 %) over B
-    (_, reported, a_fF, _, _), (_, _, b_fF, _, _) = rows
+    # doc/reports/caparray_c.rst: A reads 0.03 fF (0.003 % of the mean) over B
+    (_, _, a_fF, _, _), (_, _, b_fF, _, _) = rows
     assert a_fF - b_fF == pytest.approx(0.03, abs=0.005)
-    assert 100 * (a_fF - b_fF) / reported == pytest.approx(0.003, abs=0.0005)
+    assert 100 * (a_fF - b_fF) / ((a_fF + b_fF) / 2) == pytest.approx(0.003, abs=0.0005)
 
 
 # listed in signoff/pending as miss:caparray:opinion-small, with the figures of

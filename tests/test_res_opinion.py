@@ -98,6 +98,27 @@ def test_one_unit_is_past_the_limit_at_every_count(offset):
                     res_opinion.judge(header, simulated)
 
 
+@pytest.mark.parametrize("units,high,low,shorted", [
+    (14, -6.20, 8.23, -6.68), (18, -4.79, 6.41, -5.09), (32, -2.55, 3.74, -2.65)])
+def test_one_unit_table_of_the_report(units, high, low, shorted):
+    # doc/reports/resarray_r.rst: ngspice against a header one unit off, or one unit shorted
+    def reading(header, drawn):
+        return round(100 * res_opinion.difference(header, drawn * (1 + OFFSET)), 2)
+    assert (reading(units + 1, units), reading(units - 1, units), reading(units, units - 1)) == \
+        (high, low, shorted)
+
+
+@pytest.mark.parametrize("units,caught", [(17, True), (18, False)])
+def test_former_limit_missed_one_unit_from_18(units, caught):
+    # a header one unit high against the former 5 % limit
+    try:
+        res_opinion.judge(units + 1, units * (1 + OFFSET), limit=0.05)
+    except OpinionError:
+        assert caught
+    else:
+        assert not caught
+
+
 def test_limit_clears_the_known_offset():
     assert OFFSET < res_opinion.LIMIT / 2
 

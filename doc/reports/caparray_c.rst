@@ -23,11 +23,10 @@ way. One AC point at 1 MHz gives C = -Im(I) / (2 pi f) for each capacitor. The e
 no wire resistance (signoff's default ``parasitics = "c"``), so the frequency does not matter.
 
 The reading is the whole capacitance of the top plate node, the MIM and every wiring capacitor on
-it, so it must sit a little above the nominal figure. Both capacitors must agree within 5 %. An
-error in the formula or the unit count (``m`` counted twice, the area without dw, a unit missing
-from one capacitor) shows as tens of percent or a factor of 2. The script fails when a figure is
-missing, garbled, not positive or printed twice, when ngspice or the kit's models cannot be
-found, or when the extracted subcircuit does not have exactly the ports TA, BA, TB and BB.
+it, so it must sit a little above the nominal figure. Both capacitors must agree within 5 %. The
+script fails when a figure is missing, garbled, not positive or printed twice, when ngspice or the
+kit's models cannot be found, or when the extracted subcircuit does not have exactly the ports TA,
+BA, TB and BB.
 
 Results
 -------
@@ -103,11 +102,82 @@ and the smallest instance reads 37 % over. That is no error of the reported figu
 MIM alone. The four buses run the full width of the array, so their capacitance grows with the
 column pitch while the MIM grows with the square of the unit. At 1 um the TA bus alone adds about
 0.8 fF to a 5.29 fF capacitor, so no routing of ours can bring that instance within 5 %. It is
-kept as the failing case ``test_smallest_instance_agrees`` in ``tests/test_cap_opinion.py``,
-marked as an expected failure and listed in ``signoff/pending`` as
-``miss:caparray:opinion-small``.
+kept with cap_s5_u2_r1 as the failing cases ``test_small_instance_agrees[cap_s1_u2_r1]`` and
+``test_small_instance_agrees[cap_s5_u2_r1]`` in ``tests/test_cap_opinion.py``, listed in
+``signoff/pending`` as ``miss:caparray:opinion-small``. Each is an expected failure only through
+the AssertionError of the 5 % limit, and only while A and B read the figures of the table above
+within 0.005 % of the nominal C. A build, an extraction or an ngspice run that fails, or any other
+figure, fails the test.
 More rows help, because a column of units shares one stretch of bus (cap_s1_u16_r8 reads 15 %
 against 33 % for cap_s1_u16_r1, the same 16 units in one row).
+
+Wrong headers
+-------------
+
+Because the reading sits above the MIM by the wiring, a header that is too low is caught only
+where its error and the wiring add up past 5 %. The kit's model (``sky130_fd_pr__cap_mim_m3_1`` in
+``models_capacitors.spice``) has an area term alone, sw_cap_mim_ca x (w + dw) x (l + dw), with no
+perimeter term. A header that leaves out dw is low by 1 - (size / (size + 0.15))^2, which is 24 %
+at 1 um but only 2.02 % at 14.65 um and 0.99 % at 30 um. The table puts a wrong header against the
+ngspice figure of A from the results above.
+
+.. list-table:: Wrong headers against the reading of A, tt, 27 C
+   :header-rows: 1
+
+   * - Header
+     - Instance
+     - Header (fF)
+     - Header against the right one
+     - ngspice A against the header
+     - Opinion
+   * - area without dw
+     - cap_s6_u2_r1
+     - 144.00
+     - -4.82 %
+     - +9.99 %
+     - fails
+   * - area without dw
+     - cap_s10p35_u4_r2
+     - 856.98
+     - -2.84 %
+     - +5.32 %
+     - fails
+   * - area without dw
+     - cap_s14p65_u2_r1
+     - 858.49
+     - -2.02 %
+     - +4.35 %
+     - passes
+   * - area without dw
+     - cap_s30_u16_r8
+     - 28800.00
+     - -0.99 %
+     - +2.19 %
+     - passes
+   * - one unit too many
+     - cap_s30_u16_r8
+     - 30906.76
+     - +6.25 %
+     - -4.77 %
+     - passes
+   * - one unit too few
+     - cap_s30_u16_r8
+     - 27270.68
+     - -6.25 %
+     - +7.93 %
+     - fails
+   * - ``m`` counted twice
+     - cap_s14p65_u2_r1
+     - 1752.32
+     - +100 %
+     - -48.88 %
+     - fails
+
+So the comparison holds the factor of 2, but not dw on units of 14.65 um and 30 um, nor one unit
+of 16 on 30 um units. The header's figure for the 0.875 pF class is held instead by
+``test_real_instance_agrees`` in ``tests/test_cap_opinion.py``, which asks for exactly 876.16 fF.
+``test_wrong_header_table_of_the_report`` there recomputes the table, and
+``test_header_without_dw_passes_at_14p65`` repeats its 14.65 um row on a freshly extracted array.
 
 Where the difference comes from
 -------------------------------
@@ -157,22 +227,27 @@ A against B
 From four columns per capacitor on, the array maps onto itself under a half turn that swaps A and
 B, wiring included, and the two read the same to 0.01 fF. With two columns each the only
 common-centroid order is ABBA, where A holds both end columns and sees more of the substrate at
-its outer edges. The difference is 0.41 fF (0.3 %) on 6 um units, 1.6 % on 1 um units in eight
-rows, and 0.03 fF (0.003 %) on the 0.875 pF class.
+its outer edges. Over the mean of the two, the difference is 0.41 fF (0.26 %) on cap_s6_u2_r1 and
+0.79 fF (1.6 %) on cap_s1_u16_r8. In the 0.875 pF class it is 0.13 fF (0.015 %) on
+cap_s10p35_u4_r2, which also has two columns per capacitor, and 0.03 fF (0.003 %) on
+cap_s14p65_u2_r1.
 
 Run
 ---
 
-The figures come from the generator and script of commit 9d27eb1, with every instance
-built into ``build`` and named in ``build/opinion.toml``, a scratch configuration of the form
-that ``signoff help drawn`` gives (``include = "signoff/primitives.limits.toml"``, the cells
-above, ``layout = "build/gds/{cell}.gds"``, ``schematic = "build/netlist/{cell}.spice"``)::
+The figures come from the generator and script of commit 119c2f3 (``lib/caparray.tcl`` as at
+284d78c), and each is the same as at commit 9d27eb1. Every instance was built into
+``build/capfig`` and named in ``build/capfig/opinion.toml``, a scratch configuration of the form
+that ``signoff help drawn`` gives, written by ``config_text`` of ``checks/bench.py``::
 
-    tclsh lib/generate.tcl caparray cap_s14p65_u2_r1 build size=14.65 units=2 rows=1
+    tclsh lib/generate.tcl caparray cap_s14p65_u2_r1 build/capfig size=14.65 units=2 rows=1
     (and so on for each instance)
-    signoff extract build/opinion.toml cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
-        cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
-    python3 checks/cap_opinion.py cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 cap_s5_u2_r1 \
-        cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
+    signoff extract build/capfig/opinion.toml cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 \
+        cap_s5_u2_r1 cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
+    python3 checks/cap_opinion.py CELL --schematic build/capfig/netlist/CELL.spice \
+        --extracted build/extracted/CELL.spice
+
+The differences of A and B and the wrong headers above were worked out from the unrounded
+figures of the same run.
 
 ngspice 45 takes about 7 s per cell, most of it loading the models, on one thread.

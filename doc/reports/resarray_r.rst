@@ -12,16 +12,18 @@ the drawn body plus 0.16 um.
 header of the generated netlist and Magic's extraction of the GDS (``signoff extract``), puts
 10 mV on A with Z and B at 0 V, or on A1 with every other port at 0 V for a separate array, runs
 an ngspice operating point with ``.lib sky130.lib.spice tt`` and ``.temp 27``, and takes
-R = V / I. The two must agree within 5 %. A missing ngspice, an ngspice error, a missing or
+R = V / I. The two must agree within 1 %, a limit set below from the known offset of ngspice and
+the share of one unit. A missing ngspice, an ngspice error, a missing or
 garbled ``resistance =`` line, a header without the figure and an extraction without the ports
 all fail. ``tests/test_res_opinion.py`` covers each of these (the ngspice run itself, shared with the
-capacitor array's check, is ``checks/spice.py`` with ``tests/test_spice.py``), and a real instance at 5.01 % off
+capacitor array's check, is ``checks/spice.py`` with ``tests/test_spice.py``), and a real instance at 1.01 % off
 in both directions.
 
 Both sides use the same model equations, so the comparison does not test the kit's model. What it
 tests is the drawing as the generator understands it: the length Magic extracts, the width that
 picks the model, the number of units between A and Z, and the links between them. A unit left out
-of the chain or a link that shorts a unit moves the figure by a whole unit, far past 5 %.
+of the chain, a link that shorts a unit or a header that counts one unit too many or too few moves
+the figure by one unit, which is 1/n of a series array of n units.
 
 Temperature
 -----------
@@ -38,6 +40,45 @@ At 27 C the body term is 0.99507 of its value at tnom, so ngspice reads high by 
 share. That is +0.495 % for long units and less for short wide ones, where the heads carry more
 of the total. Every row below shows that offset, and what remains after it is under 0.001 %
 except for the smallest instance, where the rounding of 264.9 Ohm to one decimal is 0.02 %.
+
+The limit
+---------
+
+A right header therefore reads 0 to 0.495 % below ngspice. The smallest shift that one unit can
+give is a header one unit high on the longest series array: ngspice then reads
+(1 + 0.00495) x 32 / 33 - 1 = -2.55 % from the header. The limit of 1 % is twice the offset and
+stays 1.5 % clear of that. The former limit of 5 % caught a header one unit high only up to 17
+units, and passed it from 18 units on.
+
+.. list-table:: One unit of a series array against the header, at the offset of long units (+0.495 %)
+   :header-rows: 1
+
+   * - Units in series
+     - One unit of the total
+     - Header one unit high
+     - Header one unit low
+     - One unit shorted
+   * - 14
+     - 7.1 %
+     - -6.20 %
+     - +8.23 %
+     - -6.68 %
+   * - 18
+     - 5.6 %
+     - -4.79 %
+     - +6.41 %
+     - -5.09 %
+   * - 32
+     - 3.1 %
+     - -2.55 %
+     - +3.74 %
+     - -2.65 %
+
+``tests/test_res_opinion.py`` recomputes this table. It also checks, for every count from 1 to 32
+and for offsets of 0 and 0.495 %, that a header one unit off either way fails and the right one
+passes, and it rewrites the header of a real 32-unit array (res_w1p41_l0p5_u32_series_r5, built and
+extracted in the test) for 31 and for 33 units, both of which fail. A separate array is judged on
+unit 1 alone, so a miscount there does not show.
 
 Results
 -------
@@ -121,18 +162,20 @@ in a ring of 10.53 x 106.1 um).
 Run
 ---
 
-At commit 224172a, from the worktree root, with ``build/scratch.toml`` listing the nine resarray
-cells of ``signoff/primitives.instances`` and res_w0p35_l100_u14_series_r0p41:
+At commit 4d07aa0 (the 1 % limit), from the worktree root, with ``build/resfig/scratch.toml``
+written by ``checks/bench.py``'s ``config_text`` for the nine resarray cells of
+``signoff/primitives.instances`` and res_w0p35_l100_u14_series_r0p41:
 
 .. code-block:: sh
 
    grep '^resarray' signoff/primitives.instances | while read generator cell params; do
-       tclsh lib/generate.tcl $generator $cell build $params
+       tclsh lib/generate.tcl $generator $cell build/resfig $params
    done
-   tclsh lib/generate.tcl resarray res_w0p35_l100_u14_series_r0p41 build \
+   tclsh lib/generate.tcl resarray res_w0p35_l100_u14_series_r0p41 build/resfig \
        w=0.35 l=100 units=14 connect=series ring=0.41
-   signoff extract build/scratch.toml
-   python3 checks/res_opinion.py build/netlist/CELL.spice build/extracted/CELL.spice ...
+   signoff extract build/resfig/scratch.toml CELL ...
+   python3 checks/res_opinion.py build/resfig/netlist/CELL.spice build/extracted/CELL.spice ...
 
-with one netlist and extraction pair per cell. The command took 73 s for ten cells, one ngspice
-run each on one thread, most of it spent loading the tt library.
+with one netlist and extraction pair per cell. Every figure is as at commit 224172a under the
+former 5 % limit, and every instance passes the 1 % limit. The script took 68 s for ten cells, one
+ngspice run each on one thread, most of it spent loading the tt library.

@@ -91,7 +91,7 @@ In a series array, li links join the heads of neighbouring units, alternately at
 | A1, Z1, ..., An, Zn | separate: bottom and top head of unit k (met1 pads) |
 | B | the ring and the substrate under every unit, labelled on the met1 of the ring's lower side |
 
-The netlist writes `l` as Magic extracts it, the body plus 0.16 um (0.08 um of each head), so a schematic bench and the extracted layout simulate the same resistor. Its header states the nominal resistance per unit and, for a series array, in total, at tt and 27 C, from the kit's model equations (rs = 2000 Ohm/sq, sw_polycd = 0, both heads, and the kit's temperature coefficients). ngspice leaves out the body's temperature coefficient (design-review finding D13), so at 27 C it reads about 0.5 % above the header, at -40 C 15 % below the model and at 85 C 16 % above it. A bench that depends on the resistor's temperature behaviour must model tc1 and tc2 itself. `checks/res_opinion.py` compares the header with an ngspice operating point of the extracted layout and fails beyond 5 %, and `doc/reports/resarray_r.rst` gives the figures of the CI subset.
+The netlist writes `l` as Magic extracts it, the body plus 0.16 um (0.08 um of each head), so a schematic bench and the extracted layout simulate the same resistor. Its header states the nominal resistance per unit and, for a series array, in total, at tt and 27 C, from the kit's model equations (rs = 2000 Ohm/sq, sw_polycd = 0, both heads, and the kit's temperature coefficients). ngspice leaves out the body's temperature coefficient (design-review finding D13), so at 27 C it reads about 0.5 % above the header, at -40 C 15 % below the model and at 85 C 16 % above it. A bench that depends on the resistor's temperature behaviour must model tc1 and tc2 itself. `checks/res_opinion.py` compares the header with an ngspice operating point of the extracted layout and fails beyond 1 %, twice that offset, so that a unit too many or too few in a 32-unit series array (2.5 % or more) cannot pass. `doc/reports/resarray_r.rst` gives the figures of the CI subset.
 
 LVS merges the units in series and drops the shorted dummies, so it matches the total length between A and Z and the ports, but it does not compare the third terminal of a resistor. `tests/test_resarray.py` checks Magic's extraction directly: the number of units, the model, l, the chain from A to Z or the pairs Ak, Zk, and B on every third terminal and on both ends of each dummy.
 
@@ -122,7 +122,7 @@ The netlist holds one line per capacitor, top plate first, for example `XA TA BA
 
 Two examples for the self-mixer are the X-node pair, `size=14.65 units=2 rows=1` (876.16 fF each, 63.3 x 25.3 um), and the gate capacitors, `size=22 units=2 rows=1` (1.96 pF each, 92.7 x 32.7 um). The largest instance, `size=30 units=16 rows=8`, holds 29.1 pF each in 124.7 x 256.6 um.
 
-`checks/cap_opinion.py` compares the nominal figure with an ngspice AC run of signoff's extraction at tt, which counts every wiring capacitor on the top plate too. From 6 um units on, both capacitors agree within 5 % (2.3 % for the 0.875 pF class, 1.2 % for the largest). Below that the buses outgrow the limit, and 1 um units read up to 37 % over, so small units suit only capacitors whose wiring is budgeted apart. A and B read the same from four columns each. With two columns each, A holds both end columns and reads up to 1.6 % more than B on 1 um units, and 0.003 % more on the 0.875 pF class. `doc/reports/caparray_c.rst` gives the figures.
+`checks/cap_opinion.py` compares the nominal figure with an ngspice AC run of signoff's extraction at tt, which counts every wiring capacitor on the top plate too. From 6 um units on, both capacitors agree within 5 % (2.3 % for the 0.875 pF class, 1.2 % for the largest). Below that the buses outgrow the limit, and 1 um units read up to 37 % over, so small units suit only capacitors whose wiring is budgeted apart. A and B read the same from four columns each. With two columns each, A holds both end columns and reads up to 1.6 % more than B on 1 um units, 0.015 % more for `size=10.35 units=4 rows=2` and 0.003 % more for `size=14.65 units=2 rows=1`. `doc/reports/caparray_c.rst` gives the figures.
 
 The grid is `tests/cases/grid_caparray.csv`, with a CI subset of six instances.
 

@@ -166,8 +166,9 @@ proc cravet::caparray::draw {params} {
         set x2 [expr {$x1 + $size}]
         set c1 [expr {$x1 + $contact_x}]
         set c2 [expr {$c1 + $contact}]
-        set m1 [expr {$c1 - $cravet::rule::mimcc_m4_enc}]
-        set m2 [expr {$c2 + $cravet::rule::mimcc_m4_enc}]
+        set m4_enc $cravet::rule::mimcc_m4_enc
+        set m1 [expr {$c1 - $m4_enc}]
+        set m2 [expr {$c2 + $m4_enc}]
         cravet::rect metal3 [expr {$x1 - $enc}] [expr {-$enc}] [expr {$x2 + $enc}] [expr {$height + $enc}]
         for {set j 0} {$j < $rows} {incr j} {
             set y1 [expr {$j * $pitch_y}]
@@ -175,7 +176,8 @@ proc cravet::caparray::draw {params} {
             cravet::rect mimcap $x1 $y1 $x2 $y2
             cravet::rect mimcc $c1 [expr {$y1 + $inset}] $c2 [expr {$y2 - $inset}]
         }
-        cravet::rect metal4 $m1 $inset $m2 [expr {$height - $inset}]
+        # the strip encloses the contacts at both ends as well as at the sides
+        cravet::rect metal4 $m1 [expr {$inset - $m4_enc}] $m2 [expr {$height - $inset + $m4_enc}]
 
         # A: top plate up, bottom plate down; B the other way
         if {$name eq "A"} {

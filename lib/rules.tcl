@@ -94,7 +94,11 @@ namespace eval cravet::rule {
     variable capm_m3_enc 0.14           ;# capm.3
     variable capm_mimcc_enc 0.08        ;# capm.4, mimcc inside capm (Magic adds the via3 border)
     variable mimcc_width 0.32           ;# one via3 with its border
-    variable mimcc_m4_enc 0.005         ;# met4.3 less the via3 border
+    variable via3_m4_enc 0.065          ;# met4.3, on every side of each cut
+    # Magic cuts the via3 of a mimcc area no nearer than this to its edge, and where the
+    # cuts fill the area to within one grid step it leaves exactly this on one side.
+    variable mimcc_via3_border 0.06
+    variable mimcc_m4_enc [expr {round(($via3_m4_enc - $mimcc_via3_border) * 1000) / 1000.0}]
     # capm.11: Magic flags any met3 within 1.34 um outside capm that is not the plate
     # around it, whatever its net, so a bus keeps this distance from every capm.
     variable capm_m3_space 1.34

@@ -6,6 +6,7 @@ from fractions import Fraction
 import pytest
 
 import extract
+import gds
 from conftest import CASES, generate, varied
 
 CAP = {"size": "2.5", "units": "4", "rows": "2"}
@@ -212,3 +213,40 @@ def test_half_turn_swaps_a_and_b(built, params):
     assert half_turn(drawn, x_sum, y_sum) == sorted(drawn)
     plates = top_plates(out / "mag/dut.mag")
     assert half_turn(plates["TA"], x_sum, y_sum) == sorted(plates["TB"])
+
+
+# Magic cuts the via3 of each contact area itself. Where the cuts fill the area to within
+# 5 nm ((size - 0.08) mod 0.4 of 0 or 0.005 um) the outer cut sits 0.06 um from the area's
+# edge at one end of the column.
+M4_VIA3_ENC = 0.065  # met4.3
+VIA3, MET4 = (70, 44), (71, 20)
+
+
+@pytest.mark.parametrize("params", [
+    {"size": "1.28", "units": "2", "rows": "1"},
+    {"size": "1.285", "units": "4", "rows": "2"},
+    {"size": "1.29", "units": "2", "rows": "1"},
+    {"size": "10.08", "units": "4", "rows": "2"},
+], ids=lambda p: "_".join(p.values()))
+def test_met4_encloses_every_via3_cut(built, params):
+    out = built("caparray", "dut", params)
+    shapes, unit = gds.rectangles(out / "gds/dut.gds")
+    cuts = shapes[VIA3]
+    assert len(cuts) >= 2 * int(params["units"])
+    assert gds.short_enclosures(cuts, shapes[MET4], round(M4_VIA3_ENC / unit)) == []
+
+
+CUT = (0, 0, 200, 200)
+
+
+@pytest.mark.parametrize("cover,short", [
+    ([(-65, -65, 265, 265)], False),
+    ([(-65, -65, 265, 100), (-65, 100, 265, 265)], False),
+    ([(-64, -65, 265, 265)], True),
+    ([(-65, -65, 265, 264)], True),
+    ([(-65, -65, 265, 100), (-65, 101, 265, 265)], True),
+    ([(-65, -65, 100, 265), (101, -65, 265, 265)], True),
+    ([], True),
+])
+def test_enclosure_check_sees_one_step_short(cover, short):
+    assert gds.short_enclosures([CUT], cover, 65) == ([CUT] if short else [])

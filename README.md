@@ -101,7 +101,7 @@ The grid is `tests/cases/grid_resarray.csv`, with both ends of every range above
 
 Two matched capacitors A and B are built from square `sky130_fd_pr__cap_mim_m3_1` units of one size. The units stand in columns, and each column holds units of one capacitor on one met3 bottom plate. Every column spans every row, so A and B are alike in y, and the columns are ordered so that A and B have the same centroid in x. With two columns each the order is ABBA. From four columns each, column k and its mirror column hold one column of A and one of B, so the whole array, wiring included, maps onto itself under a half turn that swaps A and B (for example ABBABAAB).
 
-A's top plate goes up on met4 to the TA bus above the array and its bottom plate down on met3 to the BA bus below it. B's go the other way, to TB below and BB above. The met3 bus lies nearer the array on each side and the met4 bus 2 um beyond it, and all four buses span the full width of the array, so each capacitor crosses the other's bottom-plate bus once per column and both see the same wiring. Each unit's top plate is contacted by a via3 strip down its middle, a fifth of the unit wide, with one met4 strip joining the contacts of a column. Magic counts met4 over met3 as wiring even where the capm, tied to that met4, shields it, and a met4 over the whole unit would add 4 % to the extracted capacitor.
+A's top plate goes up on met4 to the TA bus above the array and its bottom plate down on met3 to the BA bus below it. B's go the other way, to TB below and BB above. The met3 bus lies nearer the array on each side and the met4 bus 2 um beyond it, and all four buses span the full width of the array, so each capacitor crosses the other's bottom-plate bus once per column and both see the same wiring. Each unit's top plate is contacted by a via3 strip down its middle, a fifth of the unit wide, with one met4 strip joining the contacts of a column. Magic cuts the via3 inside each contact strip itself and may leave only 0.06 um from the outer cut to the strip's edge, so the met4 runs 5 nm past the contact strips on every side, the 0.065 um of met4.3 around every cut. Magic counts met4 over met3 as wiring even where the capm, tied to that met4, shields it, and a met4 over the whole unit would add 4 % to the extracted capacitor.
 
 Within a column the units are 0.84 um apart (capm.2a) on one plate. Between columns the bottom plates are 1.2 um apart (capm.2b), which keeps every capm 1.34 um from the met3 of another plate (capm.11). The met3 buses keep the same 1.34 um from every capm, because Magic flags any met3 within that distance of a capm that is not the plate around it, whatever its net. Made 5 nm closer, each of these spacings fails DRC. The smallest unit is the capm width of 1 um (capm.1), which holds a via3 strip with its enclosures, and the largest is 30 um.
 
@@ -124,7 +124,7 @@ Two examples for the self-mixer are the X-node pair, `size=14.65 units=2 rows=1`
 
 `checks/cap_opinion.py` compares the nominal figure with an ngspice AC run of signoff's extraction at tt, which counts every wiring capacitor on the top plate too. From 6 um units on, both capacitors agree within 5 % (2.3 % for the 0.875 pF class, 1.2 % for the largest). Below that the buses outgrow the limit, and 1 um units read up to 37 % over, so small units suit only capacitors whose wiring is budgeted apart. A and B read the same from four columns each. With two columns each, A holds both end columns and reads up to 1.6 % more than B on 1 um units, and 0.003 % more on the 0.875 pF class. `doc/reports/caparray_c.rst` gives the figures.
 
-The grid is `tests/cases/grid_caparray.csv`, with a CI subset of six instances.
+The grid is `tests/cases/grid_caparray.csv`, with a CI subset of seven instances. Its size of 22.485 um is one where the via3 cuts fill the contact strip to within 5 nm. A met4 strip that ended flush with the contact strips failed met4.3 there in KLayout, while Magic's own rule, which asks for the 5 nm in one direction only, passed it.
 
 ### Guard ring (`lib/guardring.tcl`)
 

@@ -157,6 +157,7 @@ proc cravet::caparray::draw {params} {
     dict with g {}
     set enc $cravet::rule::capm_m3_enc
     set inset $cravet::rule::capm_mimcc_enc
+    set m4_enc $cravet::rule::mimcc_m4_enc
     lassign $span left right
 
     # units; one met4 strip joins the contacts of a column
@@ -166,7 +167,6 @@ proc cravet::caparray::draw {params} {
         set x2 [expr {$x1 + $size}]
         set c1 [expr {$x1 + $contact_x}]
         set c2 [expr {$c1 + $contact}]
-        set m4_enc $cravet::rule::mimcc_m4_enc
         set m1 [expr {$c1 - $m4_enc}]
         set m2 [expr {$c2 + $m4_enc}]
         cravet::rect metal3 [expr {$x1 - $enc}] [expr {-$enc}] [expr {$x2 + $enc}] [expr {$height + $enc}]

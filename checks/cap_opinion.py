@@ -6,7 +6,8 @@ netlist header against an ngspice AC run of the extracted netlist at tt, 27 C.
     python3 checks/cap_opinion.py CELL --schematic FILE --extracted FILE
 
 Each capacitor's top plate is driven by a 1 V tone with every other port and the substrate
-at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B of every cell agree within 5 %.
+at AC ground, and C = Im(I) / (2 pi f). Exit 0 when A and B of every cell read from 0 to 5 %
+over the nominal figure.
 """
 
 import argparse
@@ -19,6 +20,10 @@ import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMIT_PCT = 5.0
+# The kit's MIM model is the header's formula, and the wiring only adds to it, so a reading
+# under the nominal figure means a header that claims too much (one unit of 16 on 30 um units
+# reads 4.8 % under).
+FLOOR_PCT = 0.0
 FREQUENCY_HZ = 1e6
 TEMPERATURE_C = 27
 PORTS = ("TA", "BA", "TB", "BB")
@@ -102,11 +107,11 @@ def parse_output(text):
 
 
 def compare(reported, measured, limit=LIMIT_PCT):
-    """Rows (capacitor, reported fF, ngspice fF, difference %, within limit)."""
+    """Rows (capacitor, reported fF, ngspice fF, difference %, within FLOOR_PCT to limit)."""
     rows = []
     for name in ("A", "B"):
         difference = 100 * (measured[name] - reported) / reported
-        rows.append((name, reported, measured[name], difference, abs(difference) <= limit))
+        rows.append((name, reported, measured[name], difference, FLOOR_PCT <= difference <= limit))
     return rows
 
 
@@ -137,7 +142,8 @@ def main(argv=None):
             status = 1
             continue
         for name, reported, measured, difference, good in rows:
-            verdict = "" if good else f"more than {LIMIT_PCT:g} % off"
+            verdict = "" if good else ("under the nominal C" if difference < FLOOR_PCT
+                                       else f"more than {LIMIT_PCT:g} % over")
             print(f"{cell:32} {name:3} {reported:12.2f} {measured:12.2f} {difference:8.2f} {verdict}")
             if not good:
                 status = 1

@@ -68,7 +68,7 @@ def test_header_without_dw_passes_at_14p65(rows):
     (4, 10.35, 4, 0, 902.57, -2.84, 5.32, False),
     (2, 14.65, 2, 0, 895.86, -2.02, 4.35, True),
     (16, 30, 16, 0, 29431.90, -0.99, 2.19, True),
-    (16, 30, 17, 0.15, 29431.90, 6.25, -4.77, True),
+    (16, 30, 17, 0.15, 29431.90, 6.25, -4.77, False),
     (16, 30, 15, 0.15, 29431.90, -6.25, 7.93, False),
     (2, 14.65, 4, 0.15, 895.86, 100.0, -48.88, False),
 ])
@@ -90,7 +90,7 @@ def test_a_against_b_at_14p65(rows):
 
 # listed in signoff/pending as miss:caparray:opinion-small, with the figures of
 # doc/reports/caparray_c.rst (A and B over the nominal C, %)
-SMALL = {"cap_s1_u2_r1": ({"size": "1", "units": "2", "rows": "1"}, (36.59, 34.78)),
+SMALL = {"cap_s1_u2_r1": ({"size": "1", "units": "2", "rows": "1"}, (36.62, 34.81)),
          "cap_s5_u2_r1": ({"size": "5", "units": "2", "rows": "1"}, (5.61, 5.25))}
 # half the last printed digit of the report, in percentage points
 FIGURE_TOLERANCE = 0.005
@@ -128,10 +128,22 @@ def test_reported_figure_around_the_limit(instance, rows, tmp_path, factor, verd
     assert run(instance, schematic=schematic) == verdict
 
 
+@pytest.mark.parametrize("factor,verdict", [(0.9995, 1), (1.0005, 0)])
+def test_reported_figure_around_the_floor(instance, rows, tmp_path, factor, verdict):
+    # claim a nominal C just over or just under the smaller extracted capacitor
+    measured = min(row[2] for row in rows)
+    text = (instance / f"netlist/{CELL}.spice").read_text()
+    schematic = tmp_path / "claimed.spice"
+    schematic.write_text(text.replace("nominal C 876.16 fF", f"nominal C {measured / factor:.4f} fF"))
+    assert run(instance, schematic=schematic) == verdict
+
+
 @pytest.mark.parametrize("measured,good", [
     ({"A": 105.01, "B": 100}, [False, True]),
     ({"A": 104.99, "B": 94.99}, [True, False]),
     ({"A": 50, "B": 200}, [False, False]),
+    ({"A": 99.99, "B": 100}, [False, True]),
+    ({"A": 100, "B": 99.99}, [True, False]),
 ])
 def test_compare_at_the_limit(measured, good):
     assert [row[4] for row in cap_opinion.compare(100, measured)] == good

@@ -23,8 +23,9 @@ way. One AC point at 1 MHz gives C = -Im(I) / (2 pi f) for each capacitor. The e
 no wire resistance (signoff's default ``parasitics = "c"``), so the frequency does not matter.
 
 The reading is the whole capacitance of the top plate node, the MIM and every wiring capacitor on
-it, so it must sit a little above the nominal figure. Both capacitors must agree within 5 %. The
-script fails when a figure is missing, garbled, not positive or printed twice, when ngspice or the
+it, so it must sit a little above the nominal figure. Both capacitors must read from 0 to 5 %
+over it. The floor is exact, because the kit's model is the header's formula and every wiring
+capacitor adds to it. The script fails when a figure is missing, garbled, not positive or printed twice, when ngspice or the
 kit's models cannot be found, or when the extracted subcircuit does not have exactly the ports TA,
 BA, TB and BB.
 
@@ -44,23 +45,23 @@ Results
      - 5.29
      - 7.23
      - 7.13
-     - 36.59
-     - 34.78
+     - 36.62
+     - 34.81
    * - cap_s1_u16_r1
      - 42.32
-     - 56.23
-     - 56.23
-     - 32.86
-     - 32.86
+     - 56.24
+     - 56.24
+     - 32.89
+     - 32.89
    * - cap_s1_u16_r8
      - 42.32
-     - 48.51
+     - 48.52
      - 47.72
      - 14.64
      - 12.77
    * - cap_s5_u2_r1
      - 106.09
-     - 112.04
+     - 112.05
      - 111.66
      - 5.61
      - 5.25
@@ -73,19 +74,25 @@ Results
    * - cap_s10p35_u4_r2, 0.875 pF class
      - 882.00
      - 902.57
-     - 902.43
+     - 902.44
      - 2.33
      - 2.32
    * - cap_s14p65_u2_r1, 0.875 pF class
      - 876.16
      - 895.86
-     - 895.83
+     - 895.84
      - 2.25
      - 2.25
+   * - cap_s22p485_u2_r1, via3 cuts within 5 nm of the contact strip
+     - 2049.37
+     - 2084.71
+     - 2084.71
+     - 1.72
+     - 1.72
    * - cap_s30_u2_r1
      - 3636.09
-     - 3690.33
-     - 3690.33
+     - 3690.34
+     - 3690.34
      - 1.49
      - 1.49
    * - cap_s30_u16_r8, largest
@@ -115,7 +122,8 @@ Wrong headers
 -------------
 
 Because the reading sits above the MIM by the wiring, a header that is too low is caught only
-where its error and the wiring add up past 5 %. The kit's model (``sky130_fd_pr__cap_mim_m3_1`` in
+where its error and the wiring add up past 5 %. A header that is too high is caught by the floor
+as soon as it claims more than the whole node. The kit's model (``sky130_fd_pr__cap_mim_m3_1`` in
 ``models_capacitors.spice``) has an area term alone, sw_cap_mim_ca x (w + dw) x (l + dw), with no
 perimeter term. A header that leaves out dw is low by 1 - (size / (size + 0.15))^2, which is 24 %
 at 1 um but only 2.02 % at 14.65 um and 0.99 % at 30 um. The table puts a wrong header against the
@@ -159,7 +167,7 @@ ngspice figure of A from the results above.
      - 30906.76
      - +6.25 %
      - -4.77 %
-     - passes
+     - fails
    * - one unit too few
      - cap_s30_u16_r8
      - 27270.68
@@ -173,8 +181,9 @@ ngspice figure of A from the results above.
      - -48.88 %
      - fails
 
-So the comparison holds the factor of 2, but not dw on units of 14.65 um and 30 um, nor one unit
-of 16 on 30 um units. The header's figure for the 0.875 pF class is held instead by
+So the comparison holds the factor of 2 and one unit of 16 either way, but not dw on units of
+14.65 um and 30 um. Before the floor of 0 % was added, a header of one unit too many on 30 um
+units passed at -4.77 %. The header's figure for the 0.875 pF class is held instead by
 ``test_real_instance_agrees`` in ``tests/test_cap_opinion.py``, which asks for exactly 876.16 fF.
 ``test_wrong_header_table_of_the_report`` there recomputes the table, and
 ``test_header_without_dw_passes_at_14p65`` repeats its 14.65 um row on a freshly extracted array.
@@ -235,15 +244,18 @@ cap_s14p65_u2_r1.
 Run
 ---
 
-The figures come from the generator and script of commit 119c2f3 (``lib/caparray.tcl`` as at
-284d78c), and each is the same as at commit 9d27eb1. Every instance was built into
+The figures come from the generator of commit 2b9b35e, whose met4 strip runs 5 nm past the
+contact strip at each end of a column (met4.3, commit 5270562). Against the generator of commit
+119c2f3 the readings moved by 0.01 fF at most, and the table keeps the new ones. The floor of
+0 % was added to the script after this run and does not change a figure. Every instance was built into
 ``build/capfig`` and named in ``build/capfig/opinion.toml``, a scratch configuration of the form
 that ``signoff help drawn`` gives, written by ``config_text`` of ``checks/bench.py``::
 
     tclsh lib/generate.tcl caparray cap_s14p65_u2_r1 build/capfig size=14.65 units=2 rows=1
     (and so on for each instance)
     signoff extract build/capfig/opinion.toml cap_s1_u2_r1 cap_s1_u16_r1 cap_s1_u16_r8 \
-        cap_s5_u2_r1 cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s30_u2_r1 cap_s30_u16_r8
+        cap_s5_u2_r1 cap_s6_u2_r1 cap_s10p35_u4_r2 cap_s14p65_u2_r1 cap_s22p485_u2_r1 \
+        cap_s30_u2_r1 cap_s30_u16_r8
     python3 checks/cap_opinion.py CELL --schematic build/capfig/netlist/CELL.spice \
         --extracted build/extracted/CELL.spice
 

@@ -122,7 +122,7 @@ The netlist holds one line per capacitor, top plate first, for example `XA TA BA
 
 Two examples for the self-mixer are the X-node pair, `size=14.65 units=2 rows=1` (876.16 fF each, 63.3 x 25.3 um), and the gate capacitors, `size=22 units=2 rows=1` (1.96 pF each, 92.7 x 32.7 um). The largest instance, `size=30 units=16 rows=8`, holds 29.1 pF each in 124.7 x 256.6 um.
 
-`checks/cap_opinion.py` compares the nominal figure with an ngspice AC run of signoff's extraction at tt, which counts every wiring capacitor on the top plate too. From 6 um units on, both capacitors agree within 5 % (2.3 % for the 0.875 pF class, 1.2 % for the largest). Below that the buses outgrow the limit, and 1 um units read up to 37 % over, so small units suit only capacitors whose wiring is budgeted apart. A and B read the same from four columns each. With two columns each, A holds both end columns and reads up to 1.6 % more than B on 1 um units, 0.015 % more for `size=10.35 units=4 rows=2` and 0.003 % more for `size=14.65 units=2 rows=1`. `doc/reports/caparray_c.rst` gives the figures.
+`checks/cap_opinion.py` compares the nominal figure with an ngspice AC run of signoff's extraction at tt, which counts every wiring capacitor on the top plate too. Each capacitor must read from 0 to 5 % over the nominal figure, because the wiring only adds to the MIM, so a header that claims even one unit too many reads under it. From 6 um units on, both capacitors pass (2.3 % over for the 0.875 pF class, 1.2 % for the largest). Below that the buses outgrow the limit, and 1 um units read up to 37 % over, so small units suit only capacitors whose wiring is budgeted apart. A and B read the same from four columns each. With two columns each, A holds both end columns and reads up to 1.6 % more than B on 1 um units, 0.015 % more for `size=10.35 units=4 rows=2` and 0.003 % more for `size=14.65 units=2 rows=1`. `doc/reports/caparray_c.rst` gives the figures.
 
 The grid is `tests/cases/grid_caparray.csv`, with a CI subset of seven instances. Its size of 22.485 um is one where the via3 cuts fill the contact strip to within 5 nm. A met4 strip that ended flush with the contact strips failed met4.3 there in KLayout, while Magic's own rule, which asks for the 5 nm in one direction only, passed it.
 

@@ -9,8 +9,6 @@ from conftest import CASES, PAIR, ROOT
 
 WORK = ROOT / "build" / "tests" / "rows"
 CAP_CELLS = ["tcap", "tcap_equal"]
-MISMATCH_CELLS = ["tshared", "tmult"]
-EIGHT = {**PAIR, "fingers": "8"}
 
 
 def subckts(path):
@@ -30,27 +28,24 @@ def subckts(path):
 
 @pytest.fixture(scope="module")
 def rows():
-    """Our capacitance and mismatch rows, run by signoff on unbalanced hand netlists."""
+    """Our capacitance rows, run by signoff on unbalanced hand netlists. The mismatch rows are
+    stretch rows; tests/test_mismatch.py holds the gate on mismatch."""
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    netlists = {**subckts(CASES / "caps_unequal.spice"), **subckts(CASES / "mismatch_shared.spice")}
-    for cell in CAP_CELLS + MISMATCH_CELLS:
+    netlists = subckts(CASES / "caps_unequal.spice")
+    for cell in CAP_CELLS:
         (WORK / f"{cell}.spice").write_text(f"* {cell}, test case\n{netlists[cell]}")
     caps = [("pair", cell, PAIR) for cell in CAP_CELLS]
-    mismatch = [("pair", cell, EIGHT) for cell in MISMATCH_CELLS]
     (WORK / "pair_caps.sp").write_text(grid.caps_deck_text(caps))
-    (WORK / "pair_match.sp").write_text(grid.match_deck_text(mismatch))
-    (WORK / "rows.toml").write_text(grid.config_text(caps + mismatch, name="test-rows", layout="",
+    (WORK / "pair_match.sp").write_text(grid.match_deck_text(caps))
+    (WORK / "rows.toml").write_text(grid.config_text(caps, name="test-rows", layout="",
                                                      schematic="build/tests/rows/{cell}.spice",
-                                                     benches="build/tests/rows/pair_"))
-    verdicts = {}
-    for bench, more in (("caps", []), ("match", ["--samples", str(grid.MISMATCH_SAMPLES)])):
-        result = subprocess.run(["signoff", "sim", "build/tests/rows/rows.toml", bench, "--schematic",
-                                 "--corner", "tt", *more, "--out", f"build/tests/rows/{bench}"],
-                                cwd=ROOT, capture_output=True, text=True, check=False)
-        for name, verdict in re.findall(r"^row (\S+), (met|missed)", result.stdout, re.MULTILINE):
-            verdicts[name] = verdict
-        assert verdicts, result.stdout[-2000:] + result.stderr[-2000:]
+                                                     benches="build/tests/rows"))
+    result = subprocess.run(["signoff", "sim", "build/tests/rows/rows.toml", "caps", "--schematic",
+                             "--corner", "tt", "--out", "build/tests/rows/caps"],
+                            cwd=ROOT, capture_output=True, text=True, check=False)
+    verdicts = dict(re.findall(r"^row (\S+), (met|missed)", result.stdout, re.MULTILINE))
+    assert verdicts, result.stdout[-2000:] + result.stderr[-2000:]
     return verdicts
 
 
@@ -58,11 +53,3 @@ def rows():
 def test_unbalanced_bus_fails_its_row(rows, row):
     # tcap is 1.19 % off in both, the balanced tcap_equal would pass alone
     assert rows[row] == "missed"
-
-
-def test_fingers_sharing_one_draw_fail_the_mismatch_row(rows):
-    assert rows["mismatch_tshared"] == "missed"
-
-
-def test_fingers_with_their_own_draws_pass_the_mismatch_row(rows):
-    assert rows["mismatch_tmult"] == "met"

@@ -9,6 +9,7 @@ import tomllib
 
 import numpy as np
 import pytest
+from scipy.stats import chi2
 
 import grid
 from conftest import CASES, PAIR, ROOT, generate
@@ -297,6 +298,51 @@ def test_missing_log_fails(tmp_path):
 def test_missing_bench_folder_fails(tmp_path):
     with pytest.raises(GateError, match="samples"):
         sample_figures(tmp_path / "absent", ["a"])
+
+
+# odds of the window, as written
+
+def once_in(probability):
+    return round(1 / probability)
+
+
+def spread_range(share):
+    """Range of a 16-sample sigma over the true one that holds share of all draws."""
+    ends = chi2.ppf([(1 - share) / 2, (1 + share) / 2], SAMPLES - 1)
+    return tuple(math.sqrt(end / (SAMPLES - 1)) for end in ends)
+
+
+def test_lower_bound_fails_as_often_as_the_upper():
+    share = chi2.sf((SAMPLES - 1) * HIGH ** 2, SAMPLES - 1)
+    assert round(math.sqrt(chi2.ppf(share, SAMPLES - 1) / (SAMPLES - 1)), 2) == LOW
+
+
+def plain(path):
+    return " ".join((ROOT / path).read_text().replace("#", " ").split())
+
+
+@pytest.mark.parametrize("path", ["doc/reports/pair_match.rst", "signoff/primitives.toml", "lib/grid.py"])
+def test_written_odds_hold(path):
+    text = plain(path)
+    above = chi2.sf((SAMPLES - 1) * HIGH ** 2, SAMPLES - 1)
+    below = chi2.cdf((SAMPLES - 1) * LOW ** 2, SAMPLES - 1)
+    assert set(re.findall(rf"above {HIGH} once in (\d+)", text)) == {str(once_in(above))}
+    assert set(re.findall(rf"below {LOW} once in (\d+)", text)) == {str(once_in(below))}
+
+
+@pytest.mark.parametrize("path", ["doc/reports/pair_match.rst", "lib/grid.py"])
+def test_written_share_of_halved_cells_holds(path):
+    # a Pelgrom figure twice too large: the true ratio is 0.5
+    passes = chi2.sf((SAMPLES - 1) * (LOW / 0.5) ** 2, SAMPLES - 1)
+    assert set(re.findall(rf"reads above {LOW} in (\d+) %", plain(path))) == {str(round(100 * passes))}
+
+
+def test_written_ranges_hold():
+    ranges = re.findall(r"(\d+) % range (?:of a 16-sample sigma is )?(\d\.\d+) to (\d\.\d+)",
+                        plain("doc/reports/pair_match.rst"))
+    assert {share for share, _, _ in ranges} == {"98", "99"}
+    for share, low, high in ranges:
+        assert (float(low), float(high)) == tuple(round(end, 3) for end in spread_range(int(share) / 100))
 
 
 # the rows that stay in sign-off

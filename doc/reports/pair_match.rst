@@ -35,6 +35,15 @@ Runs
        hand calculation of ``studies/pair_caps`` (each README gives its own runs)
    * - sign-off
      - ``signoff run signoff/primitives.toml``, commit 4618456, ``SIGNOFF PASS``
+   * - gate
+     - ``.venv/bin/python -m pytest tests/test_mismatch.py --basetemp=build/tests/mismatch`` on two
+       cores, commit c21e94f, which runs ``signoff sim CONFIG match mirror --schematic --samples 16
+       --corner tt`` on the CI subset's generated netlists and on the fault cases (2 min 3 s)
+   * - no-mult
+     - the first two tests of run gate (``-k "ci_subset or agree"``) with ``mult=$fingers``
+       taken out of ``lib/pair.tcl`` and ``lib/mirror.tcl``, commit c21e94f otherwise
+   * - hand
+     - the decks of ``tests/test_match.py``, run by its ``run_deck`` at commit 244a6ca
 
 Bus capacitance
 ---------------
@@ -227,6 +236,13 @@ gives gm/Id = 29.2 per V, and sqrt(2) x 29.2 x 5.456 mV um / sqrt(0.294 um2) = 4
 own reference, with its measured gm/Id, is 41.3 %. The 16 extracted samples spread by 47.9 %, 1.16
 times that, and 200 samples of the study spread by 39.2 %.
 
+The pfet is checked by hand in ``tests/test_match.py`` as well. At this drive it is in moderate
+inversion, where 1/(n UT) would give twice its gm/Id, so the hand figure takes the gm/Id that the
+bench prints. For ``tpcase`` (W 2, L 0.35, two fingers) the bench reads 15.97 per V (run hand),
+near the 14.7 per V of the study's 0.42 um finger, and its reference for the 0.294 um2 of the point
+is sqrt(2) x 15.97 x 10.89 mV um / sqrt(0.294 um2) = 45.4 %, as the bench has it to 1e-3. The
+nfet's A_VT in its place would read half of that.
+
 .. list-table:: Sigma over 16 samples at tt, extracted and schematic (runs extracted and schematic)
    :header-rows: 1
 
@@ -310,18 +326,145 @@ times that, and 200 samples of the study spread by 39.2 %.
      - 1.12
 
 Schematic and layout draw their offsets in a different order, so the two columns differ sample
-by sample, but both scatter around 1 as 16 samples do. The 99 % range of a 16-sample sigma is 0.59
-to 1.43 of the true one.
+by sample, but both scatter around 1 as 16 samples do. 15 s16^2 / sigma^2 follows chi-square with
+15 degrees of freedom, so the 98 % range of a 16-sample sigma is 0.590 to 1.428 of the true one,
+and the 99 % range 0.554 to 1.479.
 
-Each ``mismatch_CELL`` row holds the ratio to 1.5. A correct pair exceeds that once in 300, so
-one of twelve does about once in 25 grids, and with fixed seeds the same instance fails again.
-A pair whose fingers share one draw reads sqrt(N) and fails from N = 4. ``tests/test_rows.py``
-runs an 8-finger pair written with ``m`` alone through the row (3.14, fails) and the same pair
-with ``mult`` (0.83, passes). A pair with a quarter of the gate area reads 2 and still passes 10 %
-of the time, which 16 samples cannot help. The study suggests a floor of 0.5 as well; we left it
-out because the only fault it catches, a bench without mismatch, shows as sigma 0 in the table.
-The row holds the spread about the mean, so a systematic offset is not judged. On an extracted
-pair that passes LVS no such offset appears in simulation.
+The gate
+~~~~~~~~
+
+On the extracted layout every finger is its own device with its own draw, whatever our netlist
+says, so the extracted figure follows only W, L and the finger count, which LVS already holds.
+The ``mismatch_CELL`` rows therefore stay in ``signoff/primitives.toml`` as stretch rows, which
+characterise the kit for the datasheet and gate nothing. The defect that the figure is there for,
+fingers that share one draw through ``m`` without ``mult``, can only live in our schematic
+netlists. ``tests/test_mismatch.py`` generates the netlists of the CI subset with
+``lib/generate.tcl``, runs the ``match`` bench and the mirror bench below on them with
+``signoff sim CONFIG match mirror --schematic --samples 16 --corner tt``, reads every sample's
+figure from the run logs, takes the sigma of each pair and of each mirror output itself, and holds
+it to 0.54 to 1.5. A missing or failed sample, a figure line it cannot read and a cell without a
+figure fail the test.
+
+A correct cell reads above 1.5 once in 271 and below 0.54 once in 265, so the window fails a
+correct cell as often at either end. Over the 31 figures of the present subset, about one new
+grid in five would put some correct figure outside, and with fixed seeds the same figure then
+fails on every run. Run gate reads 0.563 to 1.35 over all 31 figures (tables here and below).
+
+.. list-table:: Faults through the gate (runs gate and no-mult)
+   :header-rows: 1
+
+   * - Case
+     - Reads
+     - Verdict
+   * - pair, 8 fingers per half written with ``m`` alone (``tshared``)
+     - 3.14
+     - fails, above 1.5
+   * - the same pair with ``mult`` (``tmult``)
+     - 0.829
+     - passes
+   * - mirror 1:1, 8 fingers written with ``m`` alone (``mshared``)
+     - 3.14
+     - fails, above 1.5
+   * - mirror with stacks of two gates, each gate position written once with ``m=8``
+     - 3.10
+     - fails, above 1.5
+   * - the CI subset's pairs and unstacked mirrors, decks with the Pelgrom figure doubled
+       (``tests/faults/double_pelgrom.patch``)
+     - median 0.476, 13 of 21 below 0.54
+     - fails, below 0.54
+   * - the CI subset with ``mult`` removed from both netlisters
+     - up to 8.60 (pair_nfet_w0p42_l20_f64_abba_d1_r0p41)
+     - fails, above 1.5
+
+A pair whose fingers share one draw reads sqrt(N), and at N = 4 a 16-sample figure still stays
+under 1.5 in 9.5 % of draws, as does a half with a quarter of the gate area. A Pelgrom figure twice
+too large gives a true ratio of 0.5, and a single cell still reads above 0.54 in 29 % of draws, so
+only a set of cells catches it with certainty, as the 21 figures above do. The gate holds the
+spread about the mean, so a systematic offset is not judged.
+
+Current mirror
+~~~~~~~~~~~~~~
+
+The mirror bench (``bench/mirror_match.sp``, written by ``lib/grid.py``) biases every mirror as the
+pair bench does: the gate at a drive of 0.25 V, the source and bulk on their rail, and the drain of
+R and of every output held at VDD/2 by its own source. R is not diode-connected, so all devices
+see the same drain voltage. Each output k prints (IOk / ratio - IR) over their mean, and that over
+the Pelgrom figure (gm/Id) A_VT sqrt(1 / (W s L N_R) + 1 / (W s L N_O)), with N_R = fingers and
+N_O = ratio x fingers. The gm/Id is R's own, from 1 mV more gate drive, because R is the reference
+and every output runs at the same current density.
+
+A finger is a stack of s gates in series, each with its own draw, and the bench counts it as one
+gate of area W s L. In weak inversion the current of a series stack is exactly that of one device
+of length s L whose exp(VT / n UT) is the mean over its gates, so to first order the stack's
+threshold is the mean of s independent draws, with a variance s times smaller than one gate's.
+That is the variance of one gate of area W s L. Towards strong inversion the gates no longer
+weigh alike (the drain end, with less channel charge, weighs more), so there the area holds only
+roughly. The stacked mirrors of the subset, nfet and pfet, read 0.847 to 1.07, in line with the
+rest.
+
+.. list-table:: Mirror figures, sigma over 16 schematic samples at tt in Pelgrom units (run gate)
+   :header-rows: 1
+
+   * - Instance
+     - O1
+     - O2
+     - O3
+     - O4
+   * - mirror_nfet_w0p42_l0p35_f2_m1_o1_s1_abab_d1_r0p41
+     - 1.15
+     -
+     -
+     -
+   * - mirror_pfet_w25_l0p35_f16_m1_o4_s8_abba_d4_r5
+     - 0.925
+     - 0.906
+     - 0.869
+     - 0.920
+   * - mirror_pfet_w25_l20_f2_m8_o1_s1_abab_d4_r5
+     - 0.830
+     -
+     -
+     -
+   * - mirror_nfet_w0p42_l0p35_f16_m8_o1_s8_abba_d1_r0p41
+     - 0.944
+     -
+     -
+     -
+   * - mirror_nfet_w0p42_l20_f4_m1_o4_s1_abba_d1_r5
+     - 1.14
+     - 0.587
+     - 0.881
+     - 1.12
+   * - mirror_nfet_w25_l0p35_f2_m8_o4_s8_abab_d4_r0p41
+     - 1.07
+     - 1.03
+     - 0.861
+     - 0.953
+   * - mirror_pfet_w0p42_l20_f16_m1_o1_s1_abab_d1_r0p41
+     - 0.853
+     -
+     -
+     -
+   * - mirror_nfet_w0p42_l20_f2_m1_o1_s8_abab_d4_r0p41
+     - 0.847
+     -
+     -
+     -
+   * - mirror_nfet_w5_l0p35_f2_m1_o1_s1_abab_d1_r0p41
+     - 0.746
+     -
+     -
+     -
+   * - mirror_nfet_w25_l0p35_f2_m1_o1_s1_abab_d1_r0p41
+     - 1.34
+     -
+     -
+     -
+
+The outputs of one mirror share R's draw, so their figures are not independent. The mirror bench
+has no rows in ``signoff/primitives.toml``. Its 16 samples of the ten mirrors (2367 devices) took
+92 s on two cores in run gate, and the extracted mirrors would add at least that to every sign-off
+run, for a figure that, as for the pair, follows the kit alone.
 
 Latch-up
 --------

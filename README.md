@@ -69,7 +69,7 @@ A strip longer than 1000 um is refused, with the parameters that set its length 
 | S | common source (met1 bus) |
 | B | bulk: the ring, and for pfet the n-well |
 
-Unstacked fingers are netlisted as one line per device with `m` and `mult` equal to its finger count, as in the pair. netgen does not merge devices in series, so stacked fingers are written one stack at a time, each gate with `m=1` and inner nodes of its own (for example `XO1_3_2` is the second gate of the third stack of O1, between `o1_3_1` and `o1_3_2`).
+Unstacked fingers are netlisted as one line per device with `m` and `mult` equal to its finger count, as in the pair. netgen does not merge devices in series, so stacked fingers are written one stack at a time, each gate with `m=1` and inner nodes of its own (for example `XO1_3_2` is the second gate of the third stack of O1, between `o1_3_1` and `o1_3_2`). Every gate thus has its own mismatch draw, as in the layout, and `tests/test_mismatch.py` holds the spread of every output of the CI subset's mirrors against R to its Pelgrom figure (see Grids and sign-off).
 
 ### Resistor array (`lib/resarray.tcl`)
 
@@ -164,17 +164,18 @@ This writes `build/mag/mypair.mag`, `build/gds/mypair.gds`, `build/netlist/mypai
 
 ## Grids and sign-off
 
-Every generator has its parameter grid in `tests/cases/grid_GENERATOR.csv` (`grid_ring.csv` for the ring, built as ring test cells), and each grid holds both ends of every range in the tables above. `make grid` runs `lib/grid.py`, which picks a covering subset (every value at least once, and every pair of extreme values that a valid point holds, padded to at least 12 pairs, 8 mirrors, 4 rings, 6 resistor arrays and 5 capacitor arrays) and writes the generated files `signoff/primitives.instances`, `signoff/primitives.toml`, `bench/pair_caps.sp` and `bench/pair_match.sp`. A test fails when they are out of date.
+Every generator has its parameter grid in `tests/cases/grid_GENERATOR.csv` (`grid_ring.csv` for the ring, built as ring test cells), and each grid holds both ends of every range in the tables above. `make grid` runs `lib/grid.py`, which picks a covering subset (every value at least once, and every pair of extreme values that a valid point holds, padded to at least 12 pairs, 8 mirrors, 4 rings, 6 resistor arrays and 5 capacitor arrays) and writes the generated files `signoff/primitives.instances`, `signoff/primitives.toml`, `bench/pair_caps.sp`, `bench/pair_match.sp` and `bench/mirror_match.sp`. A test fails when they are out of date.
 
-`signoff run signoff/primitives.toml` runs DRC, LVS and extraction on every instance and two benches on every pair after extraction. The limits are the project's own, and each is written with its reason in `signoff/primitives.toml`.
+`signoff run signoff/primitives.toml` runs DRC, LVS and extraction on every instance and two benches on every pair after extraction. The limits are the project's own, and each is written with its reason in `signoff/primitives.toml`. Mismatch is gated by our own test on the schematics, because the extracted layout gives every finger its own draw whatever our netlist says.
 
 | Row | Bench | Figure | Limit | Where |
 |---|---|---|---|---|
 | `cap_drain` | `caps` | total capacitance of DA against DB, difference over the mean | 1 % | every corner |
 | `cap_gate` | `caps` | total capacitance of GA against GB, difference over the mean | 1 % | every corner |
-| `mismatch_CELL` | `match` | sigma of (IA - IB) over their mean, over the Pelgrom figure of the pair | 1.5 | tt, 16 mismatch samples |
+| `mismatch_CELL` | `match` | sigma of (IA - IB) over their mean, over the Pelgrom figure of the pair; a stretch row that characterises the kit | 0.54 to 1.5, gates nothing | tt, 16 mismatch samples |
+| `tests/test_mismatch.py` | `match`, `mirror` | the same figure of every pair, and of every mirror output against R, on the CI subset's generated schematics | 0.54 to 1.5 | tt, 16 mismatch samples |
 
-The `caps` bench drives one port at a time with a 434 MHz tone, every other port at its bias, and takes C from the quadrature current. The `match` bench biases both halves at a gate drive of 0.25 V, weak inversion for the nfet and moderate for the smallest pfet, and steps the gate by 1 mV for their gm/Id. The Pelgrom figure is sqrt(2) (gm/Id) A_VT / sqrt(W L N), with the kit's A_VT of 5.456 mV um (nfet lvt) and 10.89 mV um (pfet lvt). The pair's netlist writes `mult` equal to the finger count beside `m`, because the kit gives all `m` copies of an instance one mismatch draw and scales that draw by 1/sqrt(mult). The schematic then matches as the extracted fingers do. The netlist also gives each finger its half of the diffusion on either side (ad, as, pd, ps), as Magic extracts it, so a schematic bench sees the drain junctions too. `doc/reports/pair_match.rst` compares both figures with hand calculations.
+The `caps` bench drives one port at a time with a 434 MHz tone, every other port at its bias, and takes C from the quadrature current. The `match` bench biases both halves at a gate drive of 0.25 V, weak inversion for the nfet and moderate for the smallest pfet, and steps the gate by 1 mV for their gm/Id. The Pelgrom figure is sqrt(2) (gm/Id) A_VT / sqrt(W L N), with the kit's A_VT of 5.456 mV um (nfet lvt) and 10.89 mV um (pfet lvt). The pair's netlist writes `mult` equal to the finger count beside `m`, because the kit gives all `m` copies of an instance one mismatch draw and scales that draw by 1/sqrt(mult). The schematic then matches as the extracted fingers do. The netlist also gives each finger its half of the diffusion on either side (ad, as, pd, ps), as Magic extracts it, so a schematic bench sees the drain junctions too. The `mirror` bench holds R and the outputs of every mirror at the same bias and drain voltage and compares each output's current over its ratio with R's, against (gm/Id) A_VT sqrt(1/(W s L N_R) + 1/(W s L N_O)) with R's gm/Id, a stack of s gates counting as one gate of area W s L. The window fails a correct cell once in about 270 at either end, and catches fingers that share one draw (sqrt(N) too large) and a Pelgrom figure twice too large (0.5) over the subset. `doc/reports/pair_match.rst` compares the figures with hand calculations and gives the odds.
 
 signoff's LVS cannot match a cell whose schematic holds no device, so the rings are signed off as ring test cells, where LVS matches the device and finds its bulk on the ring's port. LVS cannot see an opened ring, because the pieces meet again through the substrate or well, so a test cell whose ring is cut still passes LVS. The ring check of a later step (`todo:r1:ring-check`) covers that.
 

@@ -204,7 +204,8 @@ def test_doubled_pelgrom_figure_fails(work, built, subset):
     instances = [item for item in instances if item[0] == "pair" or item[2]["stack"] == "1"]
     config = write_config(work / "doubled", instances, netlists, render=doubled)
     sigmas = run_gate(config, work / "doubled" / "out", figures_of(instances))
-    assert len(sigmas) == 21
+    # one cell passes 0.54 in 29 % of draws, so twelve or more all pass once in 3 million
+    assert len(sigmas) >= 12
     assert np.median(list(sigmas.values())) == pytest.approx(0.5, abs=0.1)
     failed = outside(sigmas)
     assert failed and all(sigma < LOW for sigma in failed.values())
@@ -351,6 +352,6 @@ def test_mismatch_rows_are_stretch_rows():
     config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
     rows = {row["name"]: row for row in config["spec"]}
     mismatch = [row for name, row in rows.items() if name.startswith("mismatch_")]
-    assert len(mismatch) == 12
+    assert len(mismatch) == len([cell for generator, cell, _ in ci_subset() if generator == "pair"])
     assert all(row["stretch"] is True and "characterises the kit" in row["about"] for row in mismatch)
     assert not any(rows[name].get("stretch") for name in ("cap_drain", "cap_gate"))

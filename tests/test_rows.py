@@ -44,8 +44,13 @@ def rows():
     result = subprocess.run(["signoff", "sim", "build/tests/rows/rows.toml", "caps", "--schematic",
                              "--corner", "tt", "--out", "build/tests/rows/caps"],
                             cwd=ROOT, capture_output=True, text=True, check=False)
-    verdicts = dict(re.findall(r"^row (\S+), (met|missed)", result.stdout, re.MULTILINE))
-    assert verdicts, result.stdout[-2000:] + result.stderr[-2000:]
+    found = re.findall(r"^row (\S+), (met|missed) .*; (\d+) values", result.stdout, re.MULTILINE)
+    verdicts = {name: verdict for name, verdict, _ in found}
+    printed = result.stdout[-2000:] + result.stderr[-2000:]
+    # signoff sim exits 1 on a missed row; any other exit, or a row without both cells, is a broken run
+    assert sorted(verdicts) == ["cap_drain", "cap_gate"], printed
+    assert all(int(count) == len(CAP_CELLS) for _, _, count in found), printed
+    assert result.returncode == (1 if "missed" in verdicts.values() else 0), printed
     return verdicts
 
 

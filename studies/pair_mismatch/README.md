@@ -31,7 +31,7 @@ Sign-off runs 16 samples. Their sigma s16 about the mean scatters around the tru
 |---|---|---|---|---|---|---|---|
 | s16 / sigma | 0.482 | 0.590 | 0.696 | 0.978 | 1.291 | 1.428 | 1.585 |
 
-A half with a quarter of the gate area doubles sigma, and the limit that fails a correct pair as often as it passes such a pair is 1.33 sigma, where each happens with a probability of 3.3 %. We suggest a window of 0.5 to 1.5 times the expected sigma for each pair instance, computed as Pelgrom (iii). A correct instance then fails with a probability of 0.5 % and a quarter-area instance passes with 9.5 %. Halves that share one draw give s16 = 0 and fail the lower bound. With 48 samples the equal-risk limit is 1.35 sigma and each risk falls to 0.05 %.
+A half with a quarter of the gate area doubles sigma, and the limit that fails a correct pair as often as it passes such a pair is 1.33 sigma, where each happens with a probability of 3.3 %. We suggest a window of 0.5 to 1.5 times the expected sigma for each pair instance, computed as Pelgrom (iii). A correct instance then fails with a probability of 0.5 % and a quarter-area instance passes with 9.5 %. Halves whose fingers share one draw read about sqrt(N) times the Pelgrom figure (column (a) above) and fail the upper bound from N = 4. The gate that the project adopted, in `tests/test_mismatch.py`, holds each figure to 0.54 to 1.5, which fails a correct figure below and above equally often (`doc/reports/pair_match.rst`). With 48 samples the equal-risk limit is 1.35 sigma and each risk falls to 0.05 %.
 
 ## Files
 

@@ -660,3 +660,46 @@ def test_ss_cold_rin_within_the_row():
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:sizing:ss_cold-bw")
 def test_ss_cold_bandwidth_meets_the_row():
     assert study_row("chosen", "ss_cold")["bw_khz"] >= locked_row("bw")["min"]
+
+
+# the margins table of doc/reports/sizing.rst against the run it names
+REPORT_COLUMNS = {"R_in (kOhm)": ("rin_kohm", 1), "C_in (pF)": ("cin_pf", 1),
+                  "k_ed (1/V)": ("ked", 1), "Bandwidth (kHz)": ("bw_khz", 1),
+                  "Gate margin, lines as set (mV)": ("margin", 1000), "Well current (nA)": ("iwell_na", 1)}
+
+
+def list_table(text, header):
+    """Rows of the rst list-table whose header holds the cell given, as lists of cell texts."""
+    start = text.index(f"- {header}\n")
+    start = text.rindex(".. list-table::", 0, start)
+    end = text.find("\n\n", text.index("   * -", start))
+    rows = []
+    for line in text[start:end].splitlines():
+        stripped = line.strip()
+        if stripped.startswith("* - "):
+            rows.append([stripped[4:]])
+        elif stripped.startswith("- ") and rows:
+            rows[-1].append(stripped[2:])
+    return rows
+
+
+def printed_digits(cell):
+    number = cell.split()[0]
+    return float(number), 0.5 * 10 ** -len(number.partition(".")[2])
+
+
+def test_margin_table_of_the_report_is_the_point_run():
+    header, runs, *rest = list_table((ROOT / "doc/reports/sizing.rst").read_text(),
+                                     "Gate margin, lines as set (mV)")
+    corners = {row[0]: row for row in rest if row[0] != "limit"}
+    assert sorted(corners) == ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
+    for column, (key, scale) in REPORT_COLUMNS.items():
+        index = header.index(column)
+        assert runs[index] == "point", column
+        for corner, row in corners.items():
+            study = study_row("chosen", corner)[key] * scale
+            if row[index] == "not settled":
+                assert math.isnan(study) and study_row("chosen", corner)["settled"] == 0
+                continue
+            written, half_digit = printed_digits(row[index])
+            assert abs(written - study) <= half_digit * 1.0001, (corner, column, written, study)

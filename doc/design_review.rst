@@ -314,3 +314,149 @@ until the step that builds the part.
        fed by the transistor-level reference at every corner.
      - Release 3 (PTAT reference), before its layout
      - Not built yet. Listed in ``signoff/pending`` under ``todo:r3:ptat``.
+
+Own checks, second look
+-----------------------
+
+A second look at the checks and measurements we write ourselves, and a new
+random draw over every generator, found eleven cases after release 1, step 2.
+Each is repaired, and each row names the test that fails on the old code. Each of
+these tests was run once on the defect (the old code, or the defect put back
+in a copy) and failed there, except where the row says otherwise. Three more
+cases turned up during the repairs and are listed below the eleven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 28 28
+
+   * - Case
+     - Defect
+     - Repair
+     - Test that fails on the defect
+   * - O1
+     - A capacitor array of size 22.485 (and every size with (size - 0.08)
+       mod 0.4 of 0 or 0.005) fails KLayout's m4.3 at the free end of each
+       column, because the met4 strip stops flush with the via3 contact area.
+     - The strip runs 5 nm past the contact area at both ends, so every cut
+       keeps the 0.065 um of met4.3, named in ``lib/rules.tcl``. Size 22.485
+       is in the grid and the CI subset (``cap_s22p485_u2_r1``).
+     - ``tests/test_caparray.py::test_met4_encloses_every_via3_cut`` (1.28,
+       1.285 and 10.08 fail on the old generator), and signoff's DRC of
+       ``cap_s22p485_u2_r1`` in CI.
+   * - O2
+     - The mismatch rows run on the extracted netlist, where every finger
+       draws its own mismatch, so they cannot see fingers that share one draw
+       in our schematic netlists. A Pelgrom figure twice too large read 0.5 and
+       passed.
+     - The gate moves to an own test on the generated pair and mirror
+       netlists of the CI subset, at 16 samples, with a window of 0.54 to 1.5.
+       A mirror bench is added. The extracted figures stay as stretch rows.
+       The Pelgrom hand test gains a pfet point.
+     - ``tests/test_mismatch.py::test_ci_subset_reads_inside_the_window``
+       (``mult`` taken out of both generators: up to 8.60),
+       ``test_doubled_pelgrom_figure_fails`` (``tests/faults/double_pelgrom.patch``),
+       ``tests/test_match.py::test_pfet_pelgrom_figure_matches_hand``.
+   * - O3
+     - ``make bench-primitives`` and the latch-up test read the last
+       ``report.json`` whatever signoff's exit code, so a refused
+       configuration reprinted an old report.
+     - One reader in ``checks/bench.py`` removes the report before the run,
+       fails on any exit other than 0 or 1, and checks the report's name and
+       its verdict against the exit code.
+     - ``tests/test_bench.py::test_stale_report_of_a_refused_configuration_fails``,
+       ``test_report_of_another_run_fails``.
+   * - O4
+     - The listed capacitor miss was ``xfail`` without ``raises=``, so a
+       missing ``signoff`` read as the expected failure.
+     - The cells are built and extracted in a fixture that raises
+       RuntimeError, the mark takes AssertionError only, and the test holds
+       the miss's own figures to 0.005 points.
+     - ``tests/test_cap_opinion.py::test_small_instance_agrees`` (errors, not
+       xfails, with ``signoff`` off the PATH).
+   * - O5
+     - ``tests/test_match.py`` ignored ngspice's exit code, and two cases
+       passed on a deck that printed nothing.
+     - Runs go through ``checks/spice.py`` and must print an end marker. Every
+       dead cell sits beside a live reference cell, in both orders.
+     - ``tests/test_match.py::test_dead_pair_gives_no_number`` and the other
+       dead-cell cases. With ``PDK_ROOT=/nonexistent`` the file now gives no
+       pass (before, 2 passed).
+   * - O6
+     - Four picks of ``studies/sizing/tables.py`` could be swapped (min for
+       max) without a test failing.
+     - Unequal cases in both orders for every pick of the file (34 swaps
+       tried, each fails a test).
+     - ``tests/test_sizing.py::test_vcm_window_is_the_intersection``,
+       ``test_noise_shift_is_the_larger_either_way``,
+       ``test_cold_is_the_least_cold_margin``,
+       ``test_bandwidth_note_gives_the_lowest_closing_corner``.
+   * - O7
+     - The pair's limits could be raised to 640 fingers, 40 dummies and a
+       50 um ring without a test failing.
+     - A refusal case one step past each end of every range in the README,
+       for every generator, and the mirror drawn at both ends.
+     - ``tests/test_params.py::test_bad_parameter_stops_and_writes_nothing``
+       and the refusal tables of ``test_mirror.py``, ``test_resarray.py`` and
+       ``test_caparray.py`` (21 cases fail on widened limits, against 7
+       before).
+   * - O8
+     - ``ladder_bandwidth`` returned the end of its bracket (1 Hz) where the
+       -3 dB point lies below it.
+     - HandError past either end of the bracket.
+     - ``tests/test_hand.py::test_ladder_bandwidth_far_below_the_bracket_fails``,
+       ``test_ladder_bandwidth_just_past_the_bracket_fails``.
+   * - O9
+     - The resistor opinion's 5 % could not see one unit of a 32-unit series
+       array.
+     - The limit is 1 %, twice the known offset of 0.5 % and clear of one
+       unit in 32 (2.55 %).
+     - ``tests/test_res_opinion.py::test_longest_series_array_one_unit_off_fails``,
+       ``test_one_unit_is_past_the_limit_at_every_count``.
+   * - O10
+     - Claims in five reports and in ``signoff/pending`` that the runs did
+       not support.
+     - Each claim is corrected, and the figure names its run.
+     - ``tests/test_mismatch.py::test_written_ranges_hold`` and
+       ``test_written_odds_hold`` (pair_match.rst),
+       ``tests/test_res_opinion.py::test_one_unit_table_of_the_report``
+       (resarray_r.rst),
+       ``tests/test_cap_opinion.py::test_wrong_header_table_of_the_report``
+       and ``test_a_against_b_at_14p65`` (caparray_c.rst),
+       ``tests/test_sizing.py::test_margin_table_of_the_report_is_the_point_run``
+       (sizing.rst), ``test_ss_cold_rin_within_the_row`` and
+       ``test_ss_cold_bandwidth_meets_the_row`` (the two ss_cold misses).
+       The pair_match and sizing tests read the reports and fail on the old
+       text. The resistor and capacitor tests recompute the figures that the
+       corrected reports print, but do not read the reports. The ss_cold tests
+       are the listed misses. The count of pairs in ``ci_time.rst`` was
+       corrected from the instance list of its run and has no test.
+   * - O11
+     - ``lib/`` held the second opinions, their ngspice runner and the bench
+       timer beside the generators.
+     - They live in ``checks/``. ``lib/`` keeps the Tcl generators and the
+       grid script that picks their CI subset.
+     - ``tests/test_house.py::test_lib_holds_the_generators_alone``.
+   * - O12
+     - The parameter checks read a leading zero as octal, so
+       ``fingers=066`` drew 54 fingers and ``l=024`` 20 um.
+     - Counts and lengths are read as decimal digits only.
+     - ``tests/test_params.py::test_leading_zeros_are_decimal`` and the
+       refusals of ``066``, ``024`` and ``0x10``.
+   * - O13
+     - In the generated match and caps decks, a dead cell after a live one
+       reprinted the live cell's figure in plain ngspice, because a failed
+       ``let`` keeps the old vector.
+     - Every vector carries the cell's index.
+     - ``tests/test_match.py::test_dead_pair_gives_no_number`` (the live-first
+       order fails on the old decks).
+   * - O14
+     - The capacitor opinion passed a header that claims one unit too many of
+       16 on 30 um units (-4.77 %).
+     - The reading must lie from 0 to 5 % over the nominal figure, because
+       the wiring only adds to the MIM.
+     - ``tests/test_cap_opinion.py::test_reported_figure_around_the_floor`` and
+       the one-unit row of ``test_wrong_header_table_of_the_report``.
+
+The capacitor opinion still passes a header without the kit's dw on units
+of 14.65 um and 30 um (2.02 % and 0.99 % low). The header of the 0.875 pF
+class is held exactly by ``test_real_instance_agrees`` instead.

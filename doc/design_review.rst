@@ -454,7 +454,7 @@ cases turned up during the repairs and are listed below the eleven.
        16 on 30 um units (-4.77 %).
      - The reading must lie from 0 to 5 % over the nominal figure, because
        the wiring only adds to the MIM.
-     - ``tests/test_cap_opinion.py::test_reported_figure_around_the_floor`` and
+     - ``tests/test_cap_opinion.py::test_reported_figure_around_the_limits`` and
        the one-unit row of ``test_wrong_header_table_of_the_report``.
 
 The capacitor opinion still passes a header without the kit's dw on units

@@ -118,20 +118,12 @@ def test_small_instance_agrees(small, cell):
     assert all(row[4] for row in rows), rows
 
 
-@pytest.mark.parametrize("factor,verdict", [(1.0505, 1), (1.0495, 0)])
-def test_reported_figure_around_the_limit(instance, rows, tmp_path, factor, verdict):
-    # claim a nominal C that the larger extracted capacitor exceeds by just over or under 5 %
-    measured = max(row[2] for row in rows)
-    text = (instance / f"netlist/{CELL}.spice").read_text()
-    schematic = tmp_path / "claimed.spice"
-    schematic.write_text(text.replace("nominal C 876.16 fF", f"nominal C {measured / factor:.4f} fF"))
-    assert run(instance, schematic=schematic) == verdict
-
-
-@pytest.mark.parametrize("factor,verdict", [(0.9995, 1), (1.0005, 0)])
-def test_reported_figure_around_the_floor(instance, rows, tmp_path, factor, verdict):
-    # claim a nominal C just over or just under the smaller extracted capacitor
-    measured = min(row[2] for row in rows)
+# claim a nominal C that the larger extracted capacitor exceeds by just over or under 5 %,
+# or that lies just over or under the smaller one
+@pytest.mark.parametrize("pick,factor,verdict", [(max, 1.0505, 1), (max, 1.0495, 0),
+                                                 (min, 0.9995, 1), (min, 1.0005, 0)])
+def test_reported_figure_around_the_limits(instance, rows, tmp_path, pick, factor, verdict):
+    measured = pick(row[2] for row in rows)
     text = (instance / f"netlist/{CELL}.spice").read_text()
     schematic = tmp_path / "claimed.spice"
     schematic.write_text(text.replace("nominal C 876.16 fF", f"nominal C {measured / factor:.4f} fF"))

@@ -33,6 +33,21 @@ def generate(generator, cell, outdir, params, env=None):
                           capture_output=True, text=True, env=env, cwd=ROOT, check=False)
 
 
+def subckts(path):
+    """Each .subckt of a case file as its own netlist, by name."""
+    found, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = words[1]
+            found[current] = []
+        if current:
+            found[current].append(line)
+        if words[:1] == [".ends"]:
+            current = None
+    return {name: "\n".join(lines) + "\n" for name, lines in found.items()}
+
+
 @pytest.fixture
 def built(tmp_path):
     """Builds one instance into a fresh folder and returns that folder."""

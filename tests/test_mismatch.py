@@ -12,7 +12,7 @@ import pytest
 from scipy.stats import chi2
 
 import grid
-from conftest import CASES, PAIR, ROOT, generate
+from conftest import CASES, PAIR, ROOT, generate, subckts
 
 SAMPLES = grid.MISMATCH_SAMPLES
 LOW, HIGH = grid.MISMATCH_MIN, grid.MISMATCH_MAX
@@ -114,11 +114,10 @@ def write_config(folder, instances, netlists, render=grid):
 
 def case_netlists(folder, names):
     """Each named .subckt of the mismatch cases as its own netlist."""
-    text = (CASES / "mismatch_shared.spice").read_text() + (CASES / "mirror_shared.spice").read_text()
+    found = {**subckts(CASES / "mismatch_shared.spice"), **subckts(CASES / "mirror_shared.spice")}
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.MULTILINE | re.DOTALL)
-        (folder / f"{name}.spice").write_text(f"* {name}, test case\n{match.group(0)}\n")
+        (folder / f"{name}.spice").write_text(f"* {name}, test case\n{found[name]}")
 
 
 @pytest.fixture(scope="module")

@@ -5,25 +5,10 @@ import subprocess
 import pytest
 
 import grid
-from conftest import CASES, PAIR, ROOT
+from conftest import CASES, PAIR, ROOT, subckts
 
 WORK = ROOT / "build" / "tests" / "rows"
 CAP_CELLS = ["tcap", "tcap_equal"]
-
-
-def subckts(path):
-    """Each .subckt of a case file as its own netlist, by name."""
-    found, current = {}, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            current = words[1]
-            found[current] = []
-        if current:
-            found[current].append(line)
-        if words[:1] == [".ends"]:
-            current = None
-    return {name: "\n".join(lines) + "\n" for name, lines in found.items()}
 
 
 @pytest.fixture(scope="module")

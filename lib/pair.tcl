@@ -1,15 +1,30 @@
 # Matched pair: two lvt devices with a common source on one diffusion strip.
 # A unit is two gate fingers around one drain, sources outside, so every drain
 # sits inside the strip and the strip ends and dummies are on S.
+# rf 1 draws the RF form: every gate finger contacted at both ends and strapped in
+# metal per device, every diffusion strap under met1 with mcons along its length.
 
 namespace eval cravet::pair {
-    variable keys {device w l fingers pattern dummies ring}
+    variable keys {device w l fingers pattern dummies ring rf}
+    # RF form: rows of poly cuts at each finger end, largest S and D bus, gate strap width
+    variable rf_rows 6
+    variable rf_bus_max 2.0
+    variable rf_strap 1.0
+    # three met2 buses with their via1 over the strip: (w - 0.21) / 3 >= via1
+    variable rf_w_min 1.0
 }
 
 proc cravet::pair::check {params} {
     variable keys
+    variable rf_w_min
     cravet::require_keys $params $keys
-    return [check_strip $params 64]
+    set p [check_strip $params 64]
+    set rf [cravet::check_count $params rf 0 1]
+    if {$rf && [dict get $p w] < $rf_w_min - 1e-9} {
+        error "cravet: parameter w: [dict get $p w] um is under the RF form's minimum of\
+            [cravet::num $rf_w_min] um, because its S, DA and DB buses and their via1 lie over the strip"
+    }
+    return [dict merge $p [dict create rf $rf]]
 }
 
 # Keys of a strip of lvt fingers, shared with the mirror
@@ -123,6 +138,9 @@ proc cravet::pair::strip {w l gates regions} {
 
 # Geometry shared by the drawing and the ring list
 proc cravet::pair::plan {p} {
+    if {[dict get $p rf]} {
+        return [plan_rf $p]
+    }
     lassign [roles $p] fingers regions
     set g [strip [dict get $p w] [dict get $p l] $fingers $regions]
     dict with g {}
@@ -153,6 +171,9 @@ proc cravet::pair::rings {params} {
 
 proc cravet::pair::draw {params} {
     set p [check $params]
+    if {[dict get $p rf]} {
+        return [draw_rf $p]
+    }
     set g [plan $p]
     dict with g {}
     set w [dict get $p w]
@@ -258,6 +279,226 @@ proc cravet::pair::draw {params} {
     cravet::pin GA metal1 3 $left1 $top1 $left2 $top2
     cravet::pin GB metal1 4 $right1 $bottom1 $right2 $bottom2
     cravet::pin S metal1 5 {*}$bus_S
+    lassign $outer ox1 oy1 ox2 oy2
+    cravet::pin B metal1 6 $ox1 $oy1 $ox2 $y1
+}
+
+# ---------------------------------------------------------------- RF form
+
+proc cravet::pair::snap {um} {
+    return [expr {floor($um / $cravet::rule::grid + 1e-6) * $cravet::rule::grid}]
+}
+
+# RF form geometry. Up from the strip: the poly cuts of every finger end under a li pad,
+# mcons and a met1 pad, then the near gate bus (met2, via1 on the pads of its device),
+# then the far gate bus (met2), reached by met1 stubs from the other device's pads.
+# GA is near on top and far below, GB the other way round, so both see the same.
+# Over the strip, S in the middle with DA above and DB below, all met2, via1 on the
+# met1 that covers every diffusion strap. Two met3 straps at the middle join each
+# device's buses above and below the strip and carry the gate ports.
+proc cravet::pair::plan_rf {p} {
+    variable rf_rows
+    variable rf_bus_max
+    variable rf_strap
+    lassign [roles $p] fingers regions
+    set w [dict get $p w]
+    set l [dict get $p l]
+    set g [strip $w $l $fingers $regions]
+    dict with g {}
+    set cut $cravet::rule::licon
+    set space $cravet::rule::licon_space
+    set li_end [expr {$cravet::rule::li_licon_enc_end - $cravet::rule::licon_diff_enc_end}]
+    set m1_end $cravet::rule::m1_mcon_enc_end
+
+    # poly cuts: away from the diffusion by licon.9 and far enough for li.3 from the
+    # diffusion straps' li, which runs li.5 past its contact
+    set gap [expr {max($cravet::rule::pc_pdiff_space, \
+                       $li_end + $cravet::rule::li_space + $cravet::rule::li_licon_enc_end)}]
+    set rows_h [expr {$rf_rows * $cut + ($rf_rows - 1) * $space}]
+    set columns [expr {int(floor(($l - 2 * $cravet::rule::licon_poly_enc_end - $cravet::rule::grid \
+                                  + $space) / ($cut + $space) + 1e-9))}]
+    set cuts_w [expr {$columns * $cut + ($columns - 1) * $space}]
+    set cut_x [snap [expr {($l - $cuts_w) / 2}]]
+    set pad_x [expr {max($cravet::rule::m1_mcon_enc, ($cravet::rule::via1 - $cuts_w) / 2)}]
+    set pc1 [expr {$w + $gap}]
+    set pc2 [expr {$pc1 + $rows_h}]
+    set ext $cravet::rule::via1_m_ext
+    set near1 [expr {$pc1 - $m1_end + $ext}]
+    set near2 [expr {$pc2 + $m1_end - $ext}]
+    set far1 [expr {$near2 + $cravet::rule::m2_space}]
+    set far2 [expr {$far1 + $near2 - $near1}]
+
+    # S and D buses over the strip, on 0.01 um so that half of one stays on the grid
+    set bus [expr {min($rf_bus_max, floor(($w - 0.21) / 3 / 0.01 + 1e-6) * 0.01)}]
+    set centre [snap [expr {$w / 2}]]
+    set s1 [expr {$centre - $bus / 2}]
+    set s2 [expr {$centre + $bus / 2}]
+    set da1 [expr {$s2 + $cravet::rule::m2_space}]
+    set db2 [expr {$s1 - $cravet::rule::m2_space}]
+
+    set mid [snap [expr {$length / 2}]]
+    set gap3 [expr {$cravet::rule::m3_space / 2}]
+    set margin 0.3
+    set x1 [expr {-0.05 - $margin - 0.2}]
+    set x2 [expr {$length + 0.05 + $margin + 0.2}]
+    set top [expr {$far2 + $ext + $margin}]
+    set inner [list $x1 [expr {$w - $top}] $x2 $top]
+    set ringtype [expr {[dict get $p device] eq "nfet" ? "ptap" : "ntap"}]
+    return [dict merge $g [dict create fingers $fingers regions $regions \
+        gap $gap rows_h $rows_h cuts_w $cuts_w cut_x $cut_x pad_x $pad_x \
+        pc1 $pc1 pc2 $pc2 near1 $near1 near2 $near2 far1 $far1 far2 $far2 \
+        bus $bus s1 $s1 s2 $s2 da1 $da1 da2 [expr {$da1 + $bus}] \
+        db1 [expr {$db2 - $bus}] db2 $db2 mid $mid \
+        ga1 [expr {$mid - $gap3 - $rf_strap}] ga2 [expr {$mid - $gap3}] \
+        gb1 [expr {$mid + $gap3}] gb2 [expr {$mid + $gap3 + $rf_strap}] \
+        inner $inner ringtype $ringtype]]
+}
+
+# y of a top-side span mirrored below the strip
+proc cravet::pair::below {w y1 y2} {
+    return [list [expr {$w - $y2}] [expr {$w - $y1}]]
+}
+
+proc cravet::pair::draw_rf {p} {
+    set g [plan_rf $p]
+    dict with g {}
+    set w [dict get $p w]
+    set l [dict get $p l]
+    lassign [layers [dict get $p device]] diff gate contact
+    set cut $cravet::rule::licon
+    set enc_end $cravet::rule::licon_diff_enc_end
+    set li_end [expr {$cravet::rule::li_licon_enc_end - $enc_end}]
+    set li_pad $cravet::rule::li_licon_enc_end
+    set m1_end $cravet::rule::m1_mcon_enc_end
+    set ext $cravet::rule::via1_m_ext
+    set poly_enc $cravet::rule::licon_poly_enc
+    set flare [snap [expr {($pitch - $l - $cravet::rule::poly_space) / 2}]]
+
+    # strip
+    cravet::rect $diff 0 0 $length $w
+
+    # fingers: poly from the lower cuts to the upper ones, a cut area at each end under
+    # a li pad; the active fingers get mcons, a met1 pad and a via1 to their bus
+    set i 0
+    foreach role $fingers {
+        set x1 [expr {$region + $i * $pitch}]
+        set x2 [expr {$x1 + $l}]
+        set cx1 [expr {$x1 + $cut_x}]
+        set cx2 [expr {$cx1 + $cuts_w}]
+        lassign [below $w $pc1 $pc2] qc1 qc2
+        cravet::rect poly $x1 [expr {$qc1 - $poly_enc}] $x2 [expr {$pc2 + $poly_enc}]
+        # necks widened to poly.2 from the next finger, clear of the strip by poly.4
+        set nx1 [expr {$x1 - $flare}]
+        set nx2 [expr {$x2 + $flare}]
+        cravet::rect poly $nx1 [expr {$w + $cravet::rule::poly_diff_space}] $nx2 [expr {$pc2 + $poly_enc}]
+        cravet::rect poly $nx1 [expr {$qc1 - $poly_enc}] $nx2 [expr {-$cravet::rule::poly_diff_space}]
+        cravet::rect $gate $x1 0 $x2 $w
+        foreach {y1 y2} [list $pc1 $pc2 $qc1 $qc2] {
+            cravet::rect locali $cx1 [expr {$y1 - $li_pad}] $cx2 [expr {$y2 + $li_pad}]
+            cravet::rect pc $cx1 $y1 $cx2 $y2
+        }
+        if {$role in {A B}} {
+            set mx1 [expr {$cx1 - $pad_x}]
+            set mx2 [expr {$cx2 + $pad_x}]
+            # top: A to the near bus, B up to the far bus; below the other way round
+            set near [expr {$role eq "A" ? "top" : "bottom"}]
+            foreach side {top bottom} {
+                set y1 [expr {$pc1 - $m1_end}]
+                set y2 [expr {$pc2 + $m1_end}]
+                if {$side eq $near} {
+                    set v1 $near1; set v2 $near2
+                } else {
+                    set v1 $far1; set v2 $far2
+                    set y2 [expr {$far2 + $ext}]
+                }
+                if {$side eq "bottom"} {
+                    lassign [below $w $y1 $y2] y1 y2
+                    lassign [below $w $v1 $v2] v1 v2
+                    lassign [below $w $pc1 $pc2] c1 c2
+                } else {
+                    set c1 $pc1; set c2 $pc2
+                }
+                cravet::rect mcon $cx1 $c1 $cx2 $c2
+                cravet::rect metal1 $mx1 $y1 $mx2 $y2
+                cravet::rect via1 $mx1 $v1 $mx2 $v2
+            }
+        }
+        incr i
+    }
+
+    # dummies: their gates to the outer S straps in li, left ones above, right ones below
+    set first_active [lsearch -not -exact [lrange $fingers 0 end] left]
+    set last_left [expr {$first_active - 1}]
+    set right_first [lsearch -exact $fingers right]
+    set last [expr {[llength $regions] - 1}]
+    set strap_x [expr {$cravet::rule::licon_gate}]
+    set lx1 $strap_x
+    set lx2 [expr {$region + $last_left * $pitch + $cut_x + $cuts_w}]
+    cravet::rect locali $lx1 [expr {$pc1 - $li_pad}] $lx2 [expr {$pc2 + $li_pad}]
+    cravet::rect locali $lx1 [expr {$w + $li_end}] [expr {$lx1 + $cut}] [expr {$pc1 - $li_pad}]
+    set rx2 [expr {$last * $pitch + $strap_x + $cut}]
+    set rx1 [expr {$region + $right_first * $pitch + $cut_x}]
+    lassign [below $w [expr {$pc1 - $li_pad}] [expr {$pc2 + $li_pad}]] ry1 ry2
+    cravet::rect locali $rx1 $ry1 $rx2 $ry2
+    cravet::rect locali [expr {$rx2 - $cut}] $ry2 $rx2 [expr {-$li_end}]
+
+    # diffusion straps: contact, li, mcons along the whole strap, met1 over it, via1 to
+    # the bus of its net
+    set j 0
+    foreach net $regions {
+        set x1 [expr {$j * $pitch + $strap_x}]
+        set x2 [expr {$x1 + $cut}]
+        set centre [expr {$j * $pitch + $region / 2}]
+        set mx1 [expr {$centre - $cravet::rule::via1 / 2}]
+        set mx2 [expr {$centre + $cravet::rule::via1 / 2}]
+        cravet::rect $contact $x1 $enc_end $x2 [expr {$w - $enc_end}]
+        cravet::rect locali $x1 [expr {-$li_end}] $x2 [expr {$w + $li_end}]
+        cravet::rect mcon $x1 [expr {-$li_end + 0.01}] $x2 [expr {$w + $li_end - 0.01}]
+        cravet::rect metal1 $mx1 [expr {-$li_end + 0.01 - $m1_end}] $mx2 [expr {$w + $li_end - 0.01 + $m1_end}]
+        switch -- $net {
+            S  {set v1 $s1; set v2 $s2}
+            DA {set v1 $da1; set v2 $da2}
+            DB {set v1 $db1; set v2 $db2}
+        }
+        cravet::rect via1 $mx1 $v1 $mx2 $v2
+        incr j
+    }
+
+    # met2 buses along the whole strip
+    set bx1 -0.05
+    set bx2 [expr {$length + 0.05}]
+    lassign [below $w $near1 $near2] nb1 nb2
+    lassign [below $w $far1 $far2] fb1 fb2
+    foreach {net y1 y2} [list S $s1 $s2 DA $da1 $da2 DB $db1 $db2 \
+                             GAn $near1 $near2 GBf $far1 $far2 GBn $nb1 $nb2 GAf $fb1 $fb2] {
+        cravet::rect metal2 $bx1 $y1 $bx2 $y2
+        set bus_$net [list $bx1 $y1 $bx2 $y2]
+    }
+
+    # met3 straps at the middle, each on its device's near and far bus
+    set enc $cravet::rule::via2_m3_enc
+    foreach {net x1 x2 y1 y2 ya1 ya2} [list \
+            GA $ga1 $ga2 $near1 $near2 $fb1 $fb2 \
+            GB $gb1 $gb2 $nb1 $nb2 $far1 $far2] {
+        set lo [expr {min($y1, $ya1)}]
+        set hi [expr {max($y2, $ya2)}]
+        cravet::rect metal3 $x1 [expr {$lo - $enc}] $x2 [expr {$hi + $enc}]
+        foreach {v1 v2} [list $y1 $y2 $ya1 $ya2] {
+            cravet::rect via2 [expr {$x1 + $enc}] $v1 [expr {$x2 - $enc}] $v2
+        }
+        set strap_$net [list $x1 [expr {$lo - $enc}] $x2 [expr {$hi + $enc}]]
+    }
+
+    # ring
+    lassign $inner x1 y1 x2 y2
+    set outer [cravet::guardring::draw_ring $ringtype $x1 $y1 $x2 $y2 [dict get $p ring]]
+
+    # ports in netlist order
+    cravet::pin DA metal2 1 {*}$bus_DA
+    cravet::pin DB metal2 2 {*}$bus_DB
+    cravet::pin GA metal3 3 {*}$strap_GA
+    cravet::pin GB metal3 4 {*}$strap_GB
+    cravet::pin S metal2 5 {*}$bus_S
     lassign $outer ox1 oy1 ox2 oy2
     cravet::pin B metal1 6 $ox1 $oy1 $ox2 $y1
 }

@@ -43,6 +43,20 @@ namespace eval cravet::rule {
     variable m1_wide_space 0.28     ;# met1.3b, beside met1 over 3 um wide (a ring over 3 um)
     variable m1_area 0.083          ;# met1.6
 
+    # via1 and metal 2, as Magic draws them: a via1 area holds its cuts with their
+    # metal borders, and each metal runs past that area in one direction
+    variable via1 0.26              ;# via.1a + 2 via.4a
+    variable via1_m_ext 0.03        ;# via.5a - via.4a, met2.5 - met2.4
+    variable m2_width 0.14
+    variable m2_space 0.14
+
+    # via2 and metal 3
+    variable via2 0.28              ;# via2.1a + 2 via2.4
+    variable via2_m2_ext 0.045      ;# via2.4a - via2.4
+    variable via2_m3_enc 0.025      ;# met3.4
+    variable m3_width 0.3
+    variable m3_space 0.3
+
     # n-well
     variable nwell_width 0.84
     variable nwell_space 1.27

@@ -315,6 +315,59 @@ until the step that builds the part.
      - Release 3 (PTAT reference), before its layout
      - Not built yet. Listed in ``signoff/pending`` under ``todo:r3:ptat``.
 
+Review of the layout plan
+-------------------------
+
+A reviewer of the layout plan found five ways in which series resistance and wiring on the
+self-mixer's input would eat R_in (*Design review of the plan*, "Review of the layout plan"). The
+pair's RF form answers L1 and L2 (``doc/reports/pair_rf.rst``). L3 to L5 belong to the sizing
+repairs of release 2, step 1, which choose the point with the layout's losses in view, and stay
+open until that study lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - ID
+     - Severity
+     - Finding
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - The plain form joins each device's gate fingers on a poly bus contacted once, about
+       1 kOhm in series with each gate.
+     - The rf bench on the self-mixer's four RF-form pairs in ``signoff run
+       signoff/primitives.toml`` (rows ``rf_gate_*``); ``tests/test_pair_rf.py::
+       test_plain_form_fails_the_gate_row`` (1712 and 2231 Ohm at 24 x 2.5 um and 36 x 2.5 um,
+       run rf8) and the RF instances of the CI subset.
+     - Open. The RF form reads 6.7 and 13.9 Ohm against 2.4 Ohm
+       (``miss:pair-rf:gate-row``, ``signoff/pending``).
+   * - L2
+     - high
+     - The X-node drain straps are li with one mcon, about 30 Ohm per device in series with the
+       X-node capacitance.
+     - The same bench's ``rf_drain_*`` rows; ``tests/test_pair_rf.py::
+       test_plain_form_fails_the_drain_row`` (15.5 and 20.6 Ohm, run rf8).
+     - Open. The RF form reads 5.7 and 7.9 Ohm against 1.2 Ohm; the diffusion cuts alone
+       give 2.2 and 4.6 Ohm (``miss:pair-rf:drain-row``).
+   * - L3
+     - high
+     - Re-centring an extracted R_in costs bandwidth as r^-1.5.
+     - Sizing repairs (release 2, step 1).
+     - Open.
+   * - L4
+     - medium
+     - Wiring capacitance on the X nodes lowers k_ed. The RF form adds 70 and 89 fF at each
+       gate port against the plain form (run rf8).
+     - Sizing repairs (release 2, step 1).
+     - Open.
+   * - L5
+     - low
+     - R_B is a distributed line at 434 MHz.
+     - Sizing repairs (release 2, step 1).
+     - Open.
+
 Own checks, second look
 -----------------------
 

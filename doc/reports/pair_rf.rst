@@ -1,0 +1,298 @@
+Matched pair: the RF form
+=========================
+
+``rf 1`` draws the pair for the self-mixer's input. Every gate finger has six rows of poly cuts at
+each end, with a li pad, mcons and a met1 pad over them, and its neck widens to 0.42 um between
+the cuts and the strip. Each device's pads reach two met2 buses: the near bus runs over the pads
+(via1 on the pads of that device) and the far bus beyond it, reached by met1 stubs from the other
+device's pads. GA is near above the strip and far below it, GB the other way round. A met3 strap
+at the middle of the strip joins each device's two buses and carries its port. Every diffusion
+strap has met1 over its whole length with mcons along it, and via1 to one of three met2 buses over
+the strip: S in the middle, DA above, DB below. The plain form (``rf 0``) is unchanged. The RF
+form needs W of at least 1 um for the three buses and their via1, and the generator refuses less
+by name.
+
+As extracted, the RF form takes the gate path of the self-mixer's devices from 1.5 to 2.2 kOhm
+down to 6.7 and 13.9 Ohm, and the drain path from 16 to 21 Ohm down to 5.7 and 7.9 Ohm. That is
+still more than the pair's share of the RF loss budget, 2.4 Ohm per device on the gate path and
+1.2 Ohm on the drain path, so all eight rf rows are open (``signoff/pending``). At the self-mixer's
+tt point the four paths together would cost about 13 % of R_in, against 7 % for every loss of the
+RF path. Three things hold the form up, each shown below: the kit's contact resistances, the
+extraction's model of the finger, and the capacitance of the gate wiring.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - budget
+     - ``make -f studies/pair_rf/Makefile results``: the sizing study's four-stage mixer at its
+       chosen tt lines (60/90 um, L = 0.35 um, C_X = 0.875 pF, fb = 0.1 V) with 10 Ohm in series
+       with every NMOS gate, every PMOS gate, every NMOS X lead or every PMOS X lead, at 5 um
+       and 2.5 um fingers (``studies/pair_rf/results/budget.txt``), commit 18aeba8
+   * - rf8
+     - ``signoff run`` on a configuration of eight cells drawn by ``lib/pair.tcl`` of commit
+       c4a3f33: NMOS 24 x 2.5 um abba, PMOS 36 x 2.5 um abba, NMOS 12 x 5 um abba and PMOS
+       18 x 5 um abab (18 fingers cannot be abba), each with ``rf 1`` and ``rf 0``, L = 0.35 um,
+       2 dummies, 1 um ring, ``parasitics = "rc"``, each with ``bench/pair_rf.sh`` as its
+       command bench. DRC and LVS passed on all eight. Figures at tt.
+   * - hand
+     - ``python3 model/pair_rf.py``
+   * - test
+     - ``tests/test_pair_rf.py``, which builds the two 2.5 um sizes in both forms and runs them
+       through ``signoff`` with the rows of ``signoff/primitives.toml``
+
+The bench
+---------
+
+``bench/pair_rf.sh`` runs in ``signoff`` as the command bench of each of the self-mixer's four
+RF-form pairs (both patterns of both sizes). It biases the cell at the sizing study's tt point
+(VCM 0.159 V, the NMOS gate 0.304 V above it and the PMOS gate 0.123 V below it, the wells 0.1 V
+forward), drives one port with a 1 V tone at 434 MHz, and holds every other port at its bias. It
+reads the resistors of the driven port's net from the extracted netlist and sums the power they
+lose. That power over the square of the current that the devices draw from the net is the
+resistance in series with the devices that loses the same, which is what the budget study put in
+each device's gate or X lead. The bench prints it as ``r_gate_ohm`` (GA driven) and
+``r_drain_ohm`` (DA driven; DA is the X node in the mixer).
+
+It also prints each net's own resistance with an equal current into every device terminal and the
+port at 0 V (``r_gate_net_ohm``, ``r_drain_net_ohm``), from an operating-point run of the net's
+resistors alone. The difference between the two figures is the loss of the current that the net's
+own wiring capacitance draws through the same resistors. The bench fails when it finds no
+resistor on the net, which is what a schematic gives, and on an unreadable value or an ngspice
+error (``tests/test_pair_rf.py``).
+
+A port measurement alone was tried first and dropped. Re(1/Y) at GA with every other port held
+counts the return through the well as Magic extracts it, a p-well of 4.4 kOhm per square to the
+ring's taps: 11.8 Ohm for the first RF NMOS where the gate net itself held 6.6 Ohm, and 26.6 Ohm
+for the PMOS. Driving A and B in antiphase, as the mixer does, cancels that return but lets the
+30 to 43 fF between GA and GB dilute the figure, which then moved from 3.5 to 5.6 Ohm for a layout
+change that lowered the gate net's resistance.
+
+The budget
+----------
+
+The RF loss budget holds every loss on the self-mixer's RF path to 7 % of R_in at tt. R_B drawn
+as a line of res_xhigh_po takes 3.2 % today (design review L5), and the input route with its
+vias is allowed 0.5 %, about 0.05 Ohm. The pair gets the remaining 3.3 %: 2.5 % for the gate
+paths and 0.8 % for the X paths.
+
+.. list-table:: Cost of 10 Ohm in every lead of one kind (run budget)
+   :header-rows: 1
+
+   * - Fingers
+     - R_in, none (kOhm)
+     - NMOS gates
+     - PMOS gates
+     - NMOS X leads
+     - PMOS X leads
+   * - 5 um
+     - 36.81
+     - -6.60 %
+     - -2.92 %
+     - -3.73 %
+     - +0.48 %
+   * - 2.5 um
+     - 26.74
+     - -4.92 %
+     - -2.47 %
+     - -2.97 %
+     - -1.64 %
+
+At the same lines the 2.5 um fingers give 26.7 kOhm, and the point will be aimed at 37 kOhm
+again at that finger. The loss of a series resistance scales with R_in, so per ohm in every device
+the gate paths cost (4.92 + 2.47) / 10 x 37 / 26.74 = 1.02 % of R_in and the X paths 0.64 %.
+Hence the limits, one per path for every device of either type: 2.5 / 1.02 = 2.4 Ohm on the gate
+path and 0.8 / 0.64 = 1.2 Ohm on the drain path (``RF_GATE_MAX_OHM``, ``RF_DRAIN_MAX_OHM`` in
+``lib/grid.py``). A PMOS X lead at 5 um fingers raises R_in, because the resistance in series with
+that device's channel outweighs the loss of its capacitive current there.
+
+Figures
+-------
+
+.. list-table:: Run rf8 at tt; per device, Ohm and fF
+   :header-rows: 1
+
+   * - Cell
+     - Form
+     - r_gate
+     - gate net
+     - r_drain
+     - drain net
+     - C at GA
+     - C at DA
+   * - NMOS 24 x 2.5 um
+     - RF
+     - 6.73
+     - 6.19
+     - 5.75
+     - 3.24
+     - 162.0
+     - 70.7
+   * - NMOS 24 x 2.5 um
+     - plain
+     - 1712
+     - 1512
+     - 15.52
+     - 11.58
+     - 91.9
+     - 52.9
+   * - PMOS 36 x 2.5 um
+     - RF
+     - 13.87
+     - 4.28
+     - 7.86
+     - 5.81
+     - 165.2
+     - 67.7
+   * - PMOS 36 x 2.5 um
+     - plain
+     - 2231
+     - 2042
+     - 20.61
+     - 12.45
+     - 75.9
+     - 50.5
+   * - NMOS 12 x 5 um
+     - RF
+     - 20.33
+     - 19.21
+     - 3.87
+     - 2.97
+     - 140.5
+     - 64.1
+   * - NMOS 12 x 5 um
+     - plain
+     - 1038
+     - 1000
+     - 24.09
+     - 21.96
+     - 103.2
+     - 50.9
+   * - PMOS 18 x 5 um
+     - RF
+     - 16.36
+     - 12.93
+     - 5.87
+     - 5.35
+     - 130.6
+     - 64.3
+   * - PMOS 18 x 5 um
+     - plain
+     - 1292
+     - 1176
+     - 26.30
+     - 21.16
+     - 79.8
+     - 45.7
+
+At 2.5 um fingers and the budget study's sensitivities, the RF form's paths cost 4.6 % (NMOS
+gates), 4.7 % (PMOS gates), 2.4 % (NMOS X) and 1.8 % (PMOS X) of R_in, 13.5 % in all. The plain
+form's NMOS gates alone would cost more than R_in itself, which is the collapse to 3 kOhm of
+design review L1.
+
+Where the resistance sits
+-------------------------
+
+``model/pair_rf.py`` adds up each path from the kit's extraction values (poly 48.2 Ohm per square,
+a poly cut 152 Ohm, a diffusion cut 185 Ohm on N and 585 Ohm on P, mcon 9.3 Ohm, via1 4.5 Ohm) and
+the drawn geometry, with equal current per finger. It leaves out the buses and the li pads.
+
+.. list-table:: Hand against the nets' own figures (runs hand and rf8)
+   :header-rows: 1
+
+   * - Cell
+     - Gate, hand
+     - Gate net
+     - Ratio
+     - Drain, hand
+     - Drain net
+     - Ratio
+   * - NMOS 24 x 2.5 um
+     - 4.85
+     - 6.19
+     - 1.28
+     - 2.54
+     - 3.24
+     - 1.28
+   * - PMOS 36 x 2.5 um
+     - 3.23
+     - 4.28
+     - 1.33
+     - 4.87
+     - 5.81
+     - 1.19
+   * - NMOS 12 x 5 um
+     - 16.87
+     - 19.21
+     - 1.14
+     - 2.60
+     - 2.97
+     - 1.14
+   * - PMOS 18 x 5 um
+     - 11.25
+     - 12.93
+     - 1.15
+     - 4.91
+     - 5.35
+     - 1.09
+
+The hand reads 9 to 25 % under the extraction, as expected of what it leaves out. The test holds
+the ratio from 0.7 to 1.43, which a factor of 2 either way leaves. The same figures come out of a
+numpy solution of the extracted networks, to the last digit printed.
+
+Three parts of each path stand out.
+
+- **Magic takes the gate at the middle of the finger.** The path from each end's cuts to the
+  device holds R_sq (W/2)/L of channel poly, 172 Ohm per end at 2.5 um (found from two- and
+  four-row versions of the cut: 328 and 296 Ohm per end, 32 Ohm apart as 152/2 - 152/4 gives). A
+  finger contacted at both ends has R_sq W/(12 L) of distributed gate, a third of the 86 Ohm that
+  the two halves in parallel give. By the hand model, the extracted NMOS gate path is 4.85 Ohm
+  where the distributed one is 2.46 Ohm. The kit's lvt models have ``rgatemod = 0``, so the
+  extraction's half finger is the only gate resistance any simulation of the block sees.
+- **Diffusion cuts.** A 2.5 um strap holds seven cuts, 26 Ohm on N and 84 Ohm on P diffusion.
+  Over 12 and 18 drain straps that is 2.2 and 4.6 Ohm, already above the 1.2 Ohm limit. Only a
+  second column of cuts (a wider region, more junction) or wider fingers lower it.
+- **Gate wiring capacitance.** The RF form adds 70 fF at GA on the NMOS and 89 fF on the PMOS
+  against the plain form. On the PMOS, whose weak gate drive leaves about 70 fF of its own, the
+  wiring draws as much current through the gate net as the devices do, and r_gate reads 3.2 times
+  the net's own resistance. In the mixer each gate node holds four devices, so the form as drawn
+  would add about 0.3 pF to each gate node.
+
+Attempts
+--------
+
+.. list-table:: NMOS 24 x 2.5 um, gate net from the port to every gate terminal (numpy on the extracted netlists)
+   :header-rows: 1
+
+   * - Form
+     - Terminals joined (Ohm)
+     - Equal current (Ohm)
+   * - one cut per end on a poly bus (the plain form)
+     - 575
+     - 1512
+   * - four rows of cuts per end
+     - 6.63
+     - not run
+   * - six rows, necks widened to 0.42 um
+     - 6.19
+     - 6.19
+
+More rows pay little: going from four rows to six took 0.4 Ohm off, and the six rows' taller
+buses brought the wiring capacitance above. The rest is the half finger and the diffusion cuts.
+The rf rows stay open until the form and the self-mixer's point are chosen together (release 2,
+step 1 repairs): narrower fingers, a second column of diffusion cuts, shorter gate buses, or a
+point with a smaller C_in, whose lower Q makes every ohm cost less.
+
+Sign-off
+--------
+
+The eight RF instances of the CI subset and the four self-mixer pairs pass DRC and LVS under
+``signoff run signoff/primitives.toml``, and the balance rows (cap_drain, cap_gate) apply to them
+as to every pair. The rf rows are open there, each named in ``signoff/pending`` with its figure.
+``tests/test_pair_rf.py`` shows that the plain form of the mixer's sizes fails both rows by far.
+That the RF form passes them is listed as a miss (``miss:pair-rf:gate-row``,
+``miss:pair-rf:drain-row``).

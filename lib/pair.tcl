@@ -7,22 +7,39 @@
 namespace eval cravet::pair {
     variable keys {device w l fingers pattern dummies ring rf}
     # RF form: rows of poly cuts at each finger end, largest S and D bus, gate strap width
-    variable rf_rows 6
+    variable rf_rows 4
     variable rf_bus_max 2.0
     variable rf_strap 1.0
     # three met2 buses with their via1 over the strip: (w - 0.21) / 3 >= via1
     variable rf_w_min 1.0
+    # The end fingers of an abba strip are all A, and their heads face open field where every
+    # other head faces another gate. That adds about 0.7 fF to GA, under 1 % of GA's
+    # capacitance only from this much device width up (doc/reports/pair_rf.rst).
+    variable rf_abba_width_min 56.0
 }
 
 proc cravet::pair::check {params} {
     variable keys
     variable rf_w_min
+    variable rf_abba_width_min
     cravet::require_keys $params $keys
     set p [check_strip $params 64]
     set rf [cravet::check_count $params rf 0 1]
-    if {$rf && [dict get $p w] < $rf_w_min - 1e-9} {
-        error "cravet: parameter w: [dict get $p w] um is under the RF form's minimum of\
+    set w [dict get $p w]
+    if {$rf && $w < $rf_w_min - 1e-9} {
+        error "cravet: parameter w: $w um is under the RF form's minimum of\
             [cravet::num $rf_w_min] um, because its S, DA and DB buses and their via1 lie over the strip"
+    }
+    if {$rf && $w > [rf_w_max] + 1e-9} {
+        error "cravet: parameter w: $w um is over the RF form's maximum of [cravet::num [rf_w_max]] um,\
+            because the middle of a wider finger lies more than [cravet::num $cravet::rule::latchup_reach] um\
+            from the ring's taps past the gate heads (LU.2, LU.3)"
+    }
+    set width [expr {$w * [dict get $p fingers]}]
+    if {$rf && [dict get $p pattern] eq "abba" && $width < $rf_abba_width_min - 1e-9} {
+        error "cravet: parameters w, fingers: [cravet::num $width] um of device is under the\
+            [cravet::num $rf_abba_width_min] um that the RF form needs in abba, where the A fingers\
+            end the strip and their open heads would unbalance GA against GB by more than 1 %"
     }
     return [dict merge $p [dict create rf $rf]]
 }
@@ -46,6 +63,35 @@ proc cravet::pair::check_strip {params fingers_max} {
     }
     return [dict create device $device w $w l $l fingers $fingers \
                 pattern $pattern dummies $dummies ring $ring]
+}
+
+# RF form above the strip, each as an offset from the strip's top edge: the poly cuts, the near
+# and far gate buses, and the ring's inner edge past the far stubs. Below mirrors it.
+proc cravet::pair::rf_heads {} {
+    variable rf_rows
+    set cut $cravet::rule::licon
+    set m1_end $cravet::rule::m1_mcon_enc_end
+    set ext $cravet::rule::via1_m_ext
+    # cuts away from the diffusion by licon.9 and far enough for li.3 from the diffusion
+    # straps' li, which runs li.5 past its contact
+    set gap [expr {max($cravet::rule::pc_pdiff_space, $cravet::rule::li_licon_enc_end \
+                       - $cravet::rule::licon_diff_enc_end + $cravet::rule::li_space \
+                       + $cravet::rule::li_licon_enc_end)}]
+    set rows_h [expr {$rf_rows * $cut + ($rf_rows - 1) * $cravet::rule::licon_space}]
+    set pc2 [expr {$gap + $rows_h}]
+    set near1 [expr {$gap - $m1_end + $ext}]
+    set near2 [expr {$pc2 + $m1_end - $ext}]
+    set far1 [expr {$near2 + $cravet::rule::m2_space}]
+    set far2 [expr {$far1 + $near2 - $near1}]
+    return [dict create gap $gap rows_h $rows_h pc1 $gap pc2 $pc2 near1 $near1 near2 $near2 \
+                far1 $far1 far2 $far2 top [expr {$far2 + $ext + 0.3}]]
+}
+
+# Widest RF finger: its middle within the latch-up reach of the ring's taps, which lie past
+# the gate heads and buses, with 0.5 um kept in hand; on the 0.5 um grid
+proc cravet::pair::rf_w_max {} {
+    set top [dict get [rf_heads] top]
+    return [expr {floor((2 * ($cravet::rule::latchup_reach - $top) - 0.5) * 2) / 2.0}]
 }
 
 # Magic types of the diffusion, the lvt gate and the diffusion contact
@@ -296,8 +342,9 @@ proc cravet::pair::snap {um} {
 # Over the strip, S in the middle with DA above and DB below, all met2, via1 on the
 # met1 that covers every diffusion strap. Two met3 straps at the middle join each
 # device's buses above and below the strip and carry the gate ports.
+# Dummies have no heads: each end's dummies join a poly bar off the strip, contacted past
+# the strip's end and tied in li to the outer S strap.
 proc cravet::pair::plan_rf {p} {
-    variable rf_rows
     variable rf_bus_max
     variable rf_strap
     lassign [roles $p] fingers regions
@@ -307,26 +354,18 @@ proc cravet::pair::plan_rf {p} {
     dict with g {}
     set cut $cravet::rule::licon
     set space $cravet::rule::licon_space
-    set li_end [expr {$cravet::rule::li_licon_enc_end - $cravet::rule::licon_diff_enc_end}]
-    set m1_end $cravet::rule::m1_mcon_enc_end
 
-    # poly cuts: away from the diffusion by licon.9 and far enough for li.3 from the
-    # diffusion straps' li, which runs li.5 past its contact
-    set gap [expr {max($cravet::rule::pc_pdiff_space, \
-                       $li_end + $cravet::rule::li_space + $cravet::rule::li_licon_enc_end)}]
-    set rows_h [expr {$rf_rows * $cut + ($rf_rows - 1) * $space}]
+    set heads [rf_heads]
+    set gap [dict get $heads gap]
+    set rows_h [dict get $heads rows_h]
     set columns [expr {int(floor(($l - 2 * $cravet::rule::licon_poly_enc_end - $cravet::rule::grid \
                                   + $space) / ($cut + $space) + 1e-9))}]
     set cuts_w [expr {$columns * $cut + ($columns - 1) * $space}]
     set cut_x [snap [expr {($l - $cuts_w) / 2}]]
     set pad_x [expr {max($cravet::rule::m1_mcon_enc, ($cravet::rule::via1 - $cuts_w) / 2)}]
-    set pc1 [expr {$w + $gap}]
-    set pc2 [expr {$pc1 + $rows_h}]
-    set ext $cravet::rule::via1_m_ext
-    set near1 [expr {$pc1 - $m1_end + $ext}]
-    set near2 [expr {$pc2 + $m1_end - $ext}]
-    set far1 [expr {$near2 + $cravet::rule::m2_space}]
-    set far2 [expr {$far1 + $near2 - $near1}]
+    foreach key {pc1 pc2 near1 near2 far1 far2} {
+        set $key [expr {$w + [dict get $heads $key]}]
+    }
 
     # S and D buses over the strip, on 0.01 um so that half of one stays on the grid
     set bus [expr {min($rf_bus_max, floor(($w - 0.21) / 3 / 0.01 + 1e-6) * 0.01)}]
@@ -336,17 +375,28 @@ proc cravet::pair::plan_rf {p} {
     set da1 [expr {$s2 + $cravet::rule::m2_space}]
     set db2 [expr {$s1 - $cravet::rule::m2_space}]
 
+    # dummy bar: off the strip by poly.4, one cut high; its cut beyond the strip's end
+    set bar1 [expr {$w + $cravet::rule::poly_diff_space}]
+    set bar2 [expr {$bar1 + $cut + 2 * $cravet::rule::licon_poly_enc}]
+    set bar_cut2 [expr {-$cravet::rule::pc_pdiff_space}]
+    set bar_cut1 [expr {$bar_cut2 - $cut}]
+    set bar_out1 [expr {$bar_cut1 - $cravet::rule::licon_poly_enc_end}]
+    set bar_li 0.15
+    set stub_max 2.9
+
     set mid [snap [expr {$length / 2}]]
     set gap3 [expr {$cravet::rule::m3_space / 2}]
     set margin 0.3
-    set x1 [expr {-0.05 - $margin - 0.2}]
-    set x2 [expr {$length + 0.05 + $margin + 0.2}]
-    set top [expr {$far2 + $ext + $margin}]
+    set x1 [expr {$bar_out1 - $margin}]
+    set x2 [expr {$length - $bar_out1 + $margin}]
+    set top [expr {$w + [dict get $heads top]}]
     set inner [list $x1 [expr {$w - $top}] $x2 $top]
     set ringtype [expr {[dict get $p device] eq "nfet" ? "ptap" : "ntap"}]
     return [dict merge $g [dict create fingers $fingers regions $regions \
         gap $gap rows_h $rows_h cuts_w $cuts_w cut_x $cut_x pad_x $pad_x \
         pc1 $pc1 pc2 $pc2 near1 $near1 near2 $near2 far1 $far1 far2 $far2 \
+        bar1 $bar1 bar2 $bar2 bar_cut1 $bar_cut1 bar_cut2 $bar_cut2 bar_out1 $bar_out1 \
+        bar_li $bar_li stub_max $stub_max \
         bus $bus s1 $s1 s2 $s2 da1 $da1 da2 [expr {$da1 + $bus}] \
         db1 [expr {$db2 - $bus}] db2 $db2 mid $mid \
         ga1 [expr {$mid - $gap3 - $rf_strap}] ga2 [expr {$mid - $gap3}] \
@@ -386,6 +436,19 @@ proc cravet::pair::draw_rf {p} {
         set cx1 [expr {$x1 + $cut_x}]
         set cx2 [expr {$cx1 + $cuts_w}]
         lassign [below $w $pc1 $pc2] qc1 qc2
+        # dummies have no heads: over the strip into their bar, left ones up, right ones down
+        if {$role eq "left"} {
+            cravet::rect poly $x1 [expr {-$cravet::rule::poly_endcap}] $x2 $bar2
+            cravet::rect $gate $x1 0 $x2 $w
+            incr i
+            continue
+        }
+        if {$role eq "right"} {
+            cravet::rect poly $x1 [expr {$w - $bar2}] $x2 [expr {$w + $cravet::rule::poly_endcap}]
+            cravet::rect $gate $x1 0 $x2 $w
+            incr i
+            continue
+        }
         cravet::rect poly $x1 [expr {$qc1 - $poly_enc}] $x2 [expr {$pc2 + $poly_enc}]
         # necks widened to poly.2 from the next finger, clear of the strip by poly.4
         set nx1 [expr {$x1 - $flare}]
@@ -405,14 +468,23 @@ proc cravet::pair::draw_rf {p} {
             foreach side {top bottom} {
                 set y1 [expr {$pc1 - $m1_end}]
                 set y2 [expr {$pc2 + $m1_end}]
+                set sx1 $mx1; set sx2 $mx2
                 if {$side eq $near} {
                     set v1 $near1; set v2 $near2
+                    set st2 $y2
                 } else {
                     set v1 $far1; set v2 $far2
-                    set y2 [expr {$far2 + $ext}]
+                    set st2 [expr {$far2 + $ext}]
+                    # the stub stays under 3 um wide, clear of met1.3b
+                    if {$mx2 - $mx1 > $stub_max} {
+                        set sx1 [snap [expr {($mx1 + $mx2 - $stub_max) / 2}]]
+                        set sx2 [expr {$sx1 + $stub_max}]
+                    }
                 }
+                set st1 $y1
                 if {$side eq "bottom"} {
                     lassign [below $w $y1 $y2] y1 y2
+                    lassign [below $w $st1 $st2] st1 st2
                     lassign [below $w $v1 $v2] v1 v2
                     lassign [below $w $pc1 $pc2] c1 c2
                 } else {
@@ -420,27 +492,43 @@ proc cravet::pair::draw_rf {p} {
                 }
                 cravet::rect mcon $cx1 $c1 $cx2 $c2
                 cravet::rect metal1 $mx1 $y1 $mx2 $y2
-                cravet::rect via1 $mx1 $v1 $mx2 $v2
+                cravet::rect metal1 $sx1 $st1 $sx2 $st2
+                cravet::rect via1 $sx1 $v1 $sx2 $v2
             }
         }
         incr i
     }
 
-    # dummies: their gates to the outer S straps in li, left ones above, right ones below
-    set first_active [lsearch -not -exact [lrange $fingers 0 end] left]
-    set last_left [expr {$first_active - 1}]
+    # dummy bars: a poly bar along the dummies just off the strip, contacted beyond the strip's
+    # end and joined in li to the outer S strap; left dummies above, right ones below
+    set first_active [lsearch -not -exact $fingers left]
     set right_first [lsearch -exact $fingers right]
     set last [expr {[llength $regions] - 1}]
-    set strap_x [expr {$cravet::rule::licon_gate}]
-    set lx1 $strap_x
-    set lx2 [expr {$region + $last_left * $pitch + $cut_x + $cuts_w}]
-    cravet::rect locali $lx1 [expr {$pc1 - $li_pad}] $lx2 [expr {$pc2 + $li_pad}]
-    cravet::rect locali $lx1 [expr {$w + $li_end}] [expr {$lx1 + $cut}] [expr {$pc1 - $li_pad}]
-    set rx2 [expr {$last * $pitch + $strap_x + $cut}]
-    set rx1 [expr {$region + $right_first * $pitch + $cut_x}]
-    lassign [below $w [expr {$pc1 - $li_pad}] [expr {$pc2 + $li_pad}]] ry1 ry2
-    cravet::rect locali $rx1 $ry1 $rx2 $ry2
-    cravet::rect locali [expr {$rx2 - $cut}] $ry2 $rx2 [expr {-$li_end}]
+    set strap_x $cravet::rule::licon_gate
+    set lx2 [expr {$region + ($first_active - 1) * $pitch + $l}]
+    set rx1 [expr {$region + $right_first * $pitch}]
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set bx1 $bar_out1; set bx2 $lx2
+            set cx1 $bar_cut1; set cx2 $bar_cut2
+            set y1 $bar1; set y2 $bar2
+            set c1 [expr {$bar1 + $poly_enc}]; set c2 [expr {$c1 + $cut}]
+            # li from the cut down over the top of strap 0
+            set lx1 $cx1; set lx2s [expr {$strap_x + $cut}]
+            set ly1 [expr {$w - $bar_li}]; set ly2 [expr {$c2 + $li_pad}]
+        } else {
+            set bx1 $rx1; set bx2 [expr {$length - $bar_out1}]
+            set cx1 [expr {$length - $bar_cut2}]; set cx2 [expr {$length - $bar_cut1}]
+            lassign [below $w $bar1 $bar2] y1 y2
+            set c2 [expr {$y2 - $poly_enc}]; set c1 [expr {$c2 - $cut}]
+            # li from the cut up over the bottom of the last strap
+            set lx1 [expr {$last * $pitch + $strap_x}]; set lx2s $cx2
+            set ly1 [expr {$c1 - $li_pad}]; set ly2 $bar_li
+        }
+        cravet::rect poly $bx1 $y1 $bx2 $y2
+        cravet::rect pc $cx1 $c1 $cx2 $c2
+        cravet::rect locali $lx1 $ly1 $lx2s $ly2
+    }
 
     # diffusion straps: contact, li, mcons along the whole strap, met1 over it, via1 to
     # the bus of its net

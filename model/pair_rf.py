@@ -25,7 +25,7 @@ VIA1 = (0.15, 0.17)
 VIA1_BORDER = 0.055
 
 # RF form as lib/pair.tcl draws it, um
-ROWS = 6
+ROWS = 4
 POLY_GAP = 0.27          # diffusion to the first poly cut
 NECK_NARROW = 0.075      # poly.4: the neck keeps the finger's L this far, then widens
 FLARE = 0.035            # each side

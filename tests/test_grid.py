@@ -7,8 +7,8 @@ import pytest
 import grid
 from conftest import ROOT
 
-PAIR_KEYS = ["device", "w", "l", "fingers", "pattern", "dummies", "ring"]
-GOOD = "parameter,values\ndevice,nfet\nw,1\nl,0.35\nfingers,2 4\npattern,abab\ndummies,1\nring,0.41\n"
+PAIR_KEYS = ["device", "w", "l", "fingers", "pattern", "dummies", "ring", "rf"]
+GOOD = "parameter,values\ndevice,nfet\nw,1\nl,0.35\nfingers,2 4\npattern,abab\ndummies,1\nring,0.41\nrf,0 1\n"
 
 
 def write(tmp_path, text):
@@ -27,6 +27,8 @@ def test_good_grid_reads(tmp_path):
     (GOOD.replace("w,1", "w,1 wide"), "not a number"),
     (GOOD.replace("w,1", "w,1 1"), "distinct"),
     (GOOD.replace("ring,0.41\n", ""), "no values for ring"),
+    (GOOD.replace("rf,0 1\n", ""), "no values for rf"),
+    (GOOD.replace("rf,0 1", "rf,0 on"), "not a number"),
     (GOOD + "width,1\n", "not a parameter"),
     (GOOD + "w,2\n", "given twice"),
     ("", "header"),
@@ -64,6 +66,8 @@ def test_subset_covers_values_and_extreme_pairs(generator):
     full = grid.read_grid(ROOT / grid.GRIDS[generator], grid.generator_keys(generator))
     valid = grid.valid_points(generator, full)
     chosen = [point for gen, _, point in grid.subset() if gen == generator]
+    if generator == "pair":
+        chosen = chosen[:-len(grid.MIXER_PAIRS)]
     assert len(chosen) >= grid.MINIMUM[generator]
     assert all(point in valid for point in chosen)
     for key, values in full.items():
@@ -78,5 +82,64 @@ def test_subset_covers_values_and_extreme_pairs(generator):
 
 def test_invalid_points_are_left_out():
     full = {"device": ["nfet"], "w": ["1"], "l": ["0.35"], "fingers": ["2", "4"],
-            "pattern": ["abba"], "dummies": ["1"], "ring": ["0.41"]}
+            "pattern": ["abba"], "dummies": ["1"], "ring": ["0.41"], "rf": ["0"]}
     assert [p["fingers"] for p in grid.valid_points("pair", full)] == ["4"]
+
+
+def test_rf_form_is_left_out_under_its_width():
+    full = {"device": ["nfet"], "w": ["0.42", "1"], "l": ["0.35"], "fingers": ["2"],
+            "pattern": ["abab"], "dummies": ["1"], "ring": ["0.41"], "rf": ["0", "1"]}
+    assert [(p["w"], p["rf"]) for p in grid.valid_points("pair", full)] == [("0.42", "0"), ("1", "0"), ("1", "1")]
+
+
+def test_rf_has_its_own_letters():
+    point = {"device": "nfet", "w": "2.5", "l": "0.35", "fingers": "24", "pattern": "abab",
+             "dummies": "2", "ring": "1", "rf": "1"}
+    assert grid.cell_name("pair", point) == "pair_nfet_w2p5_l0p35_f24_abab_d2_r1_rf1"
+    assert grid.cell_name("pair", {**point, "rf": "0"}).endswith("_r1_rf0")
+
+
+def test_rf_subset_holds_both_ends_of_every_range():
+    full = grid.read_grid(ROOT / grid.GRIDS["pair"], grid.generator_keys("pair"))
+    drawn = [point for point in grid.valid_points("pair", full) if point["rf"] == "1"]
+    chosen = [point for gen, _, point in grid.subset() if gen == "pair" and point["rf"] == "1"]
+    for key in full:
+        ends = grid.extremes({key: sorted({point[key] for point in drawn})}, key)
+        assert {point[key] for point in chosen} >= set(ends), key
+    assert {"1", "25"} <= {point["w"] for point in chosen}
+
+
+def test_mixer_pairs_follow_the_covering_subset():
+    pairs = [(cell, point) for gen, cell, point in grid.subset() if gen == "pair"]
+    assert [point for _, point in pairs[-4:]] == grid.MIXER_PAIRS
+    assert [cell for cell, _ in pairs[-4:]] == [
+        "pair_nfet_w2p5_l0p35_f24_abab_d2_r1_rf1", "pair_nfet_w2p5_l0p35_f24_abba_d2_r1_rf1",
+        "pair_pfet_w2p5_l0p35_f36_abab_d2_r1_rf1", "pair_pfet_w2p5_l0p35_f36_abba_d2_r1_rf1"]
+    cells = [cell for cell, _ in pairs]
+    for bench in ("bench/pair_caps.sp", "bench/pair_match.sp"):
+        text = (ROOT / bench).read_text()
+        assert all(f" {cell}\n" in text for cell in cells), bench
+
+
+@pytest.mark.parametrize("change,says", [
+    ({"w": "0.995"}, "RF form's minimum"),
+    ({"rf": "2"}, "parameter rf"),
+    ({"rf": None}, "keys"),
+    ({"extra": "1"}, "keys"),
+], ids=["narrow", "rf2", "no_rf", "extra"])
+def test_bad_mixer_pair_fails_the_subset(monkeypatch, change, says):
+    point = dict(grid.MIXER_PAIRS[0])
+    for key, value in change.items():
+        if value is None:
+            del point[key]
+        else:
+            point[key] = value
+    monkeypatch.setattr(grid, "MIXER_PAIRS", [point])
+    with pytest.raises(grid.GridError, match=says):
+        grid.subset()
+
+
+def test_cell_given_twice_fails_the_subset(monkeypatch):
+    monkeypatch.setattr(grid, "MIXER_PAIRS", [grid.MIXER_PAIRS[0]] * 2)
+    with pytest.raises(grid.GridError, match="given twice"):
+        grid.subset()

@@ -1,7 +1,10 @@
 import pytest
 
-from conftest import PAIR, RING, generate
+from conftest import PAIR as BASE
+from conftest import RING, generate
 from conftest import varied as changed
+
+PAIR = {**BASE, "rf": "0"}
 
 
 BAD = [

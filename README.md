@@ -23,6 +23,8 @@ Two devices A and B share one diffusion strip and a common source S. The strip i
 
 The two halves are drawn as mirror images of each other. DA runs over the A gate bus with an S bus above it, and DB over the B gate bus with an S bus below it. Both drain buses span every drain of the strip and both gate buses run up to the dummy bar of their band, so DA and DB, and GA and GB, have the same wiring in every pattern. The S buses are joined by the source straps, and only the upper one carries the S label.
 
+The RF form (`rf` 1) has the same devices and netlist, with every gate and every diffusion strap contacted along its whole extent. Each gate finger carries six rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um. The CI subset holds the self-mixer's pairs in this form, both patterns of `nfet w=2.5 l=0.35 fingers=24` and `pfet w=2.5 l=0.35 fingers=36` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`).
+
 | Parameter | Values | Notes |
 |---|---|---|
 | `device` | `nfet`, `pfet` | drawn as Magic `nfetlvt` / `pfetlvt`, netlisted as `sky130_fd_pr__nfet_01v8_lvt` / `pfet_01v8_lvt` |
@@ -32,12 +34,13 @@ The two halves are drawn as mirror images of each other. DA runs over the A gate
 | `pattern` | `abab`, `abba` | units interdigitated, or in common-centroid order |
 | `dummies` | 1 to 4 | dummy fingers at each end |
 | `ring` | 0.41 to 5 um | width of the guard ring |
+| `rf` | 0, 1 | 1 draws the RF form, which needs `w` of 1 to 25 um |
 
 | Port | Description |
 |---|---|
-| DA, DB | drains of A and B (met1 buses) |
-| GA, GB | gates of A and B (met1 pads at the poly bus ends) |
-| S | common source (met1 bus) |
+| DA, DB | drains of A and B (met1 buses, met2 in the RF form) |
+| GA, GB | gates of A and B (met1 pads at the poly bus ends, met3 straps in the RF form) |
+| S | common source (met1 bus, met2 in the RF form) |
 | B | bulk: the ring, and for pfet the n-well |
 
 ### Mirror (`lib/mirror.tcl`)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "lib"))
 sys.path.insert(0, str(ROOT / "checks"))
 
 PAIR = {"device": "nfet", "w": "0.42", "l": "0.35", "fingers": "2", "pattern": "abab",
-        "dummies": "1", "ring": "0.41"}
+        "dummies": "1", "ring": "0.41", "rf": "0"}
 RING = {"type": "ptap", "width": "2", "height": "2", "ring": "0.41"}
 
 

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import struct
 import subprocess
@@ -79,7 +80,10 @@ def test_drain_junction_matches_the_schematic(built, case):
     ({**RF, "rf": "1.0"}, "parameter rf"),
     ({key: value for key, value in RF.items() if key != "rf"}, "parameter rf"),
     ({**RF, "w": "0.995"}, "RF form's minimum of 1 um"),
-], ids=["two", "negative", "garbled", "fraction", "missing", "narrow"])
+    ({**RF, "w": "23.005"}, "RF form's maximum of 23 um"),
+    ({**RF, "pattern": "abba", "w": "13.995", "fingers": "4"}, "under the 56 um"),
+    ({**RF, "pattern": "abba", "w": "1", "fingers": "52"}, "under the 56 um"),
+], ids=["two", "negative", "garbled", "fraction", "missing", "narrow", "wide", "abba_short_w", "abba_short_f"])
 def test_rf_refusal_names_the_key(tmp_path, params, says):
     result = generate("pair", "bad", tmp_path, params)
     assert result.returncode != 0
@@ -89,9 +93,13 @@ def test_rf_refusal_names_the_key(tmp_path, params, says):
 
 @pytest.mark.parametrize("params", [
     {**PLAIN, "w": "0.995"},
+    {**PLAIN, "w": "25", "pattern": "abba", "fingers": "4"},
     {**RF, "w": "1"},
-    {**RF, "w": "25", "device": "pfet"},
-], ids=["plain_0.995", "rf_1", "rf_25"])
+    {**RF, "w": "23", "device": "pfet"},
+    {**RF, "pattern": "abba", "w": "14", "fingers": "4"},
+    {**RF, "pattern": "abba", "w": "1", "fingers": "56"},
+    {**RF, "pattern": "abab", "w": "1", "fingers": "2"},
+], ids=["plain_0.995", "plain_abba_25", "rf_1", "rf_23", "rf_abba_14x4", "rf_abba_1x56", "rf_abab_small"])
 def test_rf_limits_are_accepted(params):
     assert grid.tcl([], " ".join(["pair", *words(params)]) + "\n") == "ok\n"
 
@@ -102,9 +110,9 @@ DIFF, POLY, LICON, MCON, MET1 = (65, 20), (66, 20), (66, 44), (67, 44), (68, 20)
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 METALS = {"met1": MET1, "met2": (69, 20), "met3": (70, 20)}
 TEXT, TEXTTYPE, STRING = 0x0C, 0x16, 0x19
-RF_ROWS = 6
+RF_ROWS = int(re.search(r"variable rf_rows (\d+)", (ROOT / "lib/pair.tcl").read_text()).group(1))
 SMALL_RF = [
-    {**RF, "pattern": "abba", "fingers": "4", "dummies": "1"},
+    {**RF, "pattern": "abba", "w": "14", "fingers": "4", "dummies": "1"},
     {**RF, "device": "pfet", "pattern": "abab", "fingers": "2", "dummies": "2"},
 ]
 
@@ -141,12 +149,13 @@ def fingers_of(shapes):
     return sorted(r for r in shapes[POLY] if r[1] < y1 and r[3] > y2)
 
 
-def uncut_finger_ends(shapes):
-    """(finger x, end) for every finger end without RF_ROWS rows of poly cuts."""
+def uncut_finger_ends(shapes, dummies):
+    """(finger x, end) for every active finger end without RF_ROWS rows of poly cuts; the
+    dummies at each end of the strip have no heads."""
     _, bottom, _, top = strip_of(shapes)
     cuts = [cut for cut in shapes.get(LICON, []) if gds.covered(cut, shapes[POLY])]
     short = []
-    for x1, _, x2, _ in fingers_of(shapes):
+    for x1, _, x2, _ in fingers_of(shapes)[dummies:-dummies]:
         mine = [cut for cut in cuts if cut[0] >= x1 and cut[2] <= x2]
         for end, rows in (("top", {c[1] for c in mine if c[1] >= top}),
                           ("bottom", {c[1] for c in mine if c[3] <= bottom})):
@@ -155,16 +164,24 @@ def uncut_finger_ends(shapes):
     return short
 
 
+# mcons at their pitch (0.17 um cut, 0.19 um space), in GDS database units
+MCON_GAP = 190 + 5
+
+
 def bare_straps(shapes):
-    """x of every diffusion strap whose contacts are not all under met1 with as many mcons."""
+    """x of every diffusion strap whose contacts are not all under met1, or whose mcons do not
+    run along its whole length: the first and last within one gap of the contacts' ends and no
+    wider gap between two."""
     contacts = [cut for cut in shapes[LICON] if gds.covered(cut, shapes[DIFF])]
     bare = []
     for x in sorted({cut[0] for cut in contacts}):
         column = [cut for cut in contacts if cut[0] == x]
         box = (x, min(c[1] for c in column), max(c[2] for c in column), max(c[3] for c in column))
-        vias = [cut for cut in shapes.get(MCON, [])
-                if cut[0] < box[2] and cut[2] > box[0] and cut[1] < box[3] and cut[3] > box[1]]
-        if not gds.covered(box, shapes.get(MET1, [])) or len(vias) < len(column):
+        vias = sorted(cut for cut in shapes.get(MCON, [])
+                      if cut[0] < box[2] and cut[2] > box[0] and cut[1] < box[3] and cut[3] > box[1])
+        ys = [box[1]] + [y for via in vias for y in (via[1], via[3])] + [box[3]]
+        gaps = [ys[k + 1] - ys[k] for k in range(0, len(ys) - 1, 2)]
+        if not gds.covered(box, shapes.get(MET1, [])) or not vias or max(gaps) > MCON_GAP:
             bare.append(x)
     return bare
 
@@ -185,7 +202,7 @@ def test_rf_fingers_cut_at_both_ends(built, params):
     shapes, _ = gds.rectangles(out / "gds/dut.gds")
     count = 2 * int(params["fingers"]) + 2 * int(params["dummies"])
     assert len(fingers_of(shapes)) == count
-    assert uncut_finger_ends(shapes) == []
+    assert uncut_finger_ends(shapes, int(params["dummies"])) == []
 
 
 @pytest.mark.parametrize("params", SMALL_RF, ids=lambda p: p["device"])
@@ -208,7 +225,7 @@ def test_rf_ports_on_met2_and_met3(built, params):
 def test_plain_form_has_no_rf_cuts(built):
     out = built("pair", "dut", {**SMALL_RF[0], "rf": "0"})
     shapes, _ = gds.rectangles(out / "gds/dut.gds")
-    assert len(uncut_finger_ends(shapes)) == 2 * len(fingers_of(shapes))
+    assert len(uncut_finger_ends(shapes, 1)) == 2 * (len(fingers_of(shapes)) - 2)
     assert port_layers(out / "gds/dut.gds", shapes)["GA"] == "met1"
 
 
@@ -223,7 +240,7 @@ def test_rf_checks_see_the_planted_bug(tmp_path):
                              *words(SMALL_RF[0])], capture_output=True, text=True, cwd=ROOT, check=False)
     assert result.returncode == 0, result.stderr[-2000:]
     shapes, _ = gds.rectangles(tmp_path / "gds/dut.gds")
-    fingers = fingers_of(shapes)
-    assert uncut_finger_ends(shapes) == [(x1, "bottom") for x1, _, _, _ in fingers]
+    fingers = fingers_of(shapes)[1:-1]
+    assert uncut_finger_ends(shapes, 1) == [(x1, "bottom") for x1, _, _, _ in fingers]
     # 11 straps, of which the four drains keep their met1
     assert len(bare_straps(shapes)) == 7

@@ -23,7 +23,7 @@ Two devices A and B share one diffusion strip and a common source S. The strip i
 
 The two halves are drawn as mirror images of each other. DA runs over the A gate bus with an S bus above it, and DB over the B gate bus with an S bus below it. Both drain buses span every drain of the strip and both gate buses run up to the dummy bar of their band, so DA and DB, and GA and GB, have the same wiring in every pattern. The S buses are joined by the source straps, and only the upper one carries the S label.
 
-The RF form (`rf` 1) has the same devices and netlist, with every gate and every diffusion strap contacted along its whole extent. Each gate finger carries six rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um. The CI subset holds the self-mixer's pairs in this form, both patterns of `nfet w=2.5 l=0.35 fingers=24` and `pfet w=2.5 l=0.35 fingers=36` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`).
+The RF form (`rf` 1) has the same devices and netlist, with every active gate finger contacted at both ends and every diffusion strap along its whole length. Each active finger carries four rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. The dummies have no heads: each end's dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the outer S strap. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um, and the heads and buses move the ring's taps out, so it refuses `w` over 23 um (latch-up, LU.2 and LU.3). In `abba` both ends of the strip are A fingers, whose heads face open field where every other head faces another gate; that adds about 0.7 fF to GA, so the RF form draws `abba` only from 56 um of device (`w` times `fingers`), where the imbalance stays under the 1 % row. The CI subset holds the self-mixer's pairs in this form, both patterns of `nfet w=2.5 l=0.35 fingers=24` and `pfet w=2.5 l=0.35 fingers=36` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`). `doc/reports/pair_rf.rst` gives its resistances and capacitances against the plain form.
 
 | Parameter | Values | Notes |
 |---|---|---|
@@ -34,7 +34,7 @@ The RF form (`rf` 1) has the same devices and netlist, with every gate and every
 | `pattern` | `abab`, `abba` | units interdigitated, or in common-centroid order |
 | `dummies` | 1 to 4 | dummy fingers at each end |
 | `ring` | 0.41 to 5 um | width of the guard ring |
-| `rf` | 0, 1 | 1 draws the RF form, which needs `w` of 1 to 25 um |
+| `rf` | 0, 1 | 1 draws the RF form, which needs `w` of 1 to 23 um, and in `abba` at least 56 um of `w` times `fingers` |
 
 | Port | Description |
 |---|---|

@@ -9,7 +9,7 @@ namespace eval cravet::pair {
     # RF form: rows of poly cuts at each finger end, largest S and D bus, gate strap width
     variable rf_rows 4
     variable rf_bus_max 2.0
-    variable rf_strap 1.0
+    variable rf_strap 0.8
     # three met2 buses with their via1 over the strip: (w - 0.21) / 3 >= via1
     variable rf_w_min 1.0
     # The end fingers of an abba strip are all A, and their heads face open field where every
@@ -340,8 +340,9 @@ proc cravet::pair::snap {um} {
 # then the far gate bus (met2), reached by met1 stubs from the other device's pads.
 # GA is near on top and far below, GB the other way round, so both see the same.
 # Over the strip, S in the middle with DA above and DB below, all met2, via1 on the
-# met1 that covers every diffusion strap. Two met3 straps at the middle join each
-# device's buses above and below the strip and carry the gate ports.
+# met1 that covers every diffusion strap. A met3 strap joins each device's buses above
+# and below the strip and carries its gate port; it crosses the strip over that device's
+# own drain nearest the middle.
 # Dummies have no heads: each end's dummies join a poly bar off the strip, contacted past
 # the strip's end and tied in li to the outer S strap.
 proc cravet::pair::plan_rf {p} {
@@ -384,8 +385,21 @@ proc cravet::pair::plan_rf {p} {
     set bar_li 0.15
     set stub_max 2.9
 
-    set mid [snap [expr {$length / 2}]]
-    set gap3 [expr {$cravet::rule::m3_space / 2}]
+    # each device's met3 strap over the drain of its own nearest the middle (the left one of
+    # two for A, the right one for B), so that DA and DB each lie under one strap
+    set mid [expr {$length / 2}]
+    foreach {net side} {DA -1 DB 1} {
+        set best ""
+        set j 0
+        foreach r $regions {
+            if {$r eq $net} {
+                set x [expr {$j * $pitch + $region / 2}]
+                set d [expr {abs($x - $mid) + ($x - $mid) * $side * 1e-6}]
+                if {$best eq "" || $d < $best} {set best $d; set at_$net $x}
+            }
+            incr j
+        }
+    }
     set margin 0.3
     set x1 [expr {$bar_out1 - $margin}]
     set x2 [expr {$length - $bar_out1 + $margin}]
@@ -398,9 +412,9 @@ proc cravet::pair::plan_rf {p} {
         bar1 $bar1 bar2 $bar2 bar_cut1 $bar_cut1 bar_cut2 $bar_cut2 bar_out1 $bar_out1 \
         bar_li $bar_li stub_max $stub_max \
         bus $bus s1 $s1 s2 $s2 da1 $da1 da2 [expr {$da1 + $bus}] \
-        db1 [expr {$db2 - $bus}] db2 $db2 mid $mid \
-        ga1 [expr {$mid - $gap3 - $rf_strap}] ga2 [expr {$mid - $gap3}] \
-        gb1 [expr {$mid + $gap3}] gb2 [expr {$mid + $gap3 + $rf_strap}] \
+        db1 [expr {$db2 - $bus}] db2 $db2 \
+        ga1 [snap [expr {$at_DA - $rf_strap / 2}]] ga2 [expr {[snap [expr {$at_DA - $rf_strap / 2}]] + $rf_strap}] \
+        gb1 [snap [expr {$at_DB - $rf_strap / 2}]] gb2 [expr {[snap [expr {$at_DB - $rf_strap / 2}]] + $rf_strap}] \
         inner $inner ringtype $ringtype]]
 }
 

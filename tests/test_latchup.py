@@ -9,7 +9,7 @@ from conftest import ROOT, words
 
 WORK = ROOT / "build" / "tests" / "latchup"
 # the case of issue 9 at the widest finger of the range
-WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92"}
+WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92", "rf": "0"}
 
 
 def draw(lib, cell, device, w):

@@ -42,12 +42,12 @@ def figures_of(instances):
     return names
 
 
-def sample_figures(folder, names):
+def sample_figures(folder, names, count=SAMPLES):
     """Every sample's Pelgrom figure of every name, from the logs of one bench's samples."""
-    samples = [f"tt_sample_{number}" for number in range(1, SAMPLES + 1)]
+    samples = [f"tt_sample_{number}" for number in range(1, count + 1)]
     found = sorted(path.name for path in folder.iterdir()) if folder.is_dir() else []
     if found != sorted(samples):
-        raise GateError(f"{folder}: samples {found}, expected tt_sample_1 to {SAMPLES}")
+        raise GateError(f"{folder}: samples {found}, expected tt_sample_1 to {count}")
     figures = {name: [] for name in names}
     for sample in samples:
         log = folder / sample / "run.log"
@@ -79,18 +79,18 @@ def sample_figures(folder, names):
     return figures
 
 
-def run_gate(config, out, names):
+def run_gate(config, out, names, samples=SAMPLES):
     """Runs the benches of names on the schematics; returns the sigma of each figure."""
     benches = sorted({bench for bench, _ in names})
     result = subprocess.run(["signoff", "sim", str(config), *benches, "--schematic", "--corner", "tt",
-                             "--samples", str(SAMPLES), "-j", "2", "--out", str(out)],
+                             "--samples", str(samples), "-j", "2", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True, check=False)
     if result.returncode:
         raise GateError(f"signoff sim exited with {result.returncode}: "
                         f"{result.stdout[-1500:]}{result.stderr[-500:]}")
     sigmas = {}
     for bench in benches:
-        figures = sample_figures(out / "spec" / bench, [name for each, name in names if each == bench])
+        figures = sample_figures(out / "spec" / bench, [name for each, name in names if each == bench], samples)
         sigmas.update({(bench, name): float(np.std(values, ddof=1)) for name, values in figures.items()})
     return sigmas
 
@@ -156,11 +156,33 @@ def faults(work):
 
 # CI subset
 
+# Cells of the CI subset whose 16 fixed samples read outside the window although the cell is
+# right, with that figure. Each is held instead over 128 samples to a window that a correct
+# cell leaves once in 1,800 (0.8) and once in 19,000 (1.25); each has a miss row in
+# signoff/pending. A correct cell reads below 0.504 once in 590.
+FALSE_ALARMS = {("match", "pair_pfet_w0p42_l0p35_f8_abba_d1_r5_rf0"): 0.5037}
+LONG_SAMPLES, LONG_LOW, LONG_HIGH = 128, 0.8, 1.25
+
+
 def test_ci_subset_reads_inside_the_window(subset):
     instances, sigmas = subset
     assert sorted(sigmas) == sorted(figures_of(instances))
     assert {bench for bench, _ in sigmas} == {"match", "mirror"}
-    assert outside(sigmas) == {}
+    found = outside(sigmas)
+    assert sorted(found) == sorted(FALSE_ALARMS)
+    for name, sigma in FALSE_ALARMS.items():
+        assert found[name] == pytest.approx(sigma, abs=1e-4)
+
+
+def test_false_alarms_read_inside_over_more_samples(work, built):
+    instances, netlists = built
+    cells = {name for _, name in FALSE_ALARMS}
+    chosen = [instance for instance in instances if instance[1] in cells]
+    assert sorted(cell for _, cell, _ in chosen) == sorted(cells)
+    config = write_config(work / "long", chosen, netlists)
+    sigmas = run_gate(config, work / "long" / "out", list(FALSE_ALARMS), LONG_SAMPLES)
+    for name in FALSE_ALARMS:
+        assert LONG_LOW <= sigmas[name] <= LONG_HIGH, (name, sigmas[name])
 
 
 def test_sigmas_agree_with_signoff_rows(subset, work):

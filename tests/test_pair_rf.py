@@ -222,5 +222,5 @@ def test_hand_model_refuses_what_it_cannot_draw():
 
 
 def test_extraction_lumps_the_finger_at_its_middle():
-    # R_sq (W/2)/L from each end against the distributed W/(12 L): about 2 for 2.5 um fingers
-    assert pair_rf.lumped_over_distributed(2.5, 0.35, 24) == pytest.approx(1.97, abs=0.05)
+    # R_sq (W/2)/L from each end against the distributed W/(12 L): about 1.9 for 2.5 um fingers
+    assert pair_rf.lumped_over_distributed(2.5, 0.35, 24) == pytest.approx(1.87, abs=0.05)

@@ -1,22 +1,27 @@
 Matched pair: the RF form
 =========================
 
-``rf 1`` draws the pair for the self-mixer's input. Every gate finger has six rows of poly cuts at
-each end, with a li pad, mcons and a met1 pad over them, and its neck widens to 0.42 um between
-the cuts and the strip. Each device's pads reach two met2 buses: the near bus runs over the pads
-(via1 on the pads of that device) and the far bus beyond it, reached by met1 stubs from the other
-device's pads. GA is near above the strip and far below it, GB the other way round. A met3 strap
-at the middle of the strip joins each device's two buses and carries its port. Every diffusion
-strap has met1 over its whole length with mcons along it, and via1 to one of three met2 buses over
-the strip: S in the middle, DA above, DB below. The plain form (``rf 0``) is unchanged. The RF
-form needs W of at least 1 um for the three buses and their via1, and the generator refuses less
-by name.
+``rf 1`` draws the pair for the self-mixer's input. Every active gate finger has four rows of poly
+cuts at each end, with a li pad, mcons and a met1 pad over them, and its neck widens to 0.42 um
+between the cuts and the strip. Each device's pads reach two met2 buses: the near bus runs over the
+pads (via1 on the pads of that device) and the far bus beyond it, reached by met1 stubs from the
+other device's pads. GA is near above the strip and far below it, GB the other way round. A met3
+strap at the middle of the strip joins each device's two buses and carries its port. Every
+diffusion strap has met1 over its whole length with mcons along it, and via1 to one of three met2
+buses over the strip: S in the middle, DA above, DB below. The dummies have no heads: each end's
+dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the
+outer S strap. The plain form (``rf 0``) is unchanged.
 
-As extracted, the RF form takes the gate path of the self-mixer's devices from 1.5 to 2.2 kOhm
-down to 6.7 and 13.9 Ohm, and the drain path from 16 to 21 Ohm down to 5.7 and 7.9 Ohm. That is
+The RF form needs W of 1 to 23 um: the three buses and their via1 must fit over the strip, and the
+heads and buses move the ring's taps out, so the middle of a wider finger would lie more than
+15 um from them (LU.2, LU.3). In ``abba`` it needs at least 56 um of device (see Balance). The
+generator refuses the rest by name.
+
+As extracted, the RF form takes the gate path of the self-mixer's devices from 1.7 and 2.2 kOhm
+down to 7.2 and 6.1 Ohm, and the drain path from 16 and 21 Ohm down to 5.7 and 7.9 Ohm. That is
 still more than the pair's share of the RF loss budget, 2.4 Ohm per device on the gate path and
 1.2 Ohm on the drain path, so all eight rf rows are open (``signoff/pending``). At the self-mixer's
-tt point the four paths together would cost about 13 % of R_in, against 7 % for every loss of the
+tt point the four paths together would cost about 11 % of R_in, against 7 % for every loss of the
 RF path. Three things hold the form up, each shown below: the kit's contact resistances, the
 extraction's model of the finger, and the capacitance of the gate wiring.
 
@@ -34,11 +39,26 @@ Runs
        with every NMOS gate, every PMOS gate, every NMOS X lead or every PMOS X lead, at 5 um
        and 2.5 um fingers (``studies/pair_rf/results/budget.txt``), commit 18aeba8
    * - rf8
-     - ``signoff run`` on a configuration of eight cells drawn by ``lib/pair.tcl`` of commit
-       c4a3f33: NMOS 24 x 2.5 um abba, PMOS 36 x 2.5 um abba, NMOS 12 x 5 um abba and PMOS
+     - ``make -f studies/pair_rf/Makefile rf8``: eight cells drawn by ``lib/pair.tcl`` of commit
+       1269ad0, NMOS 24 x 2.5 um abba, PMOS 36 x 2.5 um abba, NMOS 12 x 5 um abba and PMOS
        18 x 5 um abab (18 fingers cannot be abba), each with ``rf 1`` and ``rf 0``, L = 0.35 um,
-       2 dummies, 1 um ring, ``parasitics = "rc"``, each with ``bench/pair_rf.sh`` as its
-       command bench. DRC and LVS passed on all eight. Figures at tt.
+       2 dummies, 1 um ring, ``parasitics = "rc"``, through ``signoff run`` with
+       ``bench/pair_rf.sh`` as each cell's command bench (``studies/pair_rf/results/rf8.txt``).
+       DRC and LVS passed on all eight. Figures at tt.
+   * - caps
+     - ``signoff sim`` of the caps bench (``lib/grid.py``) at all five corners on RF-form abba
+       cells of 8 to 90 um of device, drawn by the same generator (configuration in
+       ``build/``, not kept), and the ``cap_gate`` and ``cap_drain`` rows of ``signoff run
+       signoff/primitives.toml`` (run sign-off)
+   * - sign-off
+     - ``signoff run signoff/primitives.toml`` at commit 86d1f1f
+   * - attempts
+     - the same bench through ``signoff run`` on configurations in a scratch folder, not kept:
+       the six-row form with dummy heads of commit c4a3f33, and a one-line change of 1269ad0
+       that puts the far bus 0.6 um from the near bus
+   * - sums
+     - ``signoff extract`` of single cells and a sum of the extracted capacitors by the pair of
+       nets they join, in a scratch folder, not kept
    * - hand
      - ``python3 model/pair_rf.py``
    * - test
@@ -126,11 +146,11 @@ Figures
      - C at DA
    * - NMOS 24 x 2.5 um
      - RF
-     - 6.73
-     - 6.19
+     - 7.22
+     - 6.42
      - 5.75
      - 3.24
-     - 162.0
+     - 149.9
      - 70.7
    * - NMOS 24 x 2.5 um
      - plain
@@ -142,11 +162,11 @@ Figures
      - 52.9
    * - PMOS 36 x 2.5 um
      - RF
-     - 13.87
-     - 4.28
+     - 6.06
+     - 4.50
      - 7.86
      - 5.81
-     - 165.2
+     - 147.5
      - 67.7
    * - PMOS 36 x 2.5 um
      - plain
@@ -158,11 +178,11 @@ Figures
      - 50.5
    * - NMOS 12 x 5 um
      - RF
-     - 20.33
-     - 19.21
-     - 3.87
+     - 20.44
+     - 19.50
+     - 3.86
      - 2.97
-     - 140.5
+     - 133.6
      - 64.1
    * - NMOS 12 x 5 um
      - plain
@@ -174,11 +194,11 @@ Figures
      - 50.9
    * - PMOS 18 x 5 um
      - RF
-     - 16.36
-     - 12.93
+     - 17.81
+     - 13.18
      - 5.87
      - 5.35
-     - 130.6
+     - 119.1
      - 64.3
    * - PMOS 18 x 5 um
      - plain
@@ -189,17 +209,19 @@ Figures
      - 79.8
      - 45.7
 
-At 2.5 um fingers and the budget study's sensitivities, the RF form's paths cost 4.6 % (NMOS
-gates), 4.7 % (PMOS gates), 2.4 % (NMOS X) and 1.8 % (PMOS X) of R_in, 13.5 % in all. The plain
-form's NMOS gates alone would cost more than R_in itself, which is the collapse to 3 kOhm of
-design review L1.
+With the budget study's costs per ohm, the RF form at 2.5 um fingers costs 4.9 % of R_in in the
+NMOS gates, 2.1 % in the PMOS gates, 2.4 % in the NMOS X leads and 1.8 % in the PMOS X leads,
+11.1 % in all. At 5 um fingers (costs per ohm at 5 um) it is 13.5 %, 5.2 %, 1.4 % and -0.3 %,
+19.9 % in all, so the 2.5 um finger is the better of the two by far. The plain form's NMOS gates
+alone would cost more than R_in itself, which is the collapse to 3 kOhm of design review L1.
 
 Where the resistance sits
 -------------------------
 
 ``model/pair_rf.py`` adds up each path from the kit's extraction values (poly 48.2 Ohm per square,
 a poly cut 152 Ohm, a diffusion cut 185 Ohm on N and 585 Ohm on P, mcon 9.3 Ohm, via1 4.5 Ohm) and
-the drawn geometry, with equal current per finger. It leaves out the buses and the li pads.
+the drawn geometry, with equal current per finger. It leaves out the buses, the straps and the li
+pads.
 
 .. list-table:: Hand against the nets' own figures (runs hand and rf8)
    :header-rows: 1
@@ -212,87 +234,147 @@ the drawn geometry, with equal current per finger. It leaves out the buses and t
      - Drain net
      - Ratio
    * - NMOS 24 x 2.5 um
-     - 4.85
-     - 6.19
-     - 1.28
+     - 5.15
+     - 6.42
+     - 1.25
      - 2.54
      - 3.24
      - 1.28
    * - PMOS 36 x 2.5 um
-     - 3.23
-     - 4.28
-     - 1.33
+     - 3.43
+     - 4.50
+     - 1.31
      - 4.87
      - 5.81
      - 1.19
    * - NMOS 12 x 5 um
-     - 16.87
-     - 19.21
-     - 1.14
+     - 17.47
+     - 19.50
+     - 1.12
      - 2.60
      - 2.97
      - 1.14
    * - PMOS 18 x 5 um
-     - 11.25
-     - 12.93
-     - 1.15
+     - 11.64
+     - 13.18
+     - 1.13
      - 4.91
      - 5.35
      - 1.09
 
-The hand reads 9 to 25 % under the extraction, as expected of what it leaves out. The test holds
-the ratio from 0.7 to 1.43, which a factor of 2 either way leaves. The same figures come out of a
-numpy solution of the extracted networks, to the last digit printed.
+The hand reads 8 to 24 % under the extraction, as expected of what it leaves out.
+``tests/test_pair_rf.py`` holds the ratio from 0.7 to 1.43 on both 2.5 um sizes, which a factor
+of 2 either way leaves. The nets' own figures come out of an ngspice operating-point run of the
+net's resistors alone; a numpy solution of the same extracted networks gave the same figures to
+the last digit printed.
 
 Three parts of each path stand out.
 
 - **Magic takes the gate at the middle of the finger.** The path from each end's cuts to the
-  device holds R_sq (W/2)/L of channel poly, 172 Ohm per end at 2.5 um (found from two- and
-  four-row versions of the cut: 328 and 296 Ohm per end, 32 Ohm apart as 152/2 - 152/4 gives). A
-  finger contacted at both ends has R_sq W/(12 L) of distributed gate, a third of the 86 Ohm that
-  the two halves in parallel give. By the hand model, the extracted NMOS gate path is 4.85 Ohm
-  where the distributed one is 2.46 Ohm. The kit's lvt models have ``rgatemod = 0``, so the
-  extraction's half finger is the only gate resistance any simulation of the block sees.
+  device holds R_sq (W/2)/L of channel poly, 172 Ohm per end at 2.5 um. Two- and four-row
+  versions of the cuts read 328 and 296 Ohm per end, 32 Ohm apart as 152/2 - 152/4 gives, and
+  the rest is the neck and that half finger. A finger contacted at both ends has R_sq W/(12 L) of
+  distributed gate, a third of the 86 Ohm that the two halves in parallel give. By the hand
+  model, the extracted NMOS gate path is 5.15 Ohm where the distributed one is 2.76 Ohm. The
+  kit's lvt models have ``rgatemod = 0``, so the extraction's half finger is the only gate
+  resistance that any simulation of the block sees.
 - **Diffusion cuts.** A 2.5 um strap holds seven cuts, 26 Ohm on N and 84 Ohm on P diffusion.
   Over 12 and 18 drain straps that is 2.2 and 4.6 Ohm, already above the 1.2 Ohm limit. Only a
-  second column of cuts (a wider region, more junction) or wider fingers lower it.
-- **Gate wiring capacitance.** The RF form adds 70 fF at GA on the NMOS and 89 fF on the PMOS
-  against the plain form. On the PMOS, whose weak gate drive leaves about 70 fF of its own, the
-  wiring draws as much current through the gate net as the devices do, and r_gate reads 3.2 times
-  the net's own resistance. In the mixer each gate node holds four devices, so the form as drawn
-  would add about 0.3 pF to each gate node.
+  second column of cuts (a wider region, and more junction on the X node) or wider fingers lower
+  it.
+- **Gate wiring capacitance.** The RF form adds 58 fF at GA on the NMOS and 72 fF on the PMOS
+  against the plain form (run rf8). On the NMOS 22 fF of it lies between GA and GB (run sums),
+  where the near and far buses run side by side and each device's stubs pass under the other's
+  near bus. On the PMOS, whose weak gate
+  drive leaves about 70 fF of its own, the wiring draws much of the current through the gate
+  net, and r_gate reads 1.35 times the net's own resistance. In the mixer each gate node holds
+  four devices, so the form as drawn adds 0.23 to 0.29 pF to each gate node.
 
 Attempts
 --------
 
-.. list-table:: NMOS 24 x 2.5 um, gate net from the port to every gate terminal (numpy on the extracted netlists)
+.. list-table:: NMOS 24 x 2.5 um abba, gate path per device at tt (runs rf8 and attempts)
    :header-rows: 1
 
    * - Form
-     - Terminals joined (Ohm)
-     - Equal current (Ohm)
+     - Gate net (Ohm)
+     - r_gate (Ohm)
+     - C at GA (fF)
    * - one cut per end on a poly bus (the plain form)
-     - 575
      - 1512
-   * - four rows of cuts per end
-     - 6.63
-     - not run
-   * - six rows, necks widened to 0.42 um
+     - 1712
+     - 91.9
+   * - six rows of cuts, necks widened, dummies with heads tied to S
      - 6.19
-     - 6.19
+     - 6.73
+     - 162.0
+   * - four rows, dummies without heads (the form drawn)
+     - 6.42
+     - 7.22
+     - 149.9
+   * - four rows, 0.6 um between the near and far buses
+     - 6.42
+     - 7.77
+     - 146.6
 
-More rows pay little: going from four rows to six took 0.4 Ohm off, and the six rows' taller
-buses brought the wiring capacitance above. The rest is the half finger and the diffusion cuts.
-The rf rows stay open until the form and the self-mixer's point are chosen together (release 2,
-step 1 repairs): narrower fingers, a second column of diffusion cuts, shorter gate buses, or a
-point with a smaller C_in, whose lower Q makes every ohm cost less.
+The six-row form with dummy heads read 0.23 Ohm less on the NMOS gate net and 12 fF more at its
+port, and 13.9 Ohm against 6.1 Ohm of r_gate on the PMOS. Moving the far bus away cut GA to GB by
+3.8 fF (run sums) and raised r_gate from 7.22 to 7.77 Ohm. What is left is the half finger and the cuts. The rf rows
+stay open until the form and the self-mixer's point are chosen together (release 2, step 1
+repairs): narrower fingers, a second column of diffusion cuts, or a point with a smaller C_in,
+whose lower Q makes every ohm cost less.
+
+Balance
+-------
+
+In ``abba`` both ends of the strip are A fingers. Their heads face open field, where every other
+head faces another gate, so GA gathers more capacitance than GB. Summed from the extracted
+networks of a PMOS of 4 x 5 um at L = 0.5 um (run sums), dummies with heads tied to S gave GA 1.27 fF more
+towards S, and dummies without heads 0.87 fF more towards the well. With four rows in place of six
+the excess fell to 0.59 fF, and the caps bench then reads (run caps, worst corner):
+
+.. list-table:: cap_gate of RF-form abba cells, worst of five corners (run caps)
+   :header-rows: 1
+
+   * - Cell
+     - Device width (um)
+     - cap_gate (%)
+   * - NMOS 8 x 1 um
+     - 8
+     - 2.90
+   * - PMOS 8 x 5 um, L = 0.5 um
+     - 40
+     - 1.10
+   * - PMOS 16 x 2.5 um
+     - 40
+     - 1.15
+   * - NMOS 16 x 2.5 um
+     - 40
+     - 0.92
+   * - NMOS 40 x 1 um
+     - 40
+     - 0.64
+   * - PMOS 40 x 1 um
+     - 40
+     - 0.73
+   * - NMOS 24 x 2.5 um
+     - 60
+     - 0.62
+   * - PMOS 36 x 2.5 um
+     - 90
+     - 0.44
+
+The excess is a fixed end effect against a capacitance that grows with the device, so the RF form
+draws ``abba`` only from 56 um of device, where the worst cell above would read about 0.82 %.
+``abab`` has a B finger at one end and an A finger at the other and balances to 0.01 %. Every
+RF-form instance of the CI subset holds both balance rows (run sign-off).
 
 Sign-off
 --------
 
-The eight RF instances of the CI subset and the four self-mixer pairs pass DRC and LVS under
-``signoff run signoff/primitives.toml``, and the balance rows (cap_drain, cap_gate) apply to them
-as to every pair. The rf rows are open there, each named in ``signoff/pending`` with its figure.
+The RF instances of the CI subset and the four self-mixer pairs pass DRC and LVS under
+``signoff run signoff/primitives.toml``, and the balance rows apply to them as to every pair. The
+rf rows are open there, each named in ``signoff/pending`` with its figure.
 ``tests/test_pair_rf.py`` shows that the plain form of the mixer's sizes fails both rows by far.
 That the RF form passes them is listed as a miss (``miss:pair-rf:gate-row``,
 ``miss:pair-rf:drain-row``).

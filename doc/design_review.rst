@@ -341,7 +341,7 @@ open until that study lands.
        signoff/primitives.toml`` (rows ``rf_gate_*``); ``tests/test_pair_rf.py::
        test_plain_form_fails_the_gate_row`` (1712 and 2231 Ohm at 24 x 2.5 um and 36 x 2.5 um,
        run rf8) and the RF instances of the CI subset.
-     - Open. The RF form reads 6.7 and 13.9 Ohm against 2.4 Ohm
+     - Open. The RF form reads 7.2 and 6.5 Ohm at tt against 2.4 Ohm
        (``miss:pair-rf:gate-row``, ``signoff/pending``).
    * - L2
      - high
@@ -358,7 +358,7 @@ open until that study lands.
      - Open.
    * - L4
      - medium
-     - Wiring capacitance on the X nodes lowers k_ed. The RF form adds 70 and 89 fF at each
+     - Wiring capacitance on the X nodes lowers k_ed. The RF form adds 58 and 71 fF at each
        gate port against the plain form (run rf8).
      - Sizing repairs (release 2, step 1).
      - Open.

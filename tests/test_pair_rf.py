@@ -157,7 +157,7 @@ def test_plain_form_fails_the_drain_row(mixer_sizes, cell):
     assert rows[f"drain_{cell}"]["status"] == "fail"
 
 
-# miss: the RF form as drawn reads 6.7 and 13.9 Ohm on the gate path at these sizes
+# miss: the RF form as drawn reads 7.2 and 6.5 Ohm on the gate path at these sizes
 # (signoff/pending, miss:pair-rf:gate-row)
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:pair-rf:gate-row")
 @pytest.mark.parametrize("cell", ["rfn", "rfp"])

@@ -6,7 +6,8 @@ cuts at each end, with a li pad, mcons and a met1 pad over them, and its neck wi
 between the cuts and the strip. Each device's pads reach two met2 buses: the near bus runs over the
 pads (via1 on the pads of that device) and the far bus beyond it, reached by met1 stubs from the
 other device's pads. GA is near above the strip and far below it, GB the other way round. A met3
-strap at the middle of the strip joins each device's two buses and carries its port. Every
+strap joins each device's two buses and carries its port; it crosses the strip over that
+device's own drain nearest the middle, so that DA and DB each lie under one strap. Every
 diffusion strap has met1 over its whole length with mcons along it, and via1 to one of three met2
 buses over the strip: S in the middle, DA above, DB below. The dummies have no heads: each end's
 dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the
@@ -18,7 +19,7 @@ heads and buses move the ring's taps out, so the middle of a wider finger would 
 generator refuses the rest by name.
 
 As extracted, the RF form takes the gate path of the self-mixer's devices from 1.7 and 2.2 kOhm
-down to 7.2 and 6.1 Ohm, and the drain path from 16 and 21 Ohm down to 5.7 and 7.9 Ohm. That is
+down to 7.2 and 6.5 Ohm, and the drain path from 16 and 21 Ohm down to 5.7 and 7.9 Ohm. That is
 still more than the pair's share of the RF loss budget, 2.4 Ohm per device on the gate path and
 1.2 Ohm on the drain path, so all eight rf rows are open (``signoff/pending``). At the self-mixer's
 tt point the four paths together would cost about 11 % of R_in, against 7 % for every loss of the
@@ -40,18 +41,19 @@ Runs
        and 2.5 um fingers (``studies/pair_rf/results/budget.txt``), commit 18aeba8
    * - rf8
      - ``make -f studies/pair_rf/Makefile rf8``: eight cells drawn by ``lib/pair.tcl`` of commit
-       1269ad0, NMOS 24 x 2.5 um abba, PMOS 36 x 2.5 um abba, NMOS 12 x 5 um abba and PMOS
+       33fb9c8, NMOS 24 x 2.5 um abba, PMOS 36 x 2.5 um abba, NMOS 12 x 5 um abba and PMOS
        18 x 5 um abab (18 fingers cannot be abba), each with ``rf 1`` and ``rf 0``, L = 0.35 um,
        2 dummies, 1 um ring, ``parasitics = "rc"``, through ``signoff run`` with
        ``bench/pair_rf.sh`` as each cell's command bench (``studies/pair_rf/results/rf8.txt``).
        DRC and LVS passed on all eight. Figures at tt.
    * - caps
      - ``signoff sim`` of the caps bench (``lib/grid.py``) at all five corners on RF-form abba
-       cells of 8 to 90 um of device, drawn by the same generator (configuration in
-       ``build/``, not kept), and the ``cap_gate`` and ``cap_drain`` rows of ``signoff run
-       signoff/primitives.toml`` (run sign-off)
+       cells of 8 to 90 um of device, drawn by ``lib/pair.tcl`` of commit 1269ad0 (gate straps
+       at the middle; the cells under 56 um could still be drawn), configuration in a scratch
+       folder, not kept
    * - sign-off
-     - ``signoff run signoff/primitives.toml`` at commit 86d1f1f
+     - ``signoff run signoff/primitives.toml`` at commit 33fb9c8: DRC, LVS and extraction pass
+       on all 50 instances, ``SIGNOFF OPEN`` on the eight rf rows
    * - attempts
      - the same bench through ``signoff run`` on configurations in a scratch folder, not kept:
        the six-row form with dummy heads of commit c4a3f33, and a one-line change of 1269ad0
@@ -146,11 +148,11 @@ Figures
      - C at DA
    * - NMOS 24 x 2.5 um
      - RF
-     - 7.22
-     - 6.42
+     - 7.25
+     - 6.43
      - 5.75
      - 3.24
-     - 149.9
+     - 149.5
      - 70.7
    * - NMOS 24 x 2.5 um
      - plain
@@ -162,11 +164,11 @@ Figures
      - 52.9
    * - PMOS 36 x 2.5 um
      - RF
-     - 6.06
-     - 4.50
+     - 6.47
+     - 4.52
      - 7.86
      - 5.81
-     - 147.5
+     - 147.2
      - 67.7
    * - PMOS 36 x 2.5 um
      - plain
@@ -178,12 +180,12 @@ Figures
      - 50.5
    * - NMOS 12 x 5 um
      - RF
-     - 20.44
-     - 19.50
-     - 3.86
+     - 19.92
+     - 19.53
+     - 3.87
      - 2.97
-     - 133.6
-     - 64.1
+     - 133.1
+     - 64.2
    * - NMOS 12 x 5 um
      - plain
      - 1038
@@ -194,11 +196,11 @@ Figures
      - 50.9
    * - PMOS 18 x 5 um
      - RF
-     - 17.81
-     - 13.18
+     - 17.82
+     - 13.20
      - 5.87
      - 5.35
-     - 119.1
+     - 118.8
      - 64.3
    * - PMOS 18 x 5 um
      - plain
@@ -210,9 +212,9 @@ Figures
      - 45.7
 
 With the budget study's costs per ohm, the RF form at 2.5 um fingers costs 4.9 % of R_in in the
-NMOS gates, 2.1 % in the PMOS gates, 2.4 % in the NMOS X leads and 1.8 % in the PMOS X leads,
-11.1 % in all. At 5 um fingers (costs per ohm at 5 um) it is 13.5 %, 5.2 %, 1.4 % and -0.3 %,
-19.9 % in all, so the 2.5 um finger is the better of the two by far. The plain form's NMOS gates
+NMOS gates, 2.2 % in the PMOS gates, 2.4 % in the NMOS X leads and 1.8 % in the PMOS X leads,
+11.3 % in all. At 5 um fingers (costs per ohm at 5 um) it is 13.1 %, 5.2 %, 1.4 % and -0.3 %,
+19.5 % in all, so the 2.5 um finger is the better of the two by far. The plain form's NMOS gates
 alone would cost more than R_in itself, which is the collapse to 3 kOhm of design review L1.
 
 Where the resistance sits
@@ -235,28 +237,28 @@ pads.
      - Ratio
    * - NMOS 24 x 2.5 um
      - 5.15
-     - 6.42
+     - 6.43
      - 1.25
      - 2.54
      - 3.24
      - 1.28
    * - PMOS 36 x 2.5 um
      - 3.43
-     - 4.50
-     - 1.31
+     - 4.52
+     - 1.32
      - 4.87
      - 5.81
      - 1.19
    * - NMOS 12 x 5 um
      - 17.47
-     - 19.50
+     - 19.53
      - 1.12
      - 2.60
      - 2.97
      - 1.14
    * - PMOS 18 x 5 um
      - 11.64
-     - 13.18
+     - 13.20
      - 1.13
      - 4.91
      - 5.35
@@ -282,13 +284,13 @@ Three parts of each path stand out.
   Over 12 and 18 drain straps that is 2.2 and 4.6 Ohm, already above the 1.2 Ohm limit. Only a
   second column of cuts (a wider region, and more junction on the X node) or wider fingers lower
   it.
-- **Gate wiring capacitance.** The RF form adds 58 fF at GA on the NMOS and 72 fF on the PMOS
+- **Gate wiring capacitance.** The RF form adds 58 fF at GA on the NMOS and 71 fF on the PMOS
   against the plain form (run rf8). On the NMOS 22 fF of it lies between GA and GB (run sums),
   where the near and far buses run side by side and each device's stubs pass under the other's
   near bus. On the PMOS, whose weak gate
   drive leaves about 70 fF of its own, the wiring draws much of the current through the gate
-  net, and r_gate reads 1.35 times the net's own resistance. In the mixer each gate node holds
-  four devices, so the form as drawn adds 0.23 to 0.29 pF to each gate node.
+  net, and r_gate reads 1.43 times the net's own resistance. In the mixer each gate node holds
+  four devices, so the form as drawn adds 0.23 to 0.28 pF to each gate node.
 
 Attempts
 --------
@@ -308,17 +310,22 @@ Attempts
      - 6.19
      - 6.73
      - 162.0
-   * - four rows, dummies without heads (the form drawn)
+   * - four rows, dummies without heads, straps at the middle
      - 6.42
      - 7.22
      - 149.9
-   * - four rows, 0.6 um between the near and far buses
+   * - the same with 0.6 um between the near and far buses
      - 6.42
      - 7.77
      - 146.6
+   * - four rows, each strap over its own drain (the form drawn)
+     - 6.43
+     - 7.25
+     - 149.5
 
 The six-row form with dummy heads read 0.23 Ohm less on the NMOS gate net and 12 fF more at its
-port, and 13.9 Ohm against 6.1 Ohm of r_gate on the PMOS. Moving the far bus away cut GA to GB by
+port, and 13.9 Ohm against 6.1 Ohm of r_gate on the PMOS, both against the four-row form with
+the straps at the middle. Moving the far bus away cut GA to GB by
 3.8 fF (run sums) and raised r_gate from 7.22 to 7.77 Ohm. What is left is the half finger and the cuts. The rf rows
 stay open until the form and the self-mixer's point are chosen together (release 2, step 1
 repairs): narrower fingers, a second column of diffusion cuts, or a point with a smaller C_in,
@@ -366,15 +373,22 @@ the excess fell to 0.59 fF, and the caps bench then reads (run caps, worst corne
 
 The excess is a fixed end effect against a capacitance that grows with the device, so the RF form
 draws ``abba`` only from 56 um of device, where the worst cell above would read about 0.82 %.
-``abab`` has a B finger at one end and an A finger at the other and balances to 0.01 %. Every
-RF-form instance of the CI subset holds both balance rows (run sign-off).
+``abab`` has a B finger at one end and an A finger at the other and balances to 0.01 %.
+
+Each device's met3 strap first crossed the strip at its middle. In ``abba`` the middle holds B
+units, so both straps lay over DB stripes, and a NMOS of 4 x 23 um at L = 0.5 um read 0.98 % on
+cap_drain (``signoff run signoff/primitives.toml`` at commit db8d78b). Each strap now crosses over its own device's drain
+nearest the middle, so DA and DB each lie under one strap; that cell reads 0.10 %. In run
+sign-off the RF instances read at most 0.59 % on cap_gate (that cell) and 0.58 % (the
+self-mixer's NMOS in abba), and at most 0.10 % on cap_drain, at the worst of five corners.
 
 Sign-off
 --------
 
-The RF instances of the CI subset and the four self-mixer pairs pass DRC and LVS under
-``signoff run signoff/primitives.toml``, and the balance rows apply to them as to every pair. The
-rf rows are open there, each named in ``signoff/pending`` with its figure.
-``tests/test_pair_rf.py`` shows that the plain form of the mixer's sizes fails both rows by far.
-That the RF form passes them is listed as a miss (``miss:pair-rf:gate-row``,
-``miss:pair-rf:drain-row``).
+The eight RF instances of the CI subset, four of them the self-mixer's pairs, pass DRC and LVS
+under ``signoff run signoff/primitives.toml``, and the balance rows hold for them as for every
+pair (run sign-off). The rf rows are open there, each named in ``signoff/pending`` with its
+figure: over the five corners the gate path reads 7.1 to 7.5 Ohm (NMOS) and 5.4 to 10.9 Ohm
+(PMOS), the drain path 4.5 to 6.3 Ohm and 5.9 to 8.0 Ohm. ``tests/test_pair_rf.py`` shows that the
+plain form of the mixer's sizes fails both rows by far. That the RF form passes them is listed as
+a miss (``miss:pair-rf:gate-row``, ``miss:pair-rf:drain-row``).

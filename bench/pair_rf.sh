@@ -37,24 +37,27 @@ done
 [ -f "$SIGNOFF_HEADER" ] || fail "no header $SIGNOFF_HEADER"
 command -v ngspice > /dev/null || fail "ngspice not found"
 
+# a SPICE value with its scale letter as a plain number, or "" when it is not one
+VALUE='
+    function value(text,   m, s) {
+        m = tolower(text)
+        if (m ~ /^[-+0-9.e]+$/) return m
+        if (m ~ /meg$/) { s = 1e6; sub(/meg$/, "", m) }
+        else if (m ~ /k$/) { s = 1e3; sub(/k$/, "", m) }
+        else if (m ~ /m$/) { s = 1e-3; sub(/m$/, "", m) }
+        else if (m ~ /u$/) { s = 1e-6; sub(/u$/, "", m) }
+        else return ""
+        if (m !~ /^[-+0-9.e]+$/) return ""
+        return sprintf("%.9g", m * s)
+    }'
+
 # resistors of one net inside the cell, as let lines over instance INST; ports map to their
 # outer nodes (instance x1 drives GA, x2 drives DA)
 resistors() {
-    awk -v cell="$cell" -v net="$1" -v inst="$2" -v sum="$3" '
+    awk -v cell="$cell" -v net="$1" -v inst="$2" -v sum="$3" "$VALUE"'
         function node(n,   p) {
             for (p = 1; p <= nports; p++) if (n == ports[p]) return "v(" outer[p] ")"
             return "v(" inst "." tolower(n) ")"
-        }
-        function value(text,   m, s) {
-            m = tolower(text)
-            if (m ~ /^[-+0-9.e]+$/) return m
-            if (m ~ /meg$/) { s = 1e6; sub(/meg$/, "", m) }
-            else if (m ~ /k$/) { s = 1e3; sub(/k$/, "", m) }
-            else if (m ~ /m$/) { s = 1e-3; sub(/m$/, "", m) }
-            else if (m ~ /u$/) { s = 1e-6; sub(/u$/, "", m) }
-            else return ""
-            if (m !~ /^[-+0-9.e]+$/) return ""
-            return sprintf("%.9g", m * s)
         }
         tolower($1) == ".subckt" && $2 == cell {
             inside = 1; nports = NF - 2
@@ -64,7 +67,6 @@ resistors() {
         inside && tolower($1) == ".ends" { inside = 0; done = 1 }
         inside && toupper(substr($1, 1, 1)) == "X" {
             for (k = 2; k <= 5 && k < NF; k++) if (index($k, net "__") == 1) terminal[$k] = 1
-            devices++
         }
         inside && toupper(substr($1, 1, 1)) == "R" {
             a = $2; b = $3
@@ -112,16 +114,7 @@ esac
 # terminal of the net: the mean terminal voltage is the network's own resistance with equal
 # current per finger, the figure that a hand calculation gives.
 network() {
-    awk -v cell="$cell" -v net="$1" -v tag="$2" '
-        function value(text,   m, s) {
-            m = tolower(text)
-            if (m ~ /^[-+0-9.e]+$/) return m
-            if (m ~ /meg$/) { s = 1e6; sub(/meg$/, "", m) }
-            else if (m ~ /k$/) { s = 1e3; sub(/k$/, "", m) }
-            else if (m ~ /m$/) { s = 1e-3; sub(/m$/, "", m) }
-            else if (m ~ /u$/) { s = 1e-6; sub(/u$/, "", m) }
-            return sprintf("%.9g", m * s)
-        }
+    awk -v cell="$cell" -v net="$1" -v tag="$2" "$VALUE"'
         function node(n) { return n == net ? "0" : tag "_" tolower(n) }
         tolower($1) == ".subckt" && $2 == cell { inside = 1; next }
         inside && tolower($1) == ".ends" { inside = 0 }

@@ -441,8 +441,8 @@ proc cravet::pair::draw_rf {p} {
     # strip
     cravet::rect $diff 0 0 $length $w
 
-    # fingers: poly from the lower cuts to the upper ones, a cut area at each end under
-    # a li pad; the active fingers get mcons, a met1 pad and a via1 to their bus
+    # active fingers: poly from the lower cuts to the upper ones, a cut area at each end under
+    # a li pad, mcons, a met1 pad and a via1 to their bus
     set i 0
     foreach role $fingers {
         set x1 [expr {$region + $i * $pitch}]
@@ -474,41 +474,39 @@ proc cravet::pair::draw_rf {p} {
             cravet::rect locali $cx1 [expr {$y1 - $li_pad}] $cx2 [expr {$y2 + $li_pad}]
             cravet::rect pc $cx1 $y1 $cx2 $y2
         }
-        if {$role in {A B}} {
-            set mx1 [expr {$cx1 - $pad_x}]
-            set mx2 [expr {$cx2 + $pad_x}]
-            # top: A to the near bus, B up to the far bus; below the other way round
-            set near [expr {$role eq "A" ? "top" : "bottom"}]
-            foreach side {top bottom} {
-                set y1 [expr {$pc1 - $m1_end}]
-                set y2 [expr {$pc2 + $m1_end}]
-                set sx1 $mx1; set sx2 $mx2
-                if {$side eq $near} {
-                    set v1 $near1; set v2 $near2
-                    set st2 $y2
-                } else {
-                    set v1 $far1; set v2 $far2
-                    set st2 [expr {$far2 + $ext}]
-                    # the stub stays under 3 um wide, clear of met1.3b
-                    if {$mx2 - $mx1 > $stub_max} {
-                        set sx1 [snap [expr {($mx1 + $mx2 - $stub_max) / 2}]]
-                        set sx2 [expr {$sx1 + $stub_max}]
-                    }
+        set mx1 [expr {$cx1 - $pad_x}]
+        set mx2 [expr {$cx2 + $pad_x}]
+        # top: A to the near bus, B up to the far bus; below the other way round
+        set near [expr {$role eq "A" ? "top" : "bottom"}]
+        foreach side {top bottom} {
+            set y1 [expr {$pc1 - $m1_end}]
+            set y2 [expr {$pc2 + $m1_end}]
+            set sx1 $mx1; set sx2 $mx2
+            if {$side eq $near} {
+                set v1 $near1; set v2 $near2
+                set st2 $y2
+            } else {
+                set v1 $far1; set v2 $far2
+                set st2 [expr {$far2 + $ext}]
+                # the stub stays under 3 um wide, clear of met1.3b
+                if {$mx2 - $mx1 > $stub_max} {
+                    set sx1 [snap [expr {($mx1 + $mx2 - $stub_max) / 2}]]
+                    set sx2 [expr {$sx1 + $stub_max}]
                 }
-                set st1 $y1
-                if {$side eq "bottom"} {
-                    lassign [below $w $y1 $y2] y1 y2
-                    lassign [below $w $st1 $st2] st1 st2
-                    lassign [below $w $v1 $v2] v1 v2
-                    lassign [below $w $pc1 $pc2] c1 c2
-                } else {
-                    set c1 $pc1; set c2 $pc2
-                }
-                cravet::rect mcon $cx1 $c1 $cx2 $c2
-                cravet::rect metal1 $mx1 $y1 $mx2 $y2
-                cravet::rect metal1 $sx1 $st1 $sx2 $st2
-                cravet::rect via1 $sx1 $v1 $sx2 $v2
             }
+            set st1 $y1
+            if {$side eq "bottom"} {
+                lassign [below $w $y1 $y2] y1 y2
+                lassign [below $w $st1 $st2] st1 st2
+                lassign [below $w $v1 $v2] v1 v2
+                lassign [below $w $pc1 $pc2] c1 c2
+            } else {
+                set c1 $pc1; set c2 $pc2
+            }
+            cravet::rect mcon $cx1 $c1 $cx2 $c2
+            cravet::rect metal1 $mx1 $y1 $mx2 $y2
+            cravet::rect metal1 $sx1 $st1 $sx2 $st2
+            cravet::rect via1 $sx1 $v1 $sx2 $v2
         }
         incr i
     }

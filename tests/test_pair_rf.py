@@ -1,5 +1,6 @@
 """The rf bench (bench/pair_rf.sh) and the pair's RF form against its rows and the hand model."""
 
+import math
 import os
 import pathlib
 import re
@@ -224,3 +225,42 @@ def test_hand_model_refuses_what_it_cannot_draw():
 def test_extraction_lumps_the_finger_at_its_middle():
     # R_sq (W/2)/L from each end against the distributed W/(12 L): about 1.9 for 2.5 um fingers
     assert pair_rf.lumped_over_distributed(2.5, 0.35, 24) == pytest.approx(1.87, abs=0.05)
+
+
+# the rows' limits from the budget study's table
+
+BUDGET = ROOT / "studies/pair_rf/results/budget.txt"
+RIN_AIM = 37000.0
+GATE_SHARE, DRAIN_SHARE = 2.5, 0.8     # % of R_in, lib/grid.py
+
+
+def costs(text, fingers="2.5"):
+    """% of R_in per ohm in every gate lead and in every X lead of both types, scaled to RIN_AIM."""
+    rin = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"budget fw=(\S+) case=(\w+) r=(\S+) rin=(\S+) cin=\S+", line.strip())
+        if not match:
+            raise ValueError(f"unparsed line '{line}'")
+        if match.group(1) == fingers:
+            rin[match.group(2)] = (float(match.group(3)), float(match.group(4)))
+    if set(rin) != {"none", "gate_n", "gate_p", "x_n", "x_p"}:
+        raise ValueError(f"cases {sorted(rin)} at {fingers} um")
+    base = rin["none"][1]
+    per_ohm = {case: 100 * (base - value) / base / r for case, (r, value) in rin.items() if case != "none"}
+    scale = RIN_AIM / base
+    return (per_ohm["gate_n"] + per_ohm["gate_p"]) * scale, (per_ohm["x_n"] + per_ohm["x_p"]) * scale
+
+
+def test_limits_follow_from_the_budget():
+    gate, drain = costs(BUDGET.read_text())
+    assert gate == pytest.approx(1.02, abs=0.005) and drain == pytest.approx(0.64, abs=0.005)
+    assert grid.RF_GATE_MAX_OHM == math.floor(10 * GATE_SHARE / gate) / 10
+    assert grid.RF_DRAIN_MAX_OHM == math.floor(10 * DRAIN_SHARE / drain) / 10
+
+
+def test_budget_table_must_be_whole():
+    text = BUDGET.read_text()
+    with pytest.raises(ValueError):
+        costs("\n".join(line for line in text.splitlines() if "x_p" not in line))
+    with pytest.raises(ValueError):
+        costs(text + "budget fw=2.5 case=gate_n rin=garbled\n")

@@ -102,15 +102,20 @@ def generator_keys(generator):
     return tcl(["keys", generator]).split()
 
 
+def answers(generator, points):
+    """lib/check.tcl's answer to each point: 'ok' or the generator's refusal."""
+    lines = [" ".join([generator] + [f"{k}={v}" for k, v in point.items()]) for point in points]
+    said = tcl([], "\n".join(lines) + "\n").splitlines()
+    if len(said) != len(points):
+        raise GridError(f"lib/check.tcl answered {len(said)} of {len(points)} points")
+    return said
+
+
 def valid_points(generator, grid):
     """Every point of the Cartesian grid that the generator accepts."""
     keys = list(grid)
     points = [dict(zip(keys, values)) for values in itertools.product(*grid.values())]
-    lines = [" ".join([generator] + [f"{k}={v}" for k, v in point.items()]) for point in points]
-    answers = tcl([], "\n".join(lines) + "\n").splitlines()
-    if len(answers) != len(points):
-        raise GridError(f"lib/check.tcl answered {len(answers)} of {len(points)} points")
-    return [point for point, answer in zip(points, answers) if answer == "ok"]
+    return [point for point, answer in zip(points, answers(generator, points)) if answer == "ok"]
 
 
 def extremes(grid, key):
@@ -172,13 +177,9 @@ def fixed_points(generator, points):
     for point in points:
         if list(point) != keys:
             raise GridError(f"{generator} point {point} does not hold the keys {' '.join(keys)} in order")
-    lines = [" ".join([generator] + [f"{k}={v}" for k, v in point.items()]) for point in points]
-    answers = tcl([], "\n".join(lines) + "\n").splitlines()
-    if len(answers) != len(points):
-        raise GridError(f"lib/check.tcl answered {len(answers)} of {len(points)} points")
-    for line, answer in zip(lines, answers):
+    for point, answer in zip(points, answers(generator, points)):
         if answer != "ok":
-            raise GridError(f"{line}: {answer}")
+            raise GridError(f"{generator} {' '.join(f'{k}={v}' for k, v in point.items())}: {answer}")
     return list(points)
 
 

@@ -147,3 +147,40 @@ results: $(RUN)/choice.csv $(RUN)/points.csv $(RUN)/cold.csv $(RUN)/rectify.csv 
 
 clean:
 	rm -rf $(RUN)
+
+# The leading candidates with the layout's losses as explicit elements (layout.cir), at both
+# finger widths, bare and with the losses, R_in aimed at each corner's design value:
+#   make -f studies/sizing/Makefile layout [LOSSES=...]
+LOSSES := $(HERE)/results/losses.csv
+ifneq ($(filter layout layout-results $(RUN)/layout/%,$(MAKECMDGOALS)),)
+include $(RUN)/layout.mk
+endif
+
+.PHONY: layout layout-results
+
+$(RUN)/layout.mk: $(HERE)/results/choice.csv $(LOSSES) $(HERE)/layout.py
+	@mkdir -p $(@D)
+	$(PYTHON) $(HERE)/layout.py plan $(HERE)/results/choice.csv $(LOSSES) > $@
+
+# one run: AIM = design R_in, VCM, R_B form; PARAMS = the .param values
+$(RUN)/layout/%/run.log: $(HERE)/layout.sp $(HERE)/layout.cir $(HERE)/drive.cir $(RUN)/layout.mk
+	@mkdir -p $(@D)
+	@set -- $(AIM); test $$# -eq 3 || { echo "no layout run for $*" >&2; exit 1; }; \
+	printf '.param %s\n' $(PARAMS) > $(@D)/run.param; \
+	sed "s#@RB@#$$3#" $(HERE)/layout.cir > $(@D)/layout.cir; \
+	sed -e "s#@HERE@#$(STUDY)#; s#@NAME@#$(patsubst %/,%,$(dir $*))#g; s#@CORNER@#$(notdir $*)#g" \
+	    -e "s#@TARGET@#$$1#g; s#@VCM@#$$2#g" \
+	    -e "s#@TEMP@#$(TEMP_$(notdir $*))#g; s#@VDD@#$(VDD_$(notdir $*))#g" $< > $(@D)/run.sp
+	$(run-ngspice)
+
+$(RUN)/layout.csv: $(LAYOUT) $(HERE)/layout.py $(HERE)/tables.py
+	$(PYTHON) $(HERE)/layout.py rows $(LAYOUT) > $@
+
+$(RUN)/layout_rank.csv: $(LAYOUT) $(HERE)/layout.py $(HERE)/tables.py
+	$(PYTHON) $(HERE)/layout.py rank $(LAYOUT) > $@
+
+layout: $(RUN)/layout.csv $(RUN)/layout_rank.csv
+
+layout-results: layout
+	mkdir -p $(HERE)/results
+	cp $(RUN)/layout.csv $(RUN)/layout_rank.csv $(HERE)/results/

@@ -1,0 +1,327 @@
+"""Sizing with the layout's losses: plans the runs of layout.sp, reads them and ranks the
+candidates by their least margin."""
+
+import argparse
+import csv
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+import tables
+from tables import TableError
+
+hand = tables.hand
+
+# candidates carried over from the grid's choice, and the finger widths of the pair
+RANKS = (1, 2, 3, 4)
+FINGERS = (2.5, 5.0)
+CASES = ("bare", "layout")
+CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold", "ff_cold")
+MARGIN_AIM = 0.15
+CG = 2e-12
+
+# routing allowance, not a layout figure: series R of each input side, of each X node between
+# its array and its pairs, of each gate node between its array and its four pairs; wiring C on
+# every X node, gate node and inner chain node
+ROUTE = {"rrin": 0.03, "rrx": 0.05, "rrg": 0.05, "crx": 10e-15, "crg": 20e-15, "crc": 10e-15}
+
+# R_B of 1 MOhm at 27 C and nominal sheet as series units of res_xhigh_po at 0.35 um; unit body
+# length from the kit's continuous law (models_resistors.spice): two heads of 188.2 / (weff + 1.41)
+# and a body of rs (l - 0.0592) / weff, weff = w - 0.056 - 0.0672 (0.69 - w), tc1 -2.47e-3 from 25 C
+RB = 1e6
+RB_UNITS = 8
+RB_WIDTH = 0.35
+RB_SHEET = 2000.0
+
+# a series element left out is 1 mOhm (a micro-ohm stops the operating point)
+BARE_OHM = 1e-3
+
+PAIR_ELEMENTS = ("rg", "rx", "cg", "cx", "cs")
+ARRAY_ELEMENTS = ("ct", "cb", "ctb", "cbb", "ctx", "ctt")
+UNITS = {"ohm": 1.0, "ff": 1e-15}
+
+
+def rb_unit_length(total=RB, units=RB_UNITS, width=RB_WIDTH):
+    """Drawn length in um of each unit for a ladder of `units` that sums to `total` at 27 C."""
+    if units < 1:
+        raise TableError(f"R_B ladder needs at least one unit, got {units}")
+    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0)
+    heads = 2 * 188.2 / (weff + 1.41)
+    body = total / units - heads
+    if body <= 0:
+        raise TableError(f"R_B of {total:g} Ohm in {units} units leaves no body")
+    scale = 1 + (-1.47e-3 - 5e-7 * RB_SHEET) * 2.0
+    return body / scale * weff / RB_SHEET + 0.0592
+
+
+def well_bias(fb, vcm, vdd):
+    """Forward bias of the p-well (fbp, line at VCM + fbp) and of the n-well (fbn, line at
+    VCM - fbn), each cut so that its line stays within the rails."""
+    if not 0 <= vcm <= vdd:
+        raise TableError(f"VCM {vcm:g} V lies outside the rails 0 to {vdd:g} V")
+    if fb < 0:
+        raise TableError(f"forward bias {fb:g} V is negative")
+    return min(fb, vdd - vcm), min(fb, vcm)
+
+
+def read_choice(path):
+    """Candidates of the grid's choice: rank -> size, C_X, VCM window, bias per corner."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    out = {}
+    with path.open() as handle:
+        for index, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                rank = int(row["rank"])
+                entry = out.setdefault(rank, {
+                    "l": float(row["l"]), "wn": float(row["wn"]), "wp": float(row["wp"]),
+                    "cx_pf": float(row["cx_pf"]),
+                    "vcm": (float(row["vcm_low"]) + float(row["vcm_high"])) / 2, "fb": {}})
+                entry["fb"][row["corner"]] = float(row["fb"])
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{path}:{index}: unreadable row") from None
+    if not out:
+        raise TableError(f"{path}: no rows")
+    return out
+
+
+def read_losses(path):
+    """results/losses.csv: (element, device, size, finger, corner) -> value in Ohm or F."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    out = {}
+    with path.open() as handle:
+        for index, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                unit = UNITS[row["unit"].strip().lower()]
+                value = float(row["value"]) * unit
+                finger = float(row["finger_um"]) if row["finger_um"].strip() else None
+                key = (row["element"], row["device"], float(row["size"]), finger, row["corner"])
+            except (KeyError, TypeError, ValueError, AttributeError):
+                raise TableError(f"{path}:{index}: unreadable row") from None
+            if not math.isfinite(value) or value < 0:
+                raise TableError(f"{path}:{index}: {row['element']} is {row['value']}")
+            if key in out:
+                raise TableError(f"{path}:{index}: {key} listed twice")
+            out[key] = value
+    if not out:
+        raise TableError(f"{path}: no rows")
+    return out
+
+
+def loss(losses, element, device, size, finger, corner):
+    """A loss at its corner, else its tt figure (the wiring and plate capacitances)."""
+    for where in (corner, "tt", "all"):
+        key = (element, device, float(size), finger, where)
+        if key in losses:
+            return losses[key]
+    raise TableError(f"no {element} for {device} {size:g} at {finger} um fingers, {corner}")
+
+
+def run_params(candidate, fw, corner, case, losses):
+    """The .param values of one run."""
+    _, _, vdd = hand.CORNERS[corner]
+    fbp, fbn = well_bias(candidate["fb"][corner], candidate["vcm"], vdd)
+    params = {"wn": candidate["wn"], "wp": candidate["wp"], "fw": fw, "l": candidate["l"],
+              "cx": candidate["cx_pf"] * 1e-12, "cg": CG, "vcm": candidate["vcm"],
+              "fbp": fbp, "fbn": fbn, "rbu": rb_unit_length()}
+    zero = {f"{e}{d}": 0.0 for e in ("cg", "cx", "cs") for d in "np"}
+    zero.update({f"{e}{d}": BARE_OHM for e in ("rg", "rx") for d in "np"})
+    zero.update({f"{a}{e}": 0.0 for a in "xg" for e in ARRAY_ELEMENTS})
+    zero.update({k: (BARE_OHM if k.startswith("r") else 0.0) for k in ROUTE})
+    params.update(zero)
+    if case == "layout":
+        for d, device, size in (("n", "nfet", candidate["wn"]), ("p", "pfet", candidate["wp"])):
+            for element in PAIR_ELEMENTS:
+                params[f"{element}{d}"] = loss(losses, element, device, size, fw, corner)
+        for a, cap in (("x", candidate["cx_pf"]), ("g", CG * 1e12)):
+            for element in ARRAY_ELEMENTS:
+                params[f"{a}{element}"] = loss(losses, element, "mim", cap, None, corner)
+        params.update(ROUTE)
+    elif case != "bare":
+        raise TableError(f"unknown case {case!r}")
+    return params
+
+
+def run_name(rank, fw, case):
+    return f"r{rank}_fw{fw:g}_{case}"
+
+
+def plan_text(choice, losses, ranks=RANKS):
+    lines = ["# runs of layout.sp, written by layout.py plan"]
+    for rank in ranks:
+        if rank not in choice:
+            raise TableError(f"rank {rank} is not in the choice")
+        candidate = choice[rank]
+        for corner in CORNERS:
+            if corner not in candidate["fb"]:
+                raise TableError(f"rank {rank} has no bias at {corner}")
+            _, _, design = tables.corner_figures(corner)
+            for fw in FINGERS:
+                for case in CASES:
+                    params = run_params(candidate, fw, corner, case, losses)
+                    target = f"$(RUN)/layout/{run_name(rank, fw, case)}/{corner}/run.log"
+                    words = " ".join(f"{k}={v:.6g}" for k, v in params.items())
+                    lines.append(f"LAYOUT += {target}")
+                    lines.append(f"{target}: AIM = {design:.1f} {candidate['vcm']:.5f} "
+                                 f"{'rbl' if case == 'layout' else 'rbi'}")
+                    lines.append(f"{target}: PARAMS = {words}")
+    return "\n".join(lines) + "\n"
+
+
+def fit_tone(time, value, freq, start, stop):
+    """Least-squares fit of DC + a sin + b cos over [start, stop]: (dc, a, b)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 20 or (stop - start) * freq < 10:
+        raise TableError("fewer than 10 cycles or 20 samples to fit")
+    phase = 2 * math.pi * freq * time[window]
+    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
+    (dc, a, b), *_ = np.linalg.lstsq(basis, value[window], rcond=None)
+    return dc, a, b
+
+
+def read_swing(path):
+    """wrdata file of time, v(rfp), v(X), v(gate), each with its own time column."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path)
+    except ValueError:
+        raise TableError(f"{path}: unreadable") from None
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise TableError(f"{path}: expected six columns")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def swing_shares(path, freq=434e6, stop=0.4e-6, cycles=87):
+    time, rfp, x, gate = read_swing(path)
+    start = stop - cycles / freq
+    _, ain, bin_ = fit_tone(time, rfp, freq, start, stop)
+    drive = math.hypot(ain, bin_)
+    if drive <= 0:
+        raise TableError(f"{path}: no input swing")
+    _, ax, bx = fit_tone(time, x, freq, start, stop)
+    _, ag, bg = fit_tone(time, gate, freq, start, stop)
+    # X swings against rfp, the gate with it
+    return {"share_x": -ax / drive, "share_xq": -bx / drive, "share_g": ag / drive, "share_gq": bg / drive}
+
+
+def layout_rows(paths):
+    rows = []
+    for path in paths:
+        path = pathlib.Path(path)
+        records = tables.read_log(path, {"search", "rf", "conv", "amdc", "am"})
+        kinds = {}
+        for record in records:
+            kinds.setdefault(record["kind"], []).append(record)
+        try:
+            search, rf, conv = kinds["search"][0], kinds["rf"][0], kinds["conv"][0]
+            amdc = kinds["amdc"][0]["dc"]
+            tones = [(r["f"], r["s"], r["c"]) for r in kinds["am"]]
+        except (KeyError, IndexError) as error:
+            raise TableError(f"{path}: missing figure {error}") from None
+        name, corner = search["name"], search["corner"]
+        temp, vdd, design = tables.corner_figures(corner)
+        settle = abs(conv["vb"] / conv["va"] - 1)
+        settled = settle <= tables.SETTLE_MAX
+        bw = tables.am_bandwidth(amdc, tones)[0] if settled else math.nan
+        ked = conv["vb"] / 50e-6 if settled else math.nan
+        rank, fw, case = name.split("_")
+        row = {"name": name, "rank": int(rank[1:]), "fw": float(fw[2:]), "case": case, "corner": corner,
+               "converged": int(search["converged"]), "held": int(search["held"]),
+               "vgs_n": search["vgs_n"], "vsg_p": search["vsg_p"],
+               "margin_mv": 1e3 * (vdd - 2 * tables.RAIL_MARGIN - search["vgs_n"] - search["vsg_p"]),
+               "design_kohm": design / 1e3, "rin_kohm": rf["rin"] / 1e3, "cin_pf": rf["cin"] * 1e12,
+               "cnode_ff": rf["cnode"] * 1e15, "ked": ked, "bw_khz": bw / 1e3,
+               "settled": int(settled), "settle_pct": 100 * settle,
+               **tables.well_currents(rf)}
+        row.update(swing_shares(path.parent / "swing.txt"))
+        rows.append(row)
+    return rows
+
+
+def row_margins(row):
+    """Relative margin of every binding row of one run against the specification's limits."""
+    return {
+        "rin": min(row["rin_kohm"] / 25.0 - 1, 1 - row["rin_kohm"] / 55.0),
+        "cin": 1 - row["cin_pf"] / tables.LIMITS["cin_pf"],
+        "ked": row["ked"] / tables.LIMITS["ked"] - 1,
+        "bw": row["bw_khz"] / tables.LIMITS["bw_khz"] - 1,
+    }
+
+
+def assess(rows):
+    """Least margin of one candidate, finger and case over tt and both hot corners, and the
+    reasons it fails there: an unconverged search, a line held, a gate budget under 20 mV or a
+    well current over its allowance."""
+    by_corner = {row["corner"]: row for row in rows}
+    why, least, where = [], math.inf, ""
+    for corner in tables.CLOSING:
+        row = by_corner.get(corner)
+        if row is None:
+            raise TableError(f"{rows[0]['name'] if rows else '?'}: no run at {corner}")
+        if not row["converged"]:
+            why.append(f"{corner} R_in not reached")
+        if row["margin_mv"] < 1e3 * tables.GATE_MARGIN:
+            why.append(f"{corner} gate budget")
+        if row["iwell_na"] > tables.well_allowance(corner):
+            why.append(f"{corner} well current")
+        for name, value in row_margins(row).items():
+            if math.isnan(value):
+                why.append(f"{corner} {name} unsettled")
+            elif value < least:
+                least, where = value, f"{name}, {corner}"
+    return {"least": least, "where": where, "why": why}
+
+
+def rank(rows):
+    """Candidates that pass at tt and both hot corners first, then by their least margin."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["rank"], row["fw"], row["case"]), []).append(row)
+    results = [(key, assess(group)) for key, group in groups.items()]
+    return sorted(results, key=lambda item: (not item[1]["why"], item[1]["least"]), reverse=True)
+
+
+def write_csv(rows, out):
+    writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({k: (f"{v:.5g}" if isinstance(v, float) else v) for k, v in row.items()})
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["plan", "rows", "rank"])
+    parser.add_argument("inputs", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        if args.mode == "plan":
+            if len(args.inputs) != 2:
+                raise TableError("plan needs choice.csv and losses.csv")
+            sys.stdout.write(plan_text(read_choice(args.inputs[0]), read_losses(args.inputs[1])))
+            return 0
+        rows = layout_rows(args.inputs)
+        if args.mode == "rows":
+            write_csv(rows, sys.stdout)
+            return 0
+        ranked = rank([row for row in rows])
+        write_csv([{"place": place, "rank": key[0], "fw": key[1], "case": key[2],
+                    "least_margin": result["least"], "where": result["where"],
+                    "fails": "; ".join(result["why"])}
+                   for place, (key, result) in enumerate(ranked, 1)], sys.stdout)
+    except TableError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -21,6 +21,10 @@ def edited(tmp_path, source, old, new, count=1):
     assert old in text
     path = tmp_path / source.name
     path.write_text(text.replace(old, new, count))
+    # a point log's rf window goes with it
+    wave = source.with_suffix(".wave")
+    if wave.is_file() and not path.with_suffix(".wave").exists():
+        path.with_suffix(".wave").write_text(wave.read_text())
     return path
 
 
@@ -703,3 +707,166 @@ def test_margin_table_of_the_report_is_the_point_run():
                 continue
             written, half_digit = printed_digits(row[index])
             assert abs(written - study) <= half_digit * 1.0001, (corner, column, written, study)
+
+
+# swing shares by a least-squares fit of the rf window
+
+import numpy as np  # noqa: E402
+
+WAVE = CASES / "sizing" / "point_tt.wave"
+F_RF = tables.RF_FREQUENCY
+
+
+def uneven_times(cycles, steps=(0.06e-9, 0.035e-9, 0.1e-9, 0.05e-9), stop=0.4e-6):
+    """Time points over the given number of cycles before stop, with a repeating pattern of
+    unequal steps."""
+    time, index, points = stop - cycles / F_RF, 0, []
+    while time <= stop:
+        points.append(time)
+        time += steps[index % len(steps)]
+        index += 1
+    return np.array(points)
+
+
+def write_wave(path, time, rfp, x_node, gate):
+    lines = [" time rfp x g"] + [f"{t:.9e} {a:.9e} {b:.9e} {c:.9e}" for t, a, b, c in zip(time, rfp, x_node, gate)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_fit_reads_the_amplitude_under_a_dc_offset():
+    # 0.159 V with 0.4 mV on it, over 86.99 cycles of unequal steps
+    time = uneven_times(86.989)
+    phase = 2 * np.pi * F_RF * time
+    values = 0.159 + 0.4e-3 * np.sin(phase)
+    dc, in_phase, quadrature = tables.fit_tone(time, values, F_RF)
+    assert in_phase == pytest.approx(0.4e-3, rel=1e-4)
+    assert abs(quadrature) < 1e-4 * 0.4e-3
+    assert dc == pytest.approx(0.159, rel=1e-6)
+    # the average of sin(wt) v over the same window, as the old deck took it, carries the DC
+    old = 2 * np.trapezoid(np.sin(phase) * values, time) / (time[-1] - time[0])
+    assert abs(old / 0.4e-3 - 1) > 0.01
+
+
+def test_fit_reads_a_cosine_as_quadrature():
+    time = uneven_times(40.3)
+    dc, in_phase, quadrature = tables.fit_tone(time, 0.159 + 0.3e-3 * np.cos(2 * np.pi * F_RF * time), F_RF)
+    assert abs(in_phase) < 1e-4 * 0.3e-3
+    assert quadrature == pytest.approx(0.3e-3, rel=1e-4)
+
+
+def test_shares_follow_the_input_phase(tmp_path):
+    # input, X node and gate all 0.7 rad late: the shares stay those of the formula
+    time = uneven_times(20.5)
+    phase = 2 * np.pi * F_RF * time - 0.7
+    path = write_wave(tmp_path / "run.wave", time, 0.5e-3 * np.sin(phase),
+                      0.159 - 0.5e-3 * (0.85 * np.sin(phase) - 0.09 * np.cos(phase)),
+                      0.482 + 0.5e-3 * 0.77 * np.sin(phase))
+    shares = tables.swing_shares(path)
+    assert shares["share_x"] == pytest.approx(0.85, rel=1e-4)
+    assert shares["share_xq"] == pytest.approx(-0.09, rel=1e-3)
+    assert shares["share_g"] == pytest.approx(0.77, rel=1e-4)
+    assert shares["rf_half_mv"] == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("cycles, fits", [(9.98, False), (10.02, True)])
+def test_window_of_ten_cycles(cycles, fits):
+    time = 0.4e-6 - np.linspace(cycles / F_RF, 0, 301)
+    values = 0.159 + 0.4e-3 * np.sin(2 * np.pi * F_RF * time)
+    if fits:
+        assert tables.fit_tone(time, values, F_RF)[1] == pytest.approx(0.4e-3, rel=1e-4)
+    else:
+        with pytest.raises(tables.TableError, match="cycles"):
+            tables.fit_tone(time, values, F_RF)
+
+
+@pytest.mark.parametrize("per_cycle, fits", [(7.9, False), (8.1, True)])
+def test_eight_samples_per_cycle(per_cycle, fits):
+    time = 0.4e-6 - np.linspace(12 / F_RF, 0, round(12 * per_cycle))
+    values = 0.159 + 0.4e-3 * np.sin(2 * np.pi * F_RF * time)
+    if fits:
+        assert tables.fit_tone(time, values, F_RF)[1] == pytest.approx(0.4e-3, rel=1e-4)
+    else:
+        with pytest.raises(tables.TableError, match="samples"):
+            tables.fit_tone(time, values, F_RF)
+
+
+@pytest.mark.parametrize("change, error", [
+    (lambda time, values: (time, np.where(np.arange(len(values)) == 50, np.nan, values)), "not a number"),
+    (lambda time, values: (time[::-1], values), "does not rise"),
+    (lambda time, values: (time[:2], values[:2]), "2 samples"),
+    (lambda time, values: (time, values[:-1]), "values"),
+])
+def test_bad_waveform_does_not_fit(change, error):
+    time = uneven_times(20)
+    values = 0.159 + 0.4e-3 * np.sin(2 * np.pi * F_RF * time)
+    with pytest.raises(tables.TableError, match=error):
+        tables.fit_tone(*change(time, values), F_RF)
+
+
+def test_point_shares_from_the_fit():
+    # the case log still carries the old averages (0.810, -0.092, 0.941); the fit reads its window
+    (row,) = tables.point_rows([POINT])
+    assert row["share_x"] == pytest.approx(0.85, rel=1e-4)
+    assert row["share_xq"] == pytest.approx(-0.09, rel=1e-3)
+    assert row["share_g"] == pytest.approx(0.77, rel=1e-4)
+    assert row["rf_half_mv"] == pytest.approx(0.5, rel=1e-4)
+    setup = tables.read_log(POINT, {"setup"})[0]
+    assert row["ked_swing"] == pytest.approx(tables.hand.ked(
+        4, tables.hand.kelvin(27), setup["nn"], setup["np"], source_share=0.85, gate_share=0.77), rel=2e-4)
+
+
+def test_shares_are_against_the_fitted_input(tmp_path):
+    # the same node swings over twice the input read half the share
+    time, rfp, x_node, gate = tables.read_wave(WAVE)
+    path = edited(tmp_path, POINT, "inj=0", "inj=0")
+    write_wave(path.with_suffix(".wave"), time, 2 * rfp, x_node, gate)
+    (row,) = tables.point_rows([path])
+    assert row["share_x"] == pytest.approx(0.425, rel=1e-4)
+    assert row["share_g"] == pytest.approx(0.385, rel=1e-4)
+    assert row["rf_half_mv"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_point_without_its_window_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(POINT.read_text())
+    with pytest.raises(tables.TableError, match="run.wave: missing"):
+        tables.point_rows([path])
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("4.44010458e-04", "4.44O10458e-04", "not a line"),
+    ("4.44010458e-04", "nan", "not a line"),
+    (" 1.58601900e-01", "", "not a line"),
+    (" time            rfp             x               g", " time rfp g x", "columns"),
+])
+def test_garbled_window_fails(tmp_path, old, new, error):
+    text = WAVE.read_text()
+    assert old in text
+    path = tmp_path / "run.wave"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(tables.TableError, match=error):
+        tables.swing_shares(path)
+
+
+def test_unreadable_window_fails(tmp_path):
+    path = tmp_path / "run.wave"
+    path.write_bytes(b" time rfp x g\n\xff\xfe\x00\n")
+    with pytest.raises(tables.TableError, match="unreadable"):
+        tables.read_wave(path)
+
+
+def test_window_without_samples_fails(tmp_path):
+    path = tmp_path / "run.wave"
+    path.write_text("# nothing run\n time rfp x g\n")
+    with pytest.raises(tables.TableError, match="no samples"):
+        tables.read_wave(path)
+
+
+def test_short_window_in_a_point_fails(tmp_path):
+    lines = WAVE.read_text().splitlines(keepends=True)
+    path = edited(tmp_path, POINT, "inj=0", "inj=0")
+    # the case holds 12.3 cycles; its first 300 time points hold about 7.9
+    path.with_suffix(".wave").write_text("".join(lines[:302]))
+    with pytest.raises(tables.TableError, match="cycles"):
+        tables.point_rows([path])

@@ -113,6 +113,28 @@ $(RUN)/point/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(H
 	    -e "s#@TEMP@#$(TEMP_$(notdir $*))#g; s#@VDD@#$(VDD_$(notdir $*))#g" $< > $(@D)/run.sp
 	$(run-ngspice)
 
+# the chosen point at tt and the hot corners without the grid, its lines as results/points.csv
+# gives them: make -f studies/sizing/Makefile rerun JOBS=2
+RERUN := $(RUN)/rerun/chosen/tt/run.log $(RUN)/rerun/chosen/ss_hot/run.log $(RUN)/rerun/chosen/ff_hot/run.log
+$(RUN)/rerun/chosen/tt/run.log: POINT = 0.35 60 90 0.1 0.875p 0.30422 0.12262 0.15920
+$(RUN)/rerun/chosen/ss_hot/run.log: POINT = 0.35 60 90 0 0.875p 0.27835 0.11108 0.15920
+$(RUN)/rerun/chosen/ff_hot/run.log: POINT = 0.35 60 90 0 0.875p 0.24572 -0.07415 0.15920
+
+.PHONY: rerun
+rerun: $(RUN)/rerun.csv
+
+$(RUN)/rerun.csv: $(RERUN) $(HERE)/tables.py
+	$(PYTHON) $(HERE)/tables.py point $(RERUN) > $@
+
+$(RUN)/rerun/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(HERE)/probe.cir
+	@mkdir -p $(@D)
+	@set -- $(POINT); test $$# -eq 8 || { echo "no lines for $*" >&2; exit 1; }; \
+	sed -e "s#@HERE@#$(STUDY)#; s#@NAME@#$(patsubst %/,%,$(dir $*))#g; s#@CORNER@#$(notdir $*)#g" \
+	    -e "s#@L@#$$1#g; s#@WN@#$$2#g; s#@WP@#$$3#g; s#@FB@#$$4#g; s#@CX@#$$5#g" \
+	    -e "s#@VGSN@#$$6#g; s#@VSGP@#$$7#g; s#@VCM@#$$8#g" \
+	    -e "s#@TEMP@#$(TEMP_$(notdir $*))#g; s#@VDD@#$(VDD_$(notdir $*))#g" $< > $(@D)/run.sp
+	$(run-ngspice)
+
 # one device's rectification from its DC curves alone, its channel noise, and the time steps
 $(RUN)/rectify/run.log: $(HERE)/rectify.sp
 $(RUN)/channel/run.log: $(HERE)/channel_noise.sp

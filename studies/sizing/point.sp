@@ -58,7 +58,8 @@ foreach inj 0 1p -1p
   let rin = 1e-6/(2*pav)
   let cin = 2*qav/(1e-3*2*pi*434e6)
   let cnode = -2*qxav/(0.5e-3*2*pi*434e6)
-  * RF swing of an X node and a gate node against the input's half swing
+  * old swing shares, kept for comparison only: meas avg starts at the first time point past
+  * tfrom, so its window is short of whole cycles and each node's DC leaks into them
   let sx = sin(2*pi*434e6*time)*v(x1.xn)
   let sg = sin(2*pi*434e6*time)*v(gnp)
   meas tran sxav avg sx from=$tfrom to=0.4u
@@ -68,11 +69,35 @@ foreach inj 0 1p -1p
   let share_x = -2*sxav/0.5e-3
   let share_xq = -2*cxav/0.5e-3
   let share_g = 2*sgav/0.5e-3
+
+  * window of the input, an X node and a gate node, for the swing fit in tables.py
+  if $inj = 0
+    let inwin = time ge $tfrom
+    let first = length(time) - floor(mean(inwin)*length(inwin) + 0.5)
+    let last = length(time) - 1
+    let wtime = time[first,last]
+    let wrfp = v(rfp)[first,last]
+    let wx = v(x1.xn)[first,last]
+    let wg = v(gnp)[first,last]
+    set tranplot = $curplot
+    setplot new
+    set waveplot = $curplot
+    let time = {$tranplot}.wtime
+    let rfp = {$tranplot}.wrfp
+    let x = {$tranplot}.wx
+    let g = {$tranplot}.wg
+    setscale time
+    set wr_singlescale
+    set wr_vecnames
+    wrdata run.wave rfp x g
+    setplot $tranplot
+    destroy $waveplot
+  end
   let ipw = i(vpw)[0]
   let inw = i(vnw)[0]
   let ivcm = i(vcm)[0]
   let vout = v(c4)[0]-v(c0)[0]
-  echo "rf $tag inj=$inj rin=$&rin cin=$&cin cnode=$&cnode ipw=$&ipw inw=$&inw ivcm=$&ivcm vout=$&vout share_x=$&share_x share_xq=$&share_xq share_g=$&share_g"
+  echo "rf $tag inj=$inj rin=$&rin cin=$&cin cnode=$&cnode ipw=$&ipw inw=$&inw ivcm=$&ivcm vout=$&vout share_x_avg=$&share_x share_xq_avg=$&share_xq share_g_avg=$&share_g"
   destroy $curplot
 end
 alterparam inj=0

@@ -7,6 +7,8 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "model"))
 import hand  # noqa: E402
 
@@ -39,9 +41,16 @@ LIMITS = {"ked": 40.0, "cin_pf": 1.0, "bw_khz": 250.0}
 # each side in um; the decks draw C_X with sides sqrt(C / 2 fF) - 0.15 um
 MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
+# swing fit of the rf window: the tone, the columns point.sp writes, and the least window
+RF_FREQUENCY = 434e6
+WAVE_COLUMNS = ("time", "rfp", "x", "g")
+FIT_CYCLES = 10
+FIT_SAMPLES_PER_CYCLE = 8
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 WORD = re.compile(r"^(\w+)=(\S*)$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+PLAIN_NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 TEXT_KEYS = {"corner", "name", "run", "device"}
 
 
@@ -214,6 +223,81 @@ def am_bandwidth(dc, tones):
     raise TableError(f"AM response never crosses -3 dB between {gains[0][0]:g} and {gains[-1][0]:g} Hz")
 
 
+def read_wave(path):
+    """Columns of a waveform file as written by wrdata with the vector names on top: a header
+    line naming WAVE_COLUMNS, then one line of plain numbers per time point. Lines starting
+    with '#' are comments."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: unreadable ({error})") from None
+    header = None
+    rows = []
+    for index, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if header is None:
+            if tuple(words) != WAVE_COLUMNS:
+                raise TableError(f"{path}:{index}: columns {' '.join(words)}, expected {' '.join(WAVE_COLUMNS)}")
+            header = words
+            continue
+        if len(words) != len(WAVE_COLUMNS) or not all(PLAIN_NUMBER.match(word) for word in words):
+            raise TableError(f"{path}:{index}: not a line of {len(WAVE_COLUMNS)} numbers: {line.strip()!r}")
+        rows.append([float(word) for word in words])
+    if header is None:
+        raise TableError(f"{path}: no column names")
+    if not rows:
+        raise TableError(f"{path}: no samples")
+    return np.array(rows).T
+
+
+def fit_tone(time, values, frequency):
+    """DC, in-phase (sine) and quadrature (cosine) amplitude of one tone in a waveform, by least
+    squares of dc + a sin(wt) + b cos(wt). Each sample is weighted by the time it stands for,
+    half its two steps, so uneven steps count as the continuous waveform would. The window
+    need not hold whole cycles, but must hold FIT_CYCLES and FIT_SAMPLES_PER_CYCLE on average."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise TableError(f"fit: {time.shape} times against {values.shape} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise TableError("fit: not a number in the waveform")
+    if len(time) < 3:
+        raise TableError(f"fit: {len(time)} samples")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        raise TableError("fit: time does not rise at every sample")
+    cycles = (time[-1] - time[0]) * frequency
+    if cycles < FIT_CYCLES:
+        raise TableError(f"fit: window holds {cycles:.4g} cycles, at least {FIT_CYCLES} needed")
+    if len(time) < FIT_SAMPLES_PER_CYCLE * cycles:
+        raise TableError(f"fit: {len(time)} samples over {cycles:.4g} cycles, "
+                         f"at least {FIT_SAMPLES_PER_CYCLE} per cycle needed")
+    weights = np.sqrt(np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2)
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack((np.ones_like(time), np.sin(phase), np.cos(phase)))
+    (dc, in_phase, quadrature), *_ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    return float(dc), float(in_phase), float(quadrature)
+
+
+def swing_shares(path):
+    """RF swing of the X node and the gate node against the input's half swing, each fitted over
+    the rf window. The X node swings against v(rfp), so its shares are negated."""
+    time, rfp, x_node, gate = read_wave(path)
+    _, *reference = fit_tone(time, rfp, RF_FREQUENCY)
+    reference = complex(*reference)
+    if reference == 0:
+        raise TableError(f"{path}: no input tone")
+    x_ratio = complex(*fit_tone(time, x_node, RF_FREQUENCY)[1:]) / reference
+    gate_ratio = complex(*fit_tone(time, gate, RF_FREQUENCY)[1:]) / reference
+    return {"share_x": -x_ratio.real, "share_xq": -x_ratio.imag, "share_g": gate_ratio.real,
+            "rf_half_mv": abs(reference) * 1e3}
+
+
 def point_rows(paths):
     rows = []
     for path in paths:
@@ -245,6 +329,8 @@ def point_rows(paths):
         timings = read_timings(path)
         if sorted(timings) != ["am", "conv", "rf"]:
             raise TableError(f"{path}: transient times missing, found {sorted(timings)}")
+        # the rf window of the run without injection, written beside the log
+        shares = swing_shares(pathlib.Path(path).with_suffix(".wave"))
         corner = setup["corner"]
         temp, vdd, design = corner_figures(corner)
         r = 1 / setup["g"]
@@ -276,13 +362,13 @@ def point_rows(paths):
                 "rin_hand_kohm": hand.rin(r, STAGES, cx, base["cnode"]) / 1e3,
                 "ked_hand": hand.ked(STAGES, temp, setup["nn"], setup["np"], cx, base["cnode"]),
                 "ked_swing": hand.ked(STAGES, temp, setup["nn"], setup["np"],
-                                      source_share=base["share_x"], gate_share=base["share_g"]),
+                                      source_share=shares["share_x"], gate_share=shares["share_g"]),
                 "bw_plan_khz": hand.bandwidth(r, STAGES, cx, base["cnode"]) / 1e3,
                 "bw_ladder_khz": hand.ladder_bandwidth(r, STAGES, cx, base["cnode"], CLOAD) / 1e3,
                 "noise_chain_nv": math.sqrt(hand.noise_chain(r, STAGES, temp)) * 1e9,
             }
         row.update(hand_figures)
-        row.update({"share_x": base["share_x"], "share_g": base["share_g"]})
+        row.update(shares)
         rows.append(row)
     return rows
 

@@ -10,12 +10,15 @@ The gate lines are not set by hand. For every grid point the deck searches the p
 |---|---|
 | R_in, C_in | 1 mV peak differential tone at 434 MHz for 0.4 us, 0.05 ns steps; mean power and quadrature current over the last 87 whole cycles |
 | C_node | a 0.5 mV tone on a separate X node with one device of each type at the same lines, quadrature current over the same cycles |
+| swing shares | the rf run without injection writes v(rfp), v(x1.xn) and v(gnp) over the same cycles to `run.wave`; `tables.py` fits DC + a sin + b cos to each by least squares and divides the X node's and the gate's part by the input's fitted half swing |
 | k_ed | 10 mV peak tone for 4 us, 0.2 ns steps; mean differential output over 3.5 to 4 us over 50 uV^2 (the output is zero without input, by symmetry) |
 | settling | the same mean over 3 to 3.5 us; `drift` is the relative change |
 | bandwidth | the 10 mV tone modulated by 8 % on each of seven tones at 100, 300, ..., 1300 kHz for 13 us; each tone's output amplitude over 3 to 13 us against the DC output gives the response, and the -3 dB point is interpolated in log-log between the two tones that bracket it |
 | noise | `.noise` of the differential output at 1 kHz |
 | well current | currents of the p-well and n-well sources at the operating point |
 | slope factors | from the DC sweep, the drive that raises the conductance by 10 % |
+
+The shares are fitted rather than averaged because `meas avg` starts at the first time point past its `from` (0.025 ns late at 0.05 ns steps), so its window is 0.011 cycles short of 87 whole cycles. The average of sin(wt) over it is then 7.6e-5 rather than 0, and each node's DC, 0.16 V at X and about 0.46 V at the gate at tt, leaks into its share. The rf line of the log still carries these averages as `share_x_avg`, `share_xq_avg` and `share_g_avg` for comparison. The fit weights each sample by half its two steps, so the uneven steps of the transient do not matter, and it refuses a window of fewer than 10 cycles or 8 samples per cycle.
 
 Odd multiples of 100 kHz are used for the modulation because the square law puts its products on sums and differences of two tones, which are even multiples. The design-point deck also runs the rf tone with 1 pA forced through the chain either way, and `.noise` likewise.
 
@@ -54,5 +57,7 @@ The Makefile also runs the one-transistor probe of `../shared/studies` on to 24 
 ## Running
 
 From the repository root, `make -f studies/sizing/Makefile` runs the grid (135 jobs of about 3 minutes each on one core), the finer C_X grid at L = 0.35 um (45 jobs), chooses the design point, runs the design points and the cold-corner attempts, and writes the tables to `build/study_sizing/`. The whole study takes about 80 minutes with six runs at once. `make -f studies/sizing/Makefile sweep` runs only the grid. `PYTHON=...` points at a Python with numpy (the default is the project's `.venv`). Each ngspice run uses one thread and its own folder.
+
+`make -f studies/sizing/Makefile rerun JOBS=2` runs `point.sp` for the chosen point alone at tt, ss_hot and ff_hot, without the grid, and writes `build/study_sizing/rerun.csv`. Its lines are written into the Makefile from `results/points.csv` (L 0.35 um, 60/90 um, C_X 0.875 pF, VCM 0.1592 V, and each corner's fb, Vgs_n and Vsg_p). The rerun reads the same R_in, k_ed and bandwidth as the table to the last printed digit.
 
 The report's runs were made in this order. The first 24 grid jobs (tt, and L of 0.35 and 0.5 um with every width, and L = 0.7 um with 30 and 60 um NMOS) ran while the tone sources were still part of `mixer.cir`. The block was then moved to `tone.cir` unchanged. One of those jobs (tt, 0.35 um, 30/20 um) run again on the new files printed the same lines to the last digit, so the 24 logs were kept.

@@ -870,3 +870,111 @@ def test_short_window_in_a_point_fails(tmp_path):
     path.with_suffix(".wave").write_text("".join(lines[:302]))
     with pytest.raises(tables.TableError, match="cycles"):
         tables.point_rows([path])
+
+
+# the nf-form study at ss_hot
+
+import nf  # noqa: E402
+
+NF_CASE = CASES / "sizing" / "nf_m.log"
+
+
+def test_nf_form_row():
+    row = nf.form_row(NF_CASE)
+    assert row["name"] == "m"
+    assert row["rin_kohm"] == pytest.approx(45.4527)
+    assert row["cnode_ff"] == pytest.approx(113.692)
+    assert row["delvto_p_mv"] == pytest.approx(-102.018)
+    # the same tones through the bandwidth of point_rows
+    records = tables.read_log(NF_CASE, {"amdc", "am"})
+    dc = next(r["dc"] for r in records if r["kind"] == "amdc" and r["run"] == "aimed")
+    tones = [(r["f"], r["s"], r["c"]) for r in records if r["kind"] == "am" and r["run"] == "aimed"]
+    assert row["bw_aimed_khz"] == pytest.approx(tables.am_bandwidth(dc, tones)[0] / 1e3)
+    assert 270 < row["bw_khz"] < 290
+
+
+def test_nf_unconverged_search_fails(tmp_path):
+    path = edited(tmp_path, NF_CASE, "converged=1", "converged=0")
+    with pytest.raises(tables.TableError, match="did not converge"):
+        nf.form_row(path)
+
+
+@pytest.mark.parametrize("dropped, error", [("am name=m run=aimed f=1.3E+06", "tones"),
+                                            ("amdc name=m run=lines", "AM DC"),
+                                            ("aimed ", "one lines and one aimed")])
+def test_nf_incomplete_run_fails(tmp_path, dropped, error):
+    text = "".join(line for line in NF_CASE.read_text().splitlines(keepends=True) if not line.startswith(dropped))
+    assert text != NF_CASE.read_text()
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(tables.TableError, match=error):
+        nf.form_row(path)
+
+
+def test_nf_missing_log_fails(tmp_path, capsys):
+    assert nf.main([str(tmp_path / "run.log")]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert nf.main([]) == 1
+
+
+# study copies of the kit's lvt subckts
+
+import kit_fets  # noqa: E402
+
+KIT_CASE = """* two lvt subckts cut down to what kit_fets.py reads
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
+Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w} nf = {nf}
++ delvto = {swx_vth*(0.017*7/w+0.983)*(0.0007*56/(w*l)+0.9993)/sqrt(l*w*mult)}
+.model nlowvt_model.1 nmos
++ rbdb = 50 rbpb = 50 rbpd = 50 rbps = 50 rbsb = 50
+.model nlowvt_model.2 nmos
++ rbdb = 50 rbpb = 50 rbpd = 50 rbps = 50 rbsb = 50
+.ends sky130_fd_pr__nfet_01v8_lvt
+.subckt  sky130_fd_pr__pfet_01v8_lvt  d g s b  mult=1
+Msky130_fd_pr__pfet_01v8_lvt  d g s b plowvt_model l = {l} w = {w} nf = {nf}
++ delvto = {sw*(0.008*7/w+0.992)*(0.0006*56/(w*l)+0.9994)}
+.model plowvt_model.1 pmos
++ rbdb = 40 rbpb = 40 rbpd = 40 rbps = 40 rbsb = 40
+.ends sky130_fd_pr__pfet_01v8_lvt
+"""
+
+
+def kit_copies(tmp_path, capsys, text):
+    path = tmp_path / "models_fet.spice"
+    path.write_text(text)
+    code = kit_fets.main([str(path)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_kit_copies(tmp_path, capsys):
+    code, out, _ = kit_copies(tmp_path, capsys, KIT_CASE)
+    assert code == 0
+    names = [line.split()[1] for line in out.splitlines() if line.startswith(".subckt")]
+    assert names == ["vth_nfet", "body_nfet", "both_nfet", "vth_pfet", "body_pfet", "both_pfet"]
+    copies = dict(zip(names, out.split(".subckt")[1:]))
+    assert "(0.017*7/(w/nf)+0.983)*(0.0007*56/((w/nf)*l)" in copies["vth_nfet"]
+    assert "sqrt(l*w*mult)" in copies["vth_nfet"]
+    assert "rbdb = {50/nf}" not in copies["vth_nfet"]
+    assert "nf = {nf} rbdb = {50/nf} rbsb = {50/nf}" in copies["body_nfet"]
+    assert "/w+0.983" in copies["body_nfet"]
+    assert "rbpd = {40/nf}" in copies["both_pfet"] and "(0.008*7/(w/nf)+0.992)" in copies["both_pfet"]
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("(0.017*7/w+0.983)", "(0.017*7/wf+0.983)", "width terms of delvto"),
+    ("+ rbdb = 50 rbpb = 50 rbpd = 50 rbps = 50 rbsb = 50\n.ends", "+ rbdb = 55 rbpb = 50 rbpd = 50 rbps = 50 rbsb = 50\n.ends",
+     "rbdb"),
+    (".ends sky130_fd_pr__pfet_01v8_lvt", "", "does not end"),
+    ("+ delvto = {sw*", "+ dvt = {sw*", "delvto lines"),
+])
+def test_changed_kit_fails(tmp_path, capsys, old, new, error):
+    assert old in KIT_CASE
+    code, out, err = kit_copies(tmp_path, capsys, KIT_CASE.replace(old, new, 1))
+    assert code == 1 and out == "" and error in err
+
+
+def test_missing_kit_fails(tmp_path, capsys):
+    assert kit_fets.main([str(tmp_path / "models_fet.spice")]) == 1
+    assert "missing" in capsys.readouterr().err

@@ -135,6 +135,33 @@ $(RUN)/rerun/%/run.log: $(HERE)/point.sp $(HERE)/mixer.cir $(HERE)/drive.cir $(H
 	    -e "s#@TEMP@#$(TEMP_$(notdir $*))#g; s#@VDD@#$(VDD_$(notdir $*))#g" $< > $(@D)/run.sp
 	$(run-ngspice)
 
+# the chosen point at ss_hot with the mixer and probe devices written each way of forms/: m
+# fingers as the study writes them, one nf instance as a schematic netlister writes it, and the
+# nf form with one difference from the m form taken back (make -f studies/sizing/Makefile nf JOBS=2)
+FORMS := m nf nf_junction nf_squares nf_vth nf_body nf_all nf_none
+NF := $(foreach form,$(FORMS),$(RUN)/nf/$(form)/run.log)
+KIT_FET := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
+NFET_LINE := sky130_fd_pr__nfet_01v8_lvt w={fw} l={l} m={mn} mult={mn} ad={ad} as={ad} pd={pd} ps={pd}
+PFET_LINE := sky130_fd_pr__pfet_01v8_lvt w={fw} l={l} m={mp} mult={mp} ad={ad} as={ad} pd={pd} ps={pd}
+
+.PHONY: nf
+nf: $(RUN)/nf.csv
+
+$(RUN)/nf.csv: $(NF) $(HERE)/nf.py $(HERE)/tables.py
+	$(PYTHON) $(HERE)/nf.py $(NF) > $@
+
+$(RUN)/nf/%/run.log: $(HERE)/nf.sp $(HERE)/forms/%.cir $(HERE)/kit_fets.py $(HERE)/mixer.cir $(HERE)/drive.cir $(HERE)/probe.cir
+	@mkdir -p $(@D)
+	@for deck in mixer probe; do \
+	    sed -e 's#$(NFET_LINE)$$#nform#' -e 's#$(PFET_LINE)$$#pform#' $(HERE)/$$deck.cir > $(@D)/$$deck.cir; \
+	    test $$(grep -c ' [np]form$$' $(@D)/$$deck.cir) -eq 4 && ! grep -q 'sky130_fd_pr__[np]fet' $(@D)/$$deck.cir \
+	        || { echo "device lines of $$deck.cir changed" >&2; exit 1; }; \
+	done
+	@$(PYTHON) $(HERE)/kit_fets.py $(KIT_FET) > $(@D)/kit.cir
+	@cp $(HERE)/forms/$*.cir $(@D)/form.cir
+	@sed -e "s#@HERE@#$(STUDY)#; s#@FORM@#$*#g" $< > $(@D)/run.sp
+	$(run-ngspice)
+
 # one device's rectification from its DC curves alone, its channel noise, and the time steps
 $(RUN)/rectify/run.log: $(HERE)/rectify.sp
 $(RUN)/channel/run.log: $(HERE)/channel_noise.sp

@@ -35,6 +35,9 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 | `rectify.sp` | rectification of one nfet from its DC curves alone, at four lengths |
 | `channel_noise.sp` | drain noise of one nfet and one pfet at Vds = 0, against 1/gds |
 | `timestep.sp` | rf and conv at one point with several time steps |
+| `nf.sp`, `forms/` | the chosen point at ss_hot with the mixer devices in one of the forms below: R_in, C_in and C_node at the point's lines, then the R_in search for the corner's design R_in and the AM bandwidth at both lines |
+| `kit_fets.py` | study copies of the kit's two lvt subckts for `nf.sp`, with delvto at the finger width, the body resistances per finger, or both |
+| `nf.py` | reads the `nf.sp` logs and writes `nf.csv` |
 | `tables.py` | reads the logs and writes the tables below, the choice and the design points |
 | `Makefile` | the runs, six at once by default (`JOBS=N`) |
 | `results/` | the small tables the report cites, copied from the run folder by `make ... results` |
@@ -50,6 +53,23 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 
 The Makefile also runs the one-transistor probe of `../shared/studies` on to 24 us, reading the deck from there and lengthening its transient with sed (`build/study_sizing/probe/run.log`).
 
+## Devices written with nf
+
+A schematic netlister writes each mixer device as one instance with `nf` fingers and the total width, where the study writes `m` fingers of 5 um. `nf.sp` runs the chosen point at ss_hot (60/90 um, C_X 0.875 pF, fb 0, VCM 0.1592 V) with both forms and with the nf form changed back towards the m form one difference at a time. The mixer's and the probe's device lines are replaced by two wrapper subckts, `nform` and `pform`, which each file of `forms/` defines.
+
+| Form | Devices |
+|---|---|
+| `m` | the study's m fingers with the junctions of each finger |
+| `nf` | one instance with nf, w the total width, and the ad, as, pd, ps, nrd, nrs and sa = sb = sd = 0 of the kit's xschem symbols |
+| `nf_junction` | `nf` with the m form's junction areas and perimeters summed over the fingers |
+| `nf_squares` | `nf` with the m form's diffusion squares, 0.14 / w per finger in parallel |
+| `nf_vth` | `nf` on a kit copy whose delvto takes w/nf in its width terms, as each 5 um finger gets it |
+| `nf_body` | `nf` on a kit copy with the body resistances of rbodymod 1 (50 Ohm each) divided by nf, as the m fingers have them in parallel |
+| `nf_all` | all four of the above |
+| `nf_none` | one instance with nf and the total width only, so no junctions |
+
+The kit's subckt computes delvto from the instance's w, which is the total width in the nf form, and the model's body resistances belong to each instance whatever its nf. Under the kit's `ngbehavior=hsa` ngspice picks the model bin by w/nf, so the bin is the same in both forms, and sa = sb = 0 keeps the stress model off in both.
+
 ## Choice
 
 `tables.py choose` gives each candidate (length, widths, C_X) the least forward bias at each corner that closes the gate budget within the well current the ibias row leaves there. A candidate must then keep k_ed, C_in and the bandwidth estimate inside their limits at tt, ss_hot and ff_hot, with at least 20 mV of gate budget and a common VCM window. Candidates are ranked by whether every such row keeps 10 %, then by the number of corners that pass with the loops in range, then by the least margin. The design points are the chosen candidate and the best candidate of every other C_X and length. Their lines are those the loops would set at the chosen VCM, clamped at the loops' limits where a corner needs more.
@@ -59,5 +79,7 @@ The Makefile also runs the one-transistor probe of `../shared/studies` on to 24 
 From the repository root, `make -f studies/sizing/Makefile` runs the grid (135 jobs of about 3 minutes each on one core), the finer C_X grid at L = 0.35 um (45 jobs), chooses the design point, runs the design points and the cold-corner attempts, and writes the tables to `build/study_sizing/`. The whole study takes about 80 minutes with six runs at once. `make -f studies/sizing/Makefile sweep` runs only the grid. `PYTHON=...` points at a Python with numpy (the default is the project's `.venv`). Each ngspice run uses one thread and its own folder.
 
 `make -f studies/sizing/Makefile rerun JOBS=2` runs `point.sp` for the chosen point alone at tt, ss_hot and ff_hot, without the grid, and writes `build/study_sizing/rerun.csv`. Its lines are written into the Makefile from `results/points.csv` (L 0.35 um, 60/90 um, C_X 0.875 pF, VCM 0.1592 V, and each corner's fb, Vgs_n and Vsg_p). The rerun reads the same R_in, k_ed and bandwidth as the table to the last printed digit.
+
+`make -f studies/sizing/Makefile nf JOBS=2` runs `nf.sp` once for each form (eight runs of about 2.5 minutes) and writes `build/study_sizing/nf.csv`. Each run folder holds its own copies of `mixer.cir` and `probe.cir` with the device lines replaced, and the kit copy `kit.cir`. The rule stops if the device lines of either file or the kit's subckts no longer read as expected.
 
 The report's runs were made in this order. The first 24 grid jobs (tt, and L of 0.35 and 0.5 um with every width, and L = 0.7 um with 30 and 60 um NMOS) ran while the tone sources were still part of `mixer.cir`. The block was then moved to `tone.cir` unchanged. One of those jobs (tt, 0.35 um, 30/20 um) run again on the new files printed the same lines to the last digit, so the 24 logs were kept.

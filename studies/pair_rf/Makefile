@@ -120,17 +120,55 @@ sizes:
 	  $(foreach spec,$(SIZE_CAPS),mim:$(call cap_cell,$(spec)):$(word 1,$(call fields,$(spec)))) \
 	  | tee $(SIZES)/losses.out
 
-# one pair's port capacitances, on its extraction (ext) or on the generator's netlist (sch)
+# One pair's port capacitances, on its extraction (ext) or on the generator's netlist (sch), as
+# $* = CELL.FORM, with the drains $1 V off the bench's bias
+define port_deck
+@cell=$(basename $*); form=$(subst .,,$(suffix $*)); \
+case $$form in ext) netlist=$(CURDIR)/$(SIZES_SIGNOFF)/netlists/$$cell.spice ;; \
+  sch) netlist=$(CURDIR)/$(SIZES)/netlist/$$cell.spice ;; *) echo "no form $$form" >&2; exit 1 ;; esac; \
+case $$cell in *_nfet_*) nmos=1 ;; *) nmos=0 ;; esac; \
+test -f $$netlist || { echo "ports: no netlist $$netlist" >&2; exit 1; }; \
+mkdir -p $(@D)/$*; \
+printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/$*/.spiceinit; \
+sed -e "s#@LIB@#$(KIT_LIB)#; s#@NETLIST@#$$netlist#; s#@CELL@#$$cell#g; s#@NMOS@#$$nmos#; s#@DV@#$1#" \
+  $(HERE)/ports.sp > $(@D)/$*/ports.sp; \
+cd $(@D)/$* && ngspice -b ports.sp > run.out 2>&1 && grep -q '^ports done' run.out \
+  || { echo "ports: ngspice failed on $(@D)/$*/ports.sp" >&2; exit 1; }; \
+cp run.out ../$*.log
+endef
+
 $(SIZES)/ports/%.log:
-	@cell=$(basename $*); form=$(subst .,,$(suffix $*)); \
-	case $$form in ext) netlist=$(CURDIR)/$(SIZES_SIGNOFF)/netlists/$$cell.spice ;; \
-	  sch) netlist=$(CURDIR)/$(SIZES)/netlist/$$cell.spice ;; *) echo "no form $$form" >&2; exit 1 ;; esac; \
-	case $$cell in *_nfet_*) nmos=1 ;; *) nmos=0 ;; esac; \
-	test -f $$netlist || { echo "ports: no netlist $$netlist" >&2; exit 1; }; \
-	mkdir -p $(@D)/$*; \
-	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > $(@D)/$*/.spiceinit; \
-	sed -e "s#@LIB@#$(KIT_LIB)#; s#@NETLIST@#$$netlist#; s#@CELL@#$$cell#g; s#@NMOS@#$$nmos#" \
-	  $(HERE)/ports.sp > $(@D)/$*/ports.sp; \
-	cd $(@D)/$* && ngspice -b ports.sp > run.out 2>&1 && grep -q '^ports done' run.out \
-	  || { echo "ports: ngspice failed on $(@D)/$*/ports.sp" >&2; exit 1; }; \
-	cp run.out ../$*.log
+	$(call port_deck,0)
+
+$(SIZES)/minus/%.log:
+	$(call port_deck,-1e-3)
+
+$(SIZES)/plus/%.log:
+	$(call port_deck,1e-3)
+
+# The kit's lvt models change their drain and source capacitance in a step at Vds = 0, and
+# the bench's bias sits on it. This reads the ports of run sizes again with the drains 1 mV
+# below and above the bias: make -f studies/pair_rf/Makefile sizes-step (after sizes)
+STEP_LOGS := $(subst /ports/,/minus/,$(PORT_LOGS)) $(subst /ports/,/plus/,$(PORT_LOGS))
+
+.PHONY: sizes-step
+sizes-step:
+	@for log in $(PORT_LOGS); do test -f $$log || { echo "sizes-step: no $$log, run target sizes first" >&2; exit 1; }; done
+	@rm -rf $(SIZES)/minus $(SIZES)/plus
+	@taskset -c $(CPUS) $(MAKE) --no-print-directory -f $(HERE)/Makefile -j2 $(STEP_LOGS)
+	@set -eo pipefail; \
+	echo "cell port ext_0 sch_0 wiring_0 ext_minus sch_minus wiring_minus ext_plus sch_plus wiring_plus (fF)"; \
+	for cell in $(SIZE_PAIR_CELLS); do \
+	  for port in ga da s; do \
+	    printf '%s %s' $$cell $$port; \
+	    for bias in ports minus plus; do \
+	      for form in ext sch; do \
+	        value=$$(awk -v name=c_$${port}_ff '$$1 == name && $$2 == "=" {print $$3}' $(SIZES)/$$bias/$$cell.$$form.log); \
+	        [ -n "$$value" ] || { echo "sizes-step: no c_$${port}_ff in $(SIZES)/$$bias/$$cell.$$form.log" >&2; exit 1; }; \
+	        eval $$form=$$value; \
+	      done; \
+	      awk -v e=$$ext -v s=$$sch 'BEGIN {printf " %.2f %.2f %.2f", e, s, e - s}'; \
+	    done; \
+	    echo; \
+	  done; \
+	done | tee $(HERE)/results/ports_step.txt

@@ -3,12 +3,12 @@
 .include @NETLIST@
 .temp 27
 
-* bias of bench/pair_rf.sh at tt
-.param vcm=0.159 vgs_n=0.30422 vsg_p=0.12262 fb=0.1 nmos=@NMOS@
+* bias of bench/pair_rf.sh at tt, the drains dv off it
+.param vcm=0.159 vgs_n=0.30422 vsg_p=0.12262 fb=0.1 nmos=@NMOS@ dv=@DV@
 .param vgate={nmos ? vcm + vgs_n : vcm - vsg_p}
 .param vbody={nmos ? vcm + fb : vcm - fb}
 vs s 0 {vcm}
-vd d 0 {vcm}
+vd d 0 {vcm + dv}
 vg g 0 {vgate}
 vb b 0 {vbody}
 

@@ -1,0 +1,2 @@
+include = "signoff/primitives.limits.toml"
+name = "losses-case"

@@ -206,3 +206,15 @@ def test_bad_cell_spec_fails(case):
     assert result.returncode == 2
     assert "neither pair:CELL:DEVICE:SIZE:FINGER nor mim:CELL:C" in result.stderr
     assert rows is None
+
+
+def test_unwritable_table_fails(case):
+    (case / "blocked").write_text("a file where the table's folder should be\n")
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--config", str(case / "study.toml"), "--root", str(ROOT),
+         "--signoff", str(case / "signoff"), "--ports", str(case / "ports"), "--run", "sizes@0000000",
+         "--out", str(case / "blocked" / "losses.csv"), "mim:cm:0.625"],
+        capture_output=True, text=True, cwd=ROOT, check=False)
+    assert result.returncode == 1
+    assert "blocked/losses.csv: cannot be written" in result.stderr
+    assert "Traceback" not in result.stderr

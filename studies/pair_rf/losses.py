@@ -234,12 +234,17 @@ def main(argv=None):
     # written whole or not at all
     out = pathlib.Path(args.out)
     partial = out.with_name(out.name + ".partial")
-    with partial.open("w", newline="") as stream:
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([*row[:5], f"{row[5]:.3f}", *row[6:]])
-    os.replace(partial, out)
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        with partial.open("w", newline="") as stream:
+            writer = csv.writer(stream, lineterminator="\n")
+            writer.writerow(COLUMNS)
+            for row in rows:
+                writer.writerow([*row[:5], f"{row[5]:.3f}", *row[6:]])
+        os.replace(partial, out)
+    except OSError as error:
+        print(f"losses: {out}: cannot be written ({error.strerror})", file=sys.stderr)
+        return 1
     print(f"{len(rows)} rows in {out}")
     return 0
 

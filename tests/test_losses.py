@@ -218,3 +218,32 @@ def test_unwritable_table_fails(case):
     assert result.returncode == 1
     assert "blocked/losses.csv: cannot be written" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+# the drains 1 mV either side: the wiring is the mean of the two folders, and a negative
+# side fails even where the mean would not
+
+def two_sides(case, minus_da, plus_da):
+    for side, value in (("minus", minus_da), ("plus", plus_da)):
+        shutil.copytree(case / "ports", case / side)
+        edit(case / side / "pn.ext.log", "c_da_ff = 70.25", f"c_da_ff = {value}")
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), "--config", str(case / "study.toml"), "--signoff", str(case / "signoff"),
+         "--ports", str(case / "minus"), "--ports", str(case / "plus"), "--run", "sizes@0000000",
+         "--out", str(case / "out.csv"), "--root", str(ROOT), "pair:pn:nfet:60:2.5"],
+        capture_output=True, text=True, cwd=ROOT, check=False)
+
+
+@pytest.mark.parametrize("minus_da,plus_da", [("80.00", "90.00"), ("90.00", "80.00")])
+def test_wiring_is_the_mean_of_both_sides(case, minus_da, plus_da):
+    result = two_sides(case, minus_da, plus_da)
+    assert result.returncode == 0, result.stderr
+    rows = list(csv.DictReader((case / "out.csv").open()))
+    assert {row["element"]: row["value"] for row in rows}["cx"] == "15.000"
+
+
+@pytest.mark.parametrize("minus_da,plus_da", [("60.00", "90.00"), ("90.00", "60.00")])
+def test_one_negative_side_fails(case, minus_da, plus_da):
+    result = two_sides(case, minus_da, plus_da)
+    assert result.returncode == 1
+    assert "cx of pn is a negative wiring capacitance, -10.000 fF" in result.stderr

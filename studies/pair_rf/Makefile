@@ -111,10 +111,10 @@ sizes:
 	taskset -c $(CPUS) signoff run $(SIZES)/sizes.toml > $(SIZES)/signoff.out 2>&1 || true; \
 	awk -v a=$$start -v b=$$(date +%s.%N) 'BEGIN {printf "%.0f\n", b - a}' > $(SIZES)/signoff.seconds
 	@grep -E '^(PASS|FAIL|ERROR) +(drc|lvs|pex) ' $(SIZES)/signoff.out; echo "signoff: $$(cat $(SIZES)/signoff.seconds) s"
-	@taskset -c $(CPUS) $(MAKE) --no-print-directory -f $(HERE)/Makefile -j2 $(PORT_LOGS)
+	@taskset -c $(CPUS) $(MAKE) --no-print-directory -f $(HERE)/Makefile -j2 $(PORT_LOGS) $(STEP_LOGS)
 	@set -o pipefail; run=sizes@$$(git rev-parse --short HEAD); \
 	git diff --quiet HEAD -- lib bench $(HERE) signoff/primitives.limits.toml || run=$$run-dirty; \
-	python3 $(HERE)/losses.py --config $(SIZES)/sizes.toml --signoff $(SIZES_SIGNOFF) --ports $(SIZES)/ports \
+	python3 $(HERE)/losses.py --config $(SIZES)/sizes.toml --signoff $(SIZES_SIGNOFF) --ports $(SIZES)/minus --ports $(SIZES)/plus \
 	  --run $$run --out studies/sizing/results/losses.csv \
 	  $(foreach spec,$(SIZE_PAIRS),pair:$(call pair_cell,$(spec)):$(word 1,$(call fields,$(spec))):$(word 2,$(call fields,$(spec))):$(word 3,$(call fields,$(spec)))) \
 	  $(foreach spec,$(SIZE_CAPS),mim:$(call cap_cell,$(spec)):$(word 1,$(call fields,$(spec)))) \

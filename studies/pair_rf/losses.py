@@ -121,16 +121,21 @@ def pair_rows(cell, device, size, finger, signoff, ports, corner_names, run):
             value = positive(figures(log, [name])[name], name, log)
             rows.append((element, device, size, finger, corner, value, "ohm", run))
     names = [name for _, name in PORTS]
-    extracted_log = pathlib.Path(ports, f"{cell}.ext.log")
-    schematic_log = pathlib.Path(ports, f"{cell}.sch.log")
-    extracted = figures(extracted_log, names)
-    schematic = figures(schematic_log, names)
-    for element, name in PORTS:
-        positive(extracted[name], name, extracted_log)
-        positive(schematic[name], name, schematic_log)
-        value = wiring(extracted[name] - schematic[name], f"{element} of {cell}",
-                       f"{extracted_log} against {schematic_log}")
-        rows.append((element, device, size, finger, "tt", value, "fF", run))
+    # the wiring is the mean over the port folders (the drains 1 mV either side of the bias,
+    # off the lvt models' step at Vds = 0); each folder must hold it on its own
+    sums = {element: 0.0 for element, _ in PORTS}
+    for folder in ports:
+        extracted_log = pathlib.Path(folder, f"{cell}.ext.log")
+        schematic_log = pathlib.Path(folder, f"{cell}.sch.log")
+        extracted = figures(extracted_log, names)
+        schematic = figures(schematic_log, names)
+        for element, name in PORTS:
+            positive(extracted[name], name, extracted_log)
+            positive(schematic[name], name, schematic_log)
+            sums[element] += wiring(extracted[name] - schematic[name], f"{element} of {cell}",
+                                    f"{extracted_log} against {schematic_log}")
+    for element, _ in PORTS:
+        rows.append((element, device, size, finger, "tt", sums[element] / len(ports), "fF", run))
     return rows
 
 
@@ -206,7 +211,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", required=True, help="the study's signoff configuration")
     parser.add_argument("--signoff", required=True, help="signoff's folder of that run")
-    parser.add_argument("--ports", required=True, help="folder of the port decks' logs")
+    parser.add_argument("--ports", required=True, action="append",
+                        help="folder of the port decks' logs; the wiring is the mean over every one given")
     parser.add_argument("--run", required=True, help="make target and commit")
     parser.add_argument("--out", required=True, help="the table to write")
     parser.add_argument("--root", default=".", help="folder that includes are relative to")

@@ -219,6 +219,21 @@ def noise_chain(r, stages, temp_k):
     return 4 * BOLTZMANN * temp_k * rout(r, stages)
 
 
+def rin_with_series(rin_value, cin, freq, rs):
+    """Parallel input resistance once a series resistance rs is added in front of R_in || C_in:
+    the series form R_s = R_in / (1 + Q^2), X_s = Q R_s with Q = w R_in C_in, then
+    R_p = (R_s + rs) (1 + (X_s / (R_s + rs))^2), which is R_p = R_s (1 + Q^2) at rs = 0."""
+    rin_value = _positive("rin", rin_value)
+    cin = _positive("cin", cin)
+    freq = _positive("freq", freq)
+    rs = _not_negative("rs", rs)
+    q = 2 * math.pi * freq * rin_value * cin
+    r_series = rin_value / (1 + q * q)
+    reactance = q * r_series
+    total = r_series + rs
+    return total * (1 + (reactance / total) ** 2)
+
+
 def rin_opt(q, cin, freq):
     """Optimum input resistance Q / (omega C_in) of the thesis, section 2.5."""
     return _positive("q", q) / (2 * math.pi * _positive("freq", freq) * _positive("cin", cin))

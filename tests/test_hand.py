@@ -169,3 +169,22 @@ def test_celsius_for_kelvin_fails(celsius):
     with pytest.raises(hand.HandError, match="kelvin"):
         hand.iref(celsius)
     assert hand.ked(4, hand.kelvin(celsius), 1.4) > 0
+
+
+def test_rin_with_series_at_the_input():
+    # 37 kOhm || 0.64 pF at 434 MHz is Q = 64.6, R_s = 8.9 Ohm; 1 Ohm more gives 33.3 kOhm
+    q = 2 * math.pi * 434e6 * 37e3 * 0.64e-12
+    r_s = 37e3 / (1 + q * q)
+    assert hand.rin_with_series(37e3, 0.64e-12, 434e6, 0.0) == pytest.approx(37e3, rel=1e-12)
+    assert hand.rin_with_series(37e3, 0.64e-12, 434e6, 1.0) == pytest.approx(
+        (r_s + 1) * (1 + (q * r_s / (r_s + 1)) ** 2), rel=1e-12)
+    assert hand.rin_with_series(37e3, 0.64e-12, 434e6, 1.0) == pytest.approx(33.3e3, rel=0.01)
+    # a smaller C_in at the same R_in lowers Q and the loss with it
+    assert hand.rin_with_series(37e3, 0.46e-12, 434e6, 1.0) > hand.rin_with_series(37e3, 0.64e-12, 434e6, 1.0)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-12, 434e6, 1.0), (37e3, -1e-12, 434e6, 1.0),
+                                  (37e3, 1e-12, 434e6, -0.1), (37e3, 1e-12, "434meg", 1.0)])
+def test_rin_with_series_refuses_bad_values(args):
+    with pytest.raises(hand.HandError):
+        hand.rin_with_series(*args)

@@ -978,3 +978,168 @@ def test_changed_kit_fails(tmp_path, capsys, old, new, error):
 def test_missing_kit_fails(tmp_path, capsys):
     assert kit_fets.main([str(tmp_path / "models_fet.spice")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# sizing with the layout's losses (studies/sizing/layout.py)
+
+import layout  # noqa: E402
+
+
+def layout_row(name="r1_fw5_layout", corner="tt", **changes):
+    row = {"name": name, "rank": int(name.split("_")[0][1:]), "fw": float(name.split("_")[1][2:]),
+           "case": name.split("_")[2], "corner": corner, "converged": 1, "held": 0,
+           "vgs_n": 0.30, "vsg_p": 0.12, "margin_mv": 60.0, "design_kohm": 37.0, "rin_kohm": 37.0,
+           "cin_pf": 0.70, "cnode_ff": 150.0, "ked": 50.0, "bw_khz": 350.0, "settled": 1,
+           "settle_pct": 0.1, "iwell_na": 0.05, "vcm_load_na": 0.0}
+    row.update(changes)
+    return row
+
+
+def candidate_rows(name, **changes):
+    return [layout_row(name, corner, **changes.get(corner, {})) for corner in tables.CLOSING]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_layout_rank_takes_the_larger_least_margin(first):
+    # the least margin is the smallest over every row and corner: C_in 0.86 pF (14 %) against
+    # k_ed 45.2 (13 %)
+    wide = candidate_rows("r1_fw5_layout", ss_hot={"cin_pf": 0.86})
+    narrow = candidate_rows("r3_fw2.5_layout", ff_hot={"ked": 45.2})
+    ranked = layout.rank(wide + narrow if first else narrow + wide)
+    assert [key for key, _ in ranked] == [(1, 5.0, "layout"), (3, 2.5, "layout")]
+    assert ranked[0][1]["least"] == pytest.approx(1 - 0.86)
+    assert ranked[0][1]["where"] == "cin, ss_hot"
+    assert ranked[1][1]["where"] == "ked, ff_hot"
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_layout_rank_puts_a_failing_candidate_last(first):
+    # the larger margin loses where its gate budget is under 20 mV at one corner
+    short = candidate_rows("r2_fw2.5_layout", ff_hot={"margin_mv": 19.9})
+    closed = candidate_rows("r4_fw2.5_layout", tt={"ked": 41.0})
+    ranked = layout.rank(short + closed if first else closed + short)
+    assert [key[0] for key, _ in ranked] == [4, 2]
+    assert ranked[1][1]["why"] == ["ff_hot gate budget"]
+    assert ranked[1][1]["least"] > ranked[0][1]["least"]
+
+
+@pytest.mark.parametrize("change,why", [
+    ({"converged": 0}, "tt R_in not reached"),
+    ({"iwell_na": 5.0}, "tt well current"),
+    ({"ked": math.nan}, "tt ked unsettled"),
+])
+def test_layout_assess_names_what_fails(change, why):
+    result = layout.assess(candidate_rows("r1_fw5_layout", tt=change))
+    assert result["why"] == [why]
+
+
+@pytest.mark.parametrize("row,least", [({"ked": 39.9}, 39.9 / 40 - 1), ({"cin_pf": 1.001}, -0.001),
+                                       ({"bw_khz": 249.0}, 249 / 250 - 1), ({"rin_kohm": 55.1}, 1 - 55.1 / 55)])
+def test_layout_row_just_past_its_limit_is_a_negative_margin(row, least):
+    assert layout.assess(candidate_rows("r1_fw5_layout", ss_hot=row))["least"] == pytest.approx(least)
+
+
+def test_layout_assess_needs_every_closing_corner():
+    with pytest.raises(tables.TableError, match="no run at ff_hot"):
+        layout.assess(candidate_rows("r1_fw5_layout")[:2])
+
+
+@pytest.mark.parametrize("fb,vcm,vdd,expected", [
+    (0.1, 0.159, 0.5, (0.1, 0.1)),
+    # the n-well line stops at VSS, the p-well line at VDD
+    (0.2, 0.159, 0.5, (0.2, 0.159)),
+    (0.4, 0.159, 0.475, (0.316, 0.159)),
+    (0.0, 0.159, 0.525, (0.0, 0.0)),
+])
+def test_well_lines_stay_inside_the_rails(fb, vcm, vdd, expected):
+    fbp, fbn = layout.well_bias(fb, vcm, vdd)
+    assert (fbp, fbn) == pytest.approx(expected)
+    assert vcm + fbp <= vdd and vcm - fbn >= 0
+
+
+@pytest.mark.parametrize("fb,vcm", [(-0.1, 0.159), (0.1, -0.01), (0.1, 0.6)])
+def test_well_bias_refuses(fb, vcm):
+    with pytest.raises(tables.TableError):
+        layout.well_bias(fb, vcm, 0.5)
+
+
+def test_rb_ladder_units_sum_to_r_b():
+    length = layout.rb_unit_length()
+    weff = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    unit = 2 * 188.2 / (weff + 1.41) + 2000 * (length - 0.0592) / weff
+    assert 8 * unit == pytest.approx(1e6, rel=1e-9)
+    assert 16 < length < 18
+    with pytest.raises(tables.TableError, match="leaves no body"):
+        layout.rb_unit_length(total=1e3, units=8)
+
+
+LOSSES_HEAD = "element,device,size,finger_um,corner,value,unit,run\n"
+
+
+def losses_file(tmp_path, lines):
+    path = tmp_path / "losses.csv"
+    path.write_text(LOSSES_HEAD + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_losses_read_with_units(tmp_path):
+    found = layout.read_losses(losses_file(tmp_path, ["rg,nfet,60,2.5,tt,7.25,ohm,r", "ct,mim,0.875,,all,5.4,fF,r"]))
+    assert found[("rg", "nfet", 60.0, 2.5, "tt")] == 7.25
+    assert found[("ct", "mim", 0.875, None, "all")] == pytest.approx(5.4e-15)
+    # a corner without its own figure takes tt's
+    assert layout.loss(found, "rg", "nfet", 60, 2.5, "ss_hot") == 7.25
+    with pytest.raises(tables.TableError, match="no rx"):
+        layout.loss(found, "rx", "nfet", 60, 2.5, "tt")
+
+
+@pytest.mark.parametrize("line,says", [
+    ("rg,nfet,60,2.5,tt,7.x5,ohm,r", "unreadable"),
+    ("rg,nfet,60,2.5,tt,7.25,kohm,r", "unreadable"),
+    ("rg,nfet,60,2.5,tt,-1,ohm,r", "is -1"),
+    ("rg,nfet,60,2.5,tt,nan,ohm,r", "is nan"),
+])
+def test_losses_bad_line_fails(tmp_path, line, says):
+    with pytest.raises(tables.TableError, match=says):
+        layout.read_losses(losses_file(tmp_path, [line]))
+
+
+def test_losses_twice_or_missing_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="listed twice"):
+        layout.read_losses(losses_file(tmp_path, ["rg,nfet,60,2.5,tt,7,ohm,r"] * 2))
+    with pytest.raises(tables.TableError, match="missing"):
+        layout.read_losses(tmp_path / "none.csv")
+    with pytest.raises(tables.TableError, match="no rows"):
+        layout.read_losses(losses_file(tmp_path, []))
+
+
+def budget_log(folder, group, rin, cin=0.64e-12):
+    path = folder / group / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(f"budget name={group} corner=tt rin={rin} cin={cin}\njob done\n")
+    return path
+
+
+def test_budget_rows_against_the_hand_transform(tmp_path):
+    values = {group: 37e3 * (1 - 0.01 * k) for k, group in enumerate(layout.GROUPS)}
+    values["none"] = 37e3
+    values["input_1ohm"] = 29.9e3
+    paths = [budget_log(tmp_path, group, rin) for group, rin in values.items()]
+    rows = {row["group"]: row for row in layout.budget_rows(paths)}
+    assert rows["none"]["rin_change_pct"] == 0
+    assert rows["pair_gate"]["rin_change_pct"] == pytest.approx(-1.0)
+    # 1 Ohm in each input side is 2 Ohm in front of the differential R_in
+    assert rows["input_1ohm"]["hand_kohm"] == pytest.approx(
+        hand_rin(37e3, 0.64e-12, 2.0) / 1e3)
+    assert rows["sum of the groups"]["rin_change_pct"] == pytest.approx(-sum(range(1, 9)))
+
+
+def hand_rin(rin, cin, rs):
+    q = 2 * math.pi * 434e6 * rin * cin
+    r_s = rin / (1 + q * q)
+    return (r_s + rs) * (1 + (q * r_s / (r_s + rs)) ** 2)
+
+
+def test_budget_without_a_group_fails(tmp_path):
+    paths = [budget_log(tmp_path, group, 37e3) for group in layout.GROUPS if group != "route_c"]
+    with pytest.raises(tables.TableError, match="no budget run for route_c"):
+        layout.budget_rows(paths)

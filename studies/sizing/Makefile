@@ -233,3 +233,35 @@ layout: $(RUN)/layout.csv $(RUN)/layout_rank.csv
 layout-results: layout
 	mkdir -p $(HERE)/results
 	cp $(RUN)/layout.csv $(RUN)/layout_rank.csv $(HERE)/results/
+
+# The loss budget of one candidate at tt, its lines held at the bare deck's:
+#   make -f studies/sizing/Makefile budget BUDGET_RANK=1 BUDGET_FW=5 (after layout)
+BUDGET_RANK := 1
+BUDGET_FW := 5
+ifneq ($(filter budget budget-results $(RUN)/budget/%,$(MAKECMDGOALS)),)
+include $(RUN)/budget.mk
+endif
+
+.PHONY: budget budget-results
+
+$(RUN)/budget.mk: $(HERE)/results/choice.csv $(LOSSES) $(RUN)/layout.csv $(HERE)/layout.py
+	$(PYTHON) $(HERE)/layout.py budget --rank $(BUDGET_RANK) --fw $(BUDGET_FW) \
+	    $(HERE)/results/choice.csv $(LOSSES) $(RUN)/layout.csv > $@
+
+# one group: AIM = corner, VCM, Vgs_n, Vsg_p, R_B form
+$(RUN)/budget/%/run.log: $(HERE)/layout_rf.sp $(HERE)/layout.cir $(HERE)/drive.cir $(RUN)/budget.mk
+	@mkdir -p $(@D)
+	@set -- $(AIM); test $$# -eq 5 || { echo "no budget run for $*" >&2; exit 1; }; \
+	printf '.param %s\n' $(PARAMS) > $(@D)/run.param; \
+	sed "s#@RB@#$$5#" $(HERE)/layout.cir > $(@D)/layout.cir; \
+	sed -e "s#@HERE@#$(STUDY)#; s#@NAME@#$*#g; s#@CORNER@#$$1#g; s#@VCM@#$$2#g" \
+	    -e "s#@VGSN@#$$3#g; s#@VSGP@#$$4#g" $< > $(@D)/run.sp
+	$(run-ngspice)
+
+$(RUN)/budget.csv: $(BUDGET) $(HERE)/layout.py
+	$(PYTHON) $(HERE)/layout.py budget-rows $(BUDGET) > $@
+
+budget: $(RUN)/budget.csv
+
+budget-results: budget
+	cp $(RUN)/budget.csv $(HERE)/results/

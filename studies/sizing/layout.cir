@@ -74,19 +74,33 @@ cgtx2 tn bp {gctx}
 cgtt tp tn {gctt}
 .ends
 
-* R_B: ideal, or a ladder of res_xhigh_po units with the kit's own body capacitance
+* R_B: ideal, or a ladder of res_xhigh_po units at 0.35 um, each unit linear with the kit's law
+* (models_resistors.spice): two heads and the body at the res corner's sheet and head factor,
+* and the poly-to-field capacitance at the cap corner, half at each end. No temperature term:
+* ngspice leaves the kit's tc1 and tc2 off its body resistor, whose value is an expression of
+* node voltages, so the kit's unit reads the sheet's ratio alone at 85 C as at 27 C.
+.param rbw={0.35-0.056-0.0672*(0.69-0.35)}
+.param rbbody={sw_sky130_fd_pr__res_xhigh_po_rs*(rbu-0.0592)/rbw}
+.param rbhead={2*188.2/(rbw+1.41)*sw_poly_head_res}
+.param rbcap={(rbu+2.08)*(0.35-0.056)*1.06e-4*1e-12*sw_fox_poly_cap}
 .subckt rbi g line
 r1 g line {rb}
 .ends
+.subckt rbunit a b
+rh a m {rbhead}
+rb m b {rbbody}
+ca a 0 {rbcap/2}
+cb b 0 {rbcap/2}
+.ends
 .subckt rbl g line
-xu1 g n1 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu2 n1 n2 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu3 n2 n3 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu4 n3 n4 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu5 n4 n5 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu6 n5 n6 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu7 n6 n7 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
-xu8 n7 line 0 sky130_fd_pr__res_xhigh_po w=0.35 l={rbu}
+xu1 g n1 rbunit
+xu2 n1 n2 rbunit
+xu3 n2 n3 rbunit
+xu4 n3 n4 rbunit
+xu5 n4 n5 rbunit
+xu6 n5 n6 rbunit
+xu7 n6 n7 rbunit
+xu8 n7 line rbunit
 .ends
 
 * bias lines and wells: p-well at VCM + fbp, n-well at VCM - fbn

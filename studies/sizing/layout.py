@@ -7,8 +7,6 @@ import math
 import pathlib
 import sys
 
-import numpy as np
-
 import tables
 from tables import TableError
 
@@ -29,7 +27,8 @@ ROUTE = {"rrin": 0.03, "rrx": 0.05, "rrg": 0.05, "crx": 10e-15, "crg": 20e-15, "
 
 # R_B of 1 MOhm at 27 C and nominal sheet as series units of res_xhigh_po at 0.35 um; unit body
 # length from the kit's continuous law (models_resistors.spice): two heads of 188.2 / (weff + 1.41)
-# and a body of rs (l - 0.0592) / weff, weff = w - 0.056 - 0.0672 (0.69 - w), tc1 -2.47e-3 from 25 C
+# and a body of rs (l - 0.0592) / weff, weff = w - 0.056 - 0.0672 (0.69 - w); no temperature term,
+# as ngspice runs the kit's unit (layout.cir)
 RB = 1e6
 RB_UNITS = 8
 RB_WIDTH = 0.35
@@ -44,7 +43,7 @@ UNITS = {"ohm": 1.0, "ff": 1e-15}
 
 
 def rb_unit_length(total=RB, units=RB_UNITS, width=RB_WIDTH):
-    """Drawn length in um of each unit for a ladder of `units` that sums to `total` at 27 C."""
+    """Drawn length in um of each unit for a ladder of `units` that sums to `total` at the nominal sheet."""
     if units < 1:
         raise TableError(f"R_B ladder needs at least one unit, got {units}")
     weff = width - 0.056 - 0.0672 * max(0.69 - width, 0)
@@ -52,8 +51,7 @@ def rb_unit_length(total=RB, units=RB_UNITS, width=RB_WIDTH):
     body = total / units - heads
     if body <= 0:
         raise TableError(f"R_B of {total:g} Ohm in {units} units leaves no body")
-    scale = 1 + (-1.47e-3 - 5e-7 * RB_SHEET) * 2.0
-    return body / scale * weff / RB_SHEET + 0.0592
+    return body * weff / RB_SHEET + 0.0592
 
 
 def well_bias(fb, vcm, vdd):
@@ -147,6 +145,17 @@ def run_params(candidate, fw, corner, case, losses):
     return params
 
 
+def undrawn(candidate, fw, losses):
+    """Why a candidate's pair has no losses at a finger width (the generator refuses it, so
+    the loss table has no row), or "" when both pairs have them."""
+    out = []
+    for device, size in (("nfet", candidate["wn"]), ("pfet", candidate["wp"])):
+        if not any(key[:4] == ("rg", device, float(size), fw) for key in losses):
+            fingers = size / fw
+            out.append(f"{device} {size:g} um in {fingers:g} fingers of {fw:g} um is not in the loss table")
+    return "; ".join(out)
+
+
 def run_name(rank, fw, case):
     return f"r{rank}_fw{fw:g}_{case}"
 
@@ -163,6 +172,11 @@ def plan_text(choice, losses, ranks=RANKS):
             _, _, design = tables.corner_figures(corner)
             for fw in FINGERS:
                 for case in CASES:
+                    missing = undrawn(candidate, fw, losses) if case == "layout" else ""
+                    if missing:
+                        if corner == CORNERS[0]:
+                            lines.append(f"# {run_name(rank, fw, case)} left out: {missing}")
+                        continue
                     params = run_params(candidate, fw, corner, case, losses)
                     target = f"$(RUN)/layout/{run_name(rank, fw, case)}/{corner}/run.log"
                     words = " ".join(f"{k}={v:.6g}" for k, v in params.items())
@@ -173,51 +187,97 @@ def plan_text(choice, losses, ranks=RANKS):
     return "\n".join(lines) + "\n"
 
 
-def fit_tone(time, value, freq, start, stop):
-    """Least-squares fit of DC + a sin + b cos over [start, stop]: (dc, a, b)."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 20 or (stop - start) * freq < 10:
-        raise TableError("fewer than 10 cycles or 20 samples to fit")
-    phase = 2 * math.pi * freq * time[window]
-    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
-    (dc, a, b), *_ = np.linalg.lstsq(basis, value[window], rcond=None)
-    return dc, a, b
+# the loss budget at one point, its lines held at the bare deck's tt lines: each group of losses
+# alone, every loss, and 1 Ohm in each input side for the hand transform R_p = R_s (1 + Q^2)
+GROUPS = {
+    "none": (),
+    "pair_gate": ("rgn", "rgp"),
+    "pair_x": ("rxn", "rxp"),
+    "pair_wiring": ("cgn", "cgp", "cxn", "cxp", "csn", "csp"),
+    "cx_array": tuple(f"x{e}" for e in ARRAY_ELEMENTS),
+    "cg_array": tuple(f"g{e}" for e in ARRAY_ELEMENTS),
+    "rb_ladder": (),
+    "route_r": ("rrin", "rrx", "rrg"),
+    "route_c": ("crx", "crg", "crc"),
+    "all": None,
+    "input_1ohm": (),
+}
+HAND_OHM = 1.0
 
 
-def read_swing(path):
-    """wrdata file of time, v(rfp), v(X), v(gate), each with its own time column."""
+def read_rows(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise TableError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path)
-    except ValueError:
-        raise TableError(f"{path}: unreadable") from None
-    if data.ndim != 2 or data.shape[1] != 6:
-        raise TableError(f"{path}: expected six columns")
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise TableError(f"{path}: no rows")
+    return rows
 
 
-def swing_shares(path, freq=434e6, stop=0.4e-6, cycles=87):
-    time, rfp, x, gate = read_swing(path)
-    start = stop - cycles / freq
-    _, ain, bin_ = fit_tone(time, rfp, freq, start, stop)
-    drive = math.hypot(ain, bin_)
-    if drive <= 0:
-        raise TableError(f"{path}: no input swing")
-    _, ax, bx = fit_tone(time, x, freq, start, stop)
-    _, ag, bg = fit_tone(time, gate, freq, start, stop)
-    # X swings against rfp, the gate with it
-    return {"share_x": -ax / drive, "share_xq": -bx / drive, "share_g": ag / drive, "share_gq": bg / drive}
+def budget_text(choice, losses, rows, rank_no, fw, corner="tt"):
+    """Make fragment of the loss budget at one candidate and finger width."""
+    candidate = choice.get(rank_no)
+    if candidate is None:
+        raise TableError(f"rank {rank_no} is not in the choice")
+    name = run_name(rank_no, fw, "bare")
+    found = [row for row in rows if row.get("name") == name and row.get("corner") == corner]
+    if len(found) != 1:
+        raise TableError(f"{len(found)} rows of {name} at {corner} in the layout table")
+    vgs_n, vsg_p = float(found[0]["vgs_n"]), float(found[0]["vsg_p"])
+    bare = run_params(candidate, fw, corner, "bare", losses)
+    full = run_params(candidate, fw, corner, "layout", losses)
+    lines = [f"# loss budget of {name} at {corner}, written by layout.py budget"]
+    for group, keys in GROUPS.items():
+        params = dict(bare)
+        if keys is None:
+            params = dict(full)
+        else:
+            params.update({key: full[key] for key in keys})
+        if group == "input_1ohm":
+            params["rrin"] = HAND_OHM
+        ladder = group in ("rb_ladder", "all")
+        target = f"$(RUN)/budget/{group}/run.log"
+        lines.append(f"BUDGET += {target}")
+        lines.append(f"{target}: AIM = {corner} {candidate['vcm']:.5f} {vgs_n:.6g} {vsg_p:.6g} "
+                     f"{'rbl' if ladder else 'rbi'}")
+        lines.append(f"{target}: PARAMS = " + " ".join(f"{k}={v:.6g}" for k, v in params.items()))
+    return "\n".join(lines) + "\n"
+
+
+def budget_rows(paths):
+    """R_in and C_in of every group against none; the 1 Ohm group against the hand transform."""
+    found = {}
+    for path in paths:
+        records = tables.read_log(path, {"budget"})
+        if len(records) != 1:
+            raise TableError(f"{path}: expected one budget line")
+        found[records[0]["name"]] = records[0]
+    missing = [group for group in GROUPS if group not in found]
+    if missing:
+        raise TableError(f"no budget run for {', '.join(missing)}")
+    base = found["none"]
+    rows = []
+    for group in GROUPS:
+        record = found[group]
+        row = {"group": group, "rin_kohm": record["rin"] / 1e3, "cin_pf": record["cin"] * 1e12,
+               "rin_change_pct": 100 * (record["rin"] / base["rin"] - 1), "hand_kohm": math.nan}
+        if group == "input_1ohm":
+            # 1 Ohm in each input side is 2 Ohm in series with the differential R_in
+            row["hand_kohm"] = hand.rin_with_series(base["rin"], base["cin"], 434e6, 2 * HAND_OHM) / 1e3
+        rows.append(row)
+    parts = [row["rin_change_pct"] for row in rows if row["group"] not in ("none", "all", "input_1ohm")]
+    rows.append({"group": "sum of the groups", "rin_kohm": math.nan, "cin_pf": math.nan,
+                 "rin_change_pct": sum(parts), "hand_kohm": math.nan})
+    return rows
 
 
 def layout_rows(paths):
     rows = []
     for path in paths:
         path = pathlib.Path(path)
-        records = tables.read_log(path, {"search", "rf", "conv", "amdc", "am"})
+        records = tables.read_log(path, {"search", "rf", "conv", "amdc", "am", "retries"})
         kinds = {}
         for record in records:
             kinds.setdefault(record["kind"], []).append(record)
@@ -225,6 +285,7 @@ def layout_rows(paths):
             search, rf, conv = kinds["search"][0], kinds["rf"][0], kinds["conv"][0]
             amdc = kinds["amdc"][0]["dc"]
             tones = [(r["f"], r["s"], r["c"]) for r in kinds["am"]]
+            retries = int(kinds["retries"][0]["count"])
         except (KeyError, IndexError) as error:
             raise TableError(f"{path}: missing figure {error}") from None
         name, corner = search["name"], search["corner"]
@@ -240,9 +301,9 @@ def layout_rows(paths):
                "margin_mv": 1e3 * (vdd - 2 * tables.RAIL_MARGIN - search["vgs_n"] - search["vsg_p"]),
                "design_kohm": design / 1e3, "rin_kohm": rf["rin"] / 1e3, "cin_pf": rf["cin"] * 1e12,
                "cnode_ff": rf["cnode"] * 1e15, "ked": ked, "bw_khz": bw / 1e3,
-               "settled": int(settled), "settle_pct": 100 * settle,
+               "settled": int(settled), "settle_pct": 100 * settle, "retries": retries,
                **tables.well_currents(rf)}
-        row.update(swing_shares(path.parent / "swing.txt"))
+        row.update(tables.swing_shares(path.parent / "run.wave"))
         rows.append(row)
     return rows
 
@@ -299,10 +360,21 @@ def write_csv(rows, out):
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["plan", "rows", "rank"])
+    parser.add_argument("mode", choices=["plan", "rows", "rank", "budget", "budget-rows"])
+    parser.add_argument("--rank", type=int, help="budget: the candidate's rank")
+    parser.add_argument("--fw", type=float, help="budget: its finger width (um)")
     parser.add_argument("inputs", nargs="+")
     args = parser.parse_args(argv)
     try:
+        if args.mode == "budget":
+            if len(args.inputs) != 3 or args.rank is None or args.fw is None:
+                raise TableError("budget needs --rank, --fw, choice.csv, losses.csv and layout.csv")
+            sys.stdout.write(budget_text(read_choice(args.inputs[0]), read_losses(args.inputs[1]),
+                                         read_rows(args.inputs[2]), args.rank, args.fw))
+            return 0
+        if args.mode == "budget-rows":
+            write_csv(budget_rows(args.inputs), sys.stdout)
+            return 0
         if args.mode == "plan":
             if len(args.inputs) != 2:
                 raise TableError("plan needs choice.csv and losses.csv")

@@ -1,6 +1,5 @@
 sizing with the layout's losses @NAME@: corner @CORNER@, R_in aimed at @TARGET@ Ohm
 .include @HERE@/corners/@CORNER@.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include run.param
 .include layout.cir
 .include @HERE@/drive.cir
@@ -24,6 +23,7 @@ dc vdrive -0.4 1.0 1m
 let gn = abs(i(vdn))/1m
 let gp = abs(i(vdp))/1m
 set dcplot = $curplot
+set retries = 0
 
 * search the per-device conductance that gives the target R_in, lines within the loop limits
 let g0 = 1/(nstages*@TARGET@)
@@ -62,6 +62,14 @@ repeat 8
   alterparam vgp=$lpv
   reset
   tran 0.05n 0.4u 0 0.05n
+  * a run stopped short (timestep too small) is run again with a finer step
+  let tend = time[length(time)-1]
+  if tend < 0.39996e-6
+    destroy $curplot
+    tran 0.04n 0.4u 0 0.04n
+    let rcount = $retries + 1
+    set retries = $&rcount
+  end
   let vd = v(rfp)-v(rfn)
   let id = (i(vrfn)-i(vrfp))/2
   let p = vd*id
@@ -95,6 +103,14 @@ echo "search $tag converged=$done held=$clamp iters=$iters vgs_n=$vgs_n vsg_p=$v
 * R_in, C_in, C_node, wells and the swings at the found lines
 reset
 tran 0.05n 0.4u 0 0.05n
+* a run stopped short (timestep too small) is run again with a finer step
+let tend = time[length(time)-1]
+if tend < 0.39996e-6
+  destroy $curplot
+  tran 0.04n 0.4u 0 0.04n
+  let rcount = $retries + 1
+  set retries = $&rcount
+end
 let vd = v(rfp)-v(rfn)
 let id = (i(vrfn)-i(vrfp))/2
 let p = vd*id
@@ -110,14 +126,40 @@ let ipw = i(vpw)[0]
 let inw = i(vnw)[0]
 let ivcm = i(vcm)[0]
 echo "rf $tag rin=$&rin cin=$&cin cnode=$&cnode ipw=$&ipw inw=$&inw ivcm=$&ivcm"
-* waveform of the window for the fitted swings: input, X node, gate node at the devices
-wrdata swing.txt v(rfp) v(x1.x1) v(x1.g1)
-destroy $curplot
+* window of the input, an X node and a gate node at the device's terminals, for the swing fit
+let inwin = time ge $tfrom
+let first = length(time) - floor(mean(inwin)*length(inwin) + 0.5)
+let last = length(time) - 1
+let wtime = time[first,last]
+let wrfp = v(rfp)[first,last]
+let wx = v(x1.x1)[first,last]
+let wg = v(x1.g1)[first,last]
+set tranplot = $curplot
+setplot new
+set waveplot = $curplot
+let time = {$tranplot}.wtime
+let rfp = {$tranplot}.wrfp
+let x = {$tranplot}.wx
+let g = {$tranplot}.wg
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata run.wave rfp x g
+destroy $waveplot
+destroy $tranplot
 
 * conversion at 10 mV peak
 alterparam amp=10m
 reset
 tran 0.2n 4u 0 0.2n
+* a run stopped short (timestep too small) is run again with a finer step
+let tend = time[length(time)-1]
+if tend < 3.9996e-6
+  destroy $curplot
+  tran 0.1n 4u 0 0.1n
+  let rcount = $retries + 1
+  set retries = $&rcount
+end
 let vo = v(c4)-v(c0)
 meas tran va avg vo from=3u to=3.5u
 meas tran vb avg vo from=3.5u to=4u
@@ -128,6 +170,14 @@ destroy $curplot
 alterparam am=0.8m
 reset
 tran 0.2n 13u 0 0.2n
+* a run stopped short (timestep too small) is run again with a finer step
+let tend = time[length(time)-1]
+if tend < 12.9987e-6
+  destroy $curplot
+  tran 0.1n 13u 0 0.1n
+  let rcount = $retries + 1
+  set retries = $&rcount
+end
 let vo = v(c4)-v(c0)
 meas tran dc avg vo from=3u to=13u
 echo "amdc $tag m=0.08 dc=$&dc"
@@ -139,6 +189,7 @@ foreach k 1 3 5 7 9 11 13
   meas tran ac avg vc from=3u to=13u
   echo "am $tag f=$&fk s=$&as c=$&ac"
 end
+echo "retries $tag count=$retries"
 echo "job done"
 .endc
 .end

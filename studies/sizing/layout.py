@@ -291,7 +291,9 @@ def layout_rows(paths):
         name, corner = search["name"], search["corner"]
         temp, vdd, design = tables.corner_figures(corner)
         settle = abs(conv["vb"] / conv["va"] - 1)
-        settled = settle <= tables.SETTLE_MAX
+        # a drifting output, or one that the wells' leakage drives below zero (the lines at
+        # their limits at ss_cold), is no conversion: k_ed and bandwidth stay blank
+        settled = settle <= tables.SETTLE_MAX and conv["vb"] > 0 and amdc > 0
         bw = tables.am_bandwidth(amdc, tones)[0] if settled else math.nan
         ked = conv["vb"] / 50e-6 if settled else math.nan
         rank, fw, case = name.split("_")

@@ -1006,7 +1006,7 @@ def test_layout_rank_takes_the_larger_least_margin(first):
     wide = candidate_rows("r1_fw5_layout", ss_hot={"cin_pf": 0.86})
     narrow = candidate_rows("r3_fw2.5_layout", ff_hot={"ked": 45.2})
     ranked = layout.rank(wide + narrow if first else narrow + wide)
-    assert [key for key, _ in ranked] == [(1, 5.0, "layout"), (3, 2.5, "layout")]
+    assert [key[:3] for key, _ in ranked] == [(1, 5.0, "layout"), (3, 2.5, "layout")]
     assert ranked[0][1]["least"] == pytest.approx(1 - 0.86)
     assert ranked[0][1]["where"] == "cin, ss_hot"
     assert ranked[1][1]["where"] == "ked, ff_hot"
@@ -1143,3 +1143,20 @@ def test_budget_without_a_group_fails(tmp_path):
     paths = [budget_log(tmp_path, group, 37e3) for group in layout.GROUPS if group != "route_c"]
     with pytest.raises(tables.TableError, match="no budget run for route_c"):
         layout.budget_rows(paths)
+
+
+@pytest.mark.parametrize("name,parsed", [
+    ("r1_fw5_layout", (1, 5.0, "layout", 2e-12)),
+    ("r3_fw2.5_bare", (3, 2.5, "bare", 2e-12)),
+    ("r2_fw2.5_layout_cg3", (2, 2.5, "layout", 3e-12)),
+])
+def test_run_names_both_ways(name, parsed):
+    assert layout.parse_name(name)[:3] == parsed[:3]
+    assert layout.parse_name(name)[3] == pytest.approx(parsed[3])
+    assert layout.run_name(*parsed) == name
+
+
+@pytest.mark.parametrize("name", ["r1_fw5", "x1_fw5_layout", "r1_w5_layout", "r1_fw5_layout_c3", "r1_fw5_layout_cg3_x"])
+def test_garbled_run_name_fails(name):
+    with pytest.raises(tables.TableError, match="is not rRANK"):
+        layout.parse_name(name)

@@ -211,8 +211,9 @@ $(RUN)/layout.mk: $(HERE)/results/choice.csv $(LOSSES) $(HERE)/layout.py
 	@mkdir -p $(@D)
 	$(PYTHON) $(HERE)/layout.py plan $(HERE)/results/choice.csv $(LOSSES) > $@
 
-# one run: AIM = design R_in, VCM, R_B form; PARAMS = the .param values
-$(RUN)/layout/%/run.log: $(HERE)/layout.sp $(HERE)/layout.cir $(HERE)/drive.cir $(RUN)/layout.mk
+# one run: AIM = design R_in, VCM, R_B form; PARAMS = the .param values. A run does not follow a
+# change of the plan or of the loss table: remove $(RUN)/layout after one.
+$(RUN)/layout/%/run.log: $(HERE)/layout.sp $(HERE)/layout.cir $(HERE)/drive.cir
 	@mkdir -p $(@D)
 	@set -- $(AIM); test $$# -eq 3 || { echo "no layout run for $*" >&2; exit 1; }; \
 	printf '.param %s\n' $(PARAMS) > $(@D)/run.param; \

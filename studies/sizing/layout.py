@@ -16,7 +16,12 @@ hand = tables.hand
 RANKS = (1, 2, 3, 4)
 FINGERS = (2.5, 5.0)
 CASES = ("bare", "layout")
+# attempts after the first round: the gate coupling raised to 3 pF, with the losses in
+CG_ATTEMPTS = ((2, 3e-12), (3, 3e-12), (4, 3e-12))
 CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold", "ff_cold")
+# the bare deck leaves out ss_cold: with the lines at their limits its DC sweep finds no
+# operating point in some candidates, and the corner is out of reach either way
+BARE_CORNERS = ("tt", "ss_hot", "ff_hot", "ff_cold")
 MARGIN_AIM = 0.15
 CG = 2e-12
 
@@ -120,12 +125,12 @@ def loss(losses, element, device, size, finger, corner):
     raise TableError(f"no {element} for {device} {size:g} at {finger} um fingers, {corner}")
 
 
-def run_params(candidate, fw, corner, case, losses):
+def run_params(candidate, fw, corner, case, losses, cg=CG):
     """The .param values of one run."""
     _, _, vdd = hand.CORNERS[corner]
     fbp, fbn = well_bias(candidate["fb"][corner], candidate["vcm"], vdd)
     params = {"wn": candidate["wn"], "wp": candidate["wp"], "fw": fw, "l": candidate["l"],
-              "cx": candidate["cx_pf"] * 1e-12, "cg": CG, "vcm": candidate["vcm"],
+              "cx": candidate["cx_pf"] * 1e-12, "cg": cg, "vcm": candidate["vcm"],
               "fbp": fbp, "fbn": fbn, "rbu": rb_unit_length()}
     zero = {f"{e}{d}": 0.0 for e in ("cg", "cx", "cs") for d in "np"}
     zero.update({f"{e}{d}": BARE_OHM for e in ("rg", "rx") for d in "np"})
@@ -136,7 +141,7 @@ def run_params(candidate, fw, corner, case, losses):
         for d, device, size in (("n", "nfet", candidate["wn"]), ("p", "pfet", candidate["wp"])):
             for element in PAIR_ELEMENTS:
                 params[f"{element}{d}"] = loss(losses, element, device, size, fw, corner)
-        for a, cap in (("x", candidate["cx_pf"]), ("g", CG * 1e12)):
+        for a, cap in (("x", candidate["cx_pf"]), ("g", round(cg * 1e12, 6))):
             for element in ARRAY_ELEMENTS:
                 params[f"{a}{element}"] = loss(losses, element, "mim", cap, None, corner)
         params.update(ROUTE)
@@ -156,34 +161,53 @@ def undrawn(candidate, fw, losses):
     return "; ".join(out)
 
 
-def run_name(rank, fw, case):
-    return f"r{rank}_fw{fw:g}_{case}"
+def run_name(rank, fw, case, cg=CG):
+    name = f"r{rank}_fw{fw:g}_{case}"
+    return name if cg == CG else f"{name}_cg{cg * 1e12:g}"
+
+
+def parse_name(name):
+    """rank, finger width, case and C_G of a run's name."""
+    words = name.split("_")
+    try:
+        if len(words) not in (3, 4) or words[0][0] != "r" or not words[1].startswith("fw"):
+            raise ValueError
+        cg = float(words[3][2:]) * 1e-12 if len(words) == 4 and words[3].startswith("cg") else CG
+        if len(words) == 4 and not words[3].startswith("cg"):
+            raise ValueError
+        return int(words[0][1:]), float(words[1][2:]), words[2], cg
+    except ValueError:
+        raise TableError(f"run name {name!r} is not rRANK_fwW_CASE[_cgC]") from None
+
+
+def plan_runs(ranks=RANKS):
+    runs = [(rank, fw, case, CG) for rank in ranks for fw in FINGERS for case in CASES]
+    runs += [(rank, fw, "layout", cg) for rank, cg in CG_ATTEMPTS for fw in FINGERS]
+    return runs
 
 
 def plan_text(choice, losses, ranks=RANKS):
     lines = ["# runs of layout.sp, written by layout.py plan"]
-    for rank in ranks:
+    for rank, fw, case, cg in plan_runs(ranks):
         if rank not in choice:
             raise TableError(f"rank {rank} is not in the choice")
         candidate = choice[rank]
-        for corner in CORNERS:
+        name = run_name(rank, fw, case, cg)
+        missing = undrawn(candidate, fw, losses) if case == "layout" else ""
+        if missing:
+            lines.append(f"# {name} left out: {missing}")
+            continue
+        for corner in CORNERS if case == "layout" else BARE_CORNERS:
             if corner not in candidate["fb"]:
                 raise TableError(f"rank {rank} has no bias at {corner}")
             _, _, design = tables.corner_figures(corner)
-            for fw in FINGERS:
-                for case in CASES:
-                    missing = undrawn(candidate, fw, losses) if case == "layout" else ""
-                    if missing:
-                        if corner == CORNERS[0]:
-                            lines.append(f"# {run_name(rank, fw, case)} left out: {missing}")
-                        continue
-                    params = run_params(candidate, fw, corner, case, losses)
-                    target = f"$(RUN)/layout/{run_name(rank, fw, case)}/{corner}/run.log"
-                    words = " ".join(f"{k}={v:.6g}" for k, v in params.items())
-                    lines.append(f"LAYOUT += {target}")
-                    lines.append(f"{target}: AIM = {design:.1f} {candidate['vcm']:.5f} "
-                                 f"{'rbl' if case == 'layout' else 'rbi'}")
-                    lines.append(f"{target}: PARAMS = {words}")
+            params = run_params(candidate, fw, corner, case, losses, cg)
+            target = f"$(RUN)/layout/{name}/{corner}/run.log"
+            words = " ".join(f"{k}={v:.6g}" for k, v in params.items())
+            lines.append(f"LAYOUT += {target}")
+            lines.append(f"{target}: AIM = {design:.1f} {candidate['vcm']:.5f} "
+                         f"{'rbl' if case == 'layout' else 'rbi'}")
+            lines.append(f"{target}: PARAMS = {words}")
     return "\n".join(lines) + "\n"
 
 
@@ -296,8 +320,8 @@ def layout_rows(paths):
         settled = settle <= tables.SETTLE_MAX and conv["vb"] > 0 and amdc > 0
         bw = tables.am_bandwidth(amdc, tones)[0] if settled else math.nan
         ked = conv["vb"] / 50e-6 if settled else math.nan
-        rank, fw, case = name.split("_")
-        row = {"name": name, "rank": int(rank[1:]), "fw": float(fw[2:]), "case": case, "corner": corner,
+        rank, fw, case, cg = parse_name(name)
+        row = {"name": name, "rank": rank, "fw": fw, "case": case, "cg_pf": cg * 1e12, "corner": corner,
                "converged": int(search["converged"]), "held": int(search["held"]),
                "vgs_n": search["vgs_n"], "vsg_p": search["vsg_p"],
                "margin_mv": 1e3 * (vdd - 2 * tables.RAIL_MARGIN - search["vgs_n"] - search["vsg_p"]),
@@ -348,7 +372,7 @@ def rank(rows):
     """Candidates that pass at tt and both hot corners first, then by their least margin."""
     groups = {}
     for row in rows:
-        groups.setdefault((row["rank"], row["fw"], row["case"]), []).append(row)
+        groups.setdefault((row["rank"], row["fw"], row["case"], row.get("cg_pf", CG * 1e12)), []).append(row)
     results = [(key, assess(group)) for key, group in groups.items()]
     return sorted(results, key=lambda item: (not item[1]["why"], item[1]["least"]), reverse=True)
 
@@ -387,7 +411,7 @@ def main(argv):
             write_csv(rows, sys.stdout)
             return 0
         ranked = rank([row for row in rows])
-        write_csv([{"place": place, "rank": key[0], "fw": key[1], "case": key[2],
+        write_csv([{"place": place, "rank": key[0], "fw": key[1], "case": key[2], "cg_pf": key[3],
                     "least_margin": result["least"], "where": result["where"],
                     "fails": "; ".join(result["why"])}
                    for place, (key, result) in enumerate(ranked, 1)], sys.stdout)

@@ -57,7 +57,7 @@ SIZE_PAIRS := nfet:30:2.5:abab nfet:30:5:abab nfet:60:2.5:abba nfet:60:5:abba \
 # 45 um at 5 um is 9 fingers, and 18 fingers cannot be abba; the generator must refuse both
 SIZE_REFUSED := pfet:45:5:abab pfet:90:5:abba
 # MIM arrays as C (pF):size:units:rows
-SIZE_CAPS := 0.625:8.69:4:2 0.75:9.53:4:2 0.875:10.35:4:2 2.0:22.485:2:1 3.0:27.235:2:1
+SIZE_CAPS := 0.625:8.69:4:2 0.75:9.53:4:2 0.875:10.35:4:2 2.0:22.485:2:1 3.0:27.235:2:1 4.0:22.21:4:2
 SIZES := $(RUN)/sizes
 SIZES_NAME := study-pair-sizes
 SIZES_SIGNOFF := build/signoff/$(SIZES_NAME)

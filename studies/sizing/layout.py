@@ -17,7 +17,7 @@ RANKS = (1, 2, 3, 4)
 FINGERS = (2.5, 5.0)
 CASES = ("bare", "layout")
 # attempts after the first round: the gate coupling raised to 3 pF, with the losses in
-CG_ATTEMPTS = ((2, 3e-12), (3, 3e-12), (4, 3e-12))
+CG_ATTEMPTS = ((2, 3e-12), (3, 3e-12), (4, 3e-12), (4, 4e-12))
 CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold", "ff_cold")
 # the bare deck leaves out ss_cold: with the lines at their limits its DC sweep finds no
 # operating point in some candidates, and the corner is out of reach either way

@@ -236,9 +236,10 @@ layout-results: layout
 	cp $(RUN)/layout.csv $(RUN)/layout_rank.csv $(HERE)/results/
 
 # The loss budget of one candidate at tt, its lines held at the bare deck's:
-#   make -f studies/sizing/Makefile budget BUDGET_RANK=1 BUDGET_FW=5 (after layout)
-BUDGET_RANK := 1
-BUDGET_FW := 5
+#   make -f studies/sizing/Makefile budget [BUDGET_RANK=4 BUDGET_FW=2.5 BUDGET_CG=4] (after layout)
+BUDGET_RANK := 4
+BUDGET_FW := 2.5
+BUDGET_CG := 4
 ifneq ($(filter budget budget-results $(RUN)/budget/%,$(MAKECMDGOALS)),)
 include $(RUN)/budget.mk
 endif
@@ -246,7 +247,7 @@ endif
 .PHONY: budget budget-results
 
 $(RUN)/budget.mk: $(HERE)/results/choice.csv $(LOSSES) $(RUN)/layout.csv $(HERE)/layout.py
-	$(PYTHON) $(HERE)/layout.py budget --rank $(BUDGET_RANK) --fw $(BUDGET_FW) \
+	$(PYTHON) $(HERE)/layout.py budget --rank $(BUDGET_RANK) --fw $(BUDGET_FW) --cg $(BUDGET_CG) \
 	    $(HERE)/results/choice.csv $(LOSSES) $(RUN)/layout.csv > $@
 
 # one group: AIM = corner, VCM, Vgs_n, Vsg_p, R_B form

@@ -18,6 +18,8 @@ FINGERS = (2.5, 5.0)
 CASES = ("bare", "layout")
 # attempts after the first round: the gate coupling raised to 3 pF, with the losses in
 CG_ATTEMPTS = ((2, 3e-12), (3, 3e-12), (4, 3e-12), (4, 4e-12))
+# the bare deck of the chosen point, for its margins without the losses and its loss budget
+CHOSEN = (4, 2.5, 4e-12)
 CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold", "ff_cold")
 # the bare deck leaves out ss_cold: with the lines at their limits its DC sweep finds no
 # operating point in some candidates, and the corner is out of reach either way
@@ -183,6 +185,7 @@ def parse_name(name):
 def plan_runs(ranks=RANKS):
     runs = [(rank, fw, case, CG) for rank in ranks for fw in FINGERS for case in CASES]
     runs += [(rank, fw, "layout", cg) for rank, cg in CG_ATTEMPTS for fw in FINGERS]
+    runs.append((CHOSEN[0], CHOSEN[1], "bare", CHOSEN[2]))
     return runs
 
 
@@ -240,18 +243,18 @@ def read_rows(path):
     return rows
 
 
-def budget_text(choice, losses, rows, rank_no, fw, corner="tt"):
-    """Make fragment of the loss budget at one candidate and finger width."""
+def budget_text(choice, losses, rows, rank_no, fw, cg=CG, corner="tt"):
+    """Make fragment of the loss budget at one candidate, finger width and C_G."""
     candidate = choice.get(rank_no)
     if candidate is None:
         raise TableError(f"rank {rank_no} is not in the choice")
-    name = run_name(rank_no, fw, "bare")
+    name = run_name(rank_no, fw, "bare", cg)
     found = [row for row in rows if row.get("name") == name and row.get("corner") == corner]
     if len(found) != 1:
         raise TableError(f"{len(found)} rows of {name} at {corner} in the layout table")
     vgs_n, vsg_p = float(found[0]["vgs_n"]), float(found[0]["vsg_p"])
-    bare = run_params(candidate, fw, corner, "bare", losses)
-    full = run_params(candidate, fw, corner, "layout", losses)
+    bare = run_params(candidate, fw, corner, "bare", losses, cg)
+    full = run_params(candidate, fw, corner, "layout", losses, cg)
     lines = [f"# loss budget of {name} at {corner}, written by layout.py budget"]
     for group, keys in GROUPS.items():
         params = dict(bare)
@@ -389,6 +392,7 @@ def main(argv):
     parser.add_argument("mode", choices=["plan", "rows", "rank", "budget", "budget-rows"])
     parser.add_argument("--rank", type=int, help="budget: the candidate's rank")
     parser.add_argument("--fw", type=float, help="budget: its finger width (um)")
+    parser.add_argument("--cg", type=float, default=CG * 1e12, help="budget: its C_G (pF)")
     parser.add_argument("inputs", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -396,7 +400,7 @@ def main(argv):
             if len(args.inputs) != 3 or args.rank is None or args.fw is None:
                 raise TableError("budget needs --rank, --fw, choice.csv, losses.csv and layout.csv")
             sys.stdout.write(budget_text(read_choice(args.inputs[0]), read_losses(args.inputs[1]),
-                                         read_rows(args.inputs[2]), args.rank, args.fw))
+                                         read_rows(args.inputs[2]), args.rank, args.fw, args.cg * 1e-12))
             return 0
         if args.mode == "budget-rows":
             write_csv(budget_rows(args.inputs), sys.stdout)

@@ -1024,7 +1024,9 @@ def test_layout_rank_puts_a_failing_candidate_last(first):
 
 
 @pytest.mark.parametrize("change,why", [
-    ({"converged": 0}, "tt R_in not reached"),
+    ({"held": 1, "rin_kohm": 40.0}, "tt line held at its limit"),
+    ({"converged": 0, "rin_kohm": 37.38}, "tt R_in not reached"),
+    ({"converged": 0, "rin_kohm": 36.62}, "tt R_in not reached"),
     ({"iwell_na": 5.0}, "tt well current"),
     ({"ked": math.nan}, "tt ked unsettled"),
 ])
@@ -1037,6 +1039,11 @@ def test_layout_assess_names_what_fails(change, why):
                                        ({"bw_khz": 249.0}, 249 / 250 - 1), ({"rin_kohm": 55.1}, 1 - 55.1 / 55)])
 def test_layout_row_just_past_its_limit_is_a_negative_margin(row, least):
     assert layout.assess(candidate_rows("r1_fw5_layout", ss_hot=row))["least"] == pytest.approx(least)
+
+
+@pytest.mark.parametrize("rin", [37.36, 36.64])
+def test_layout_r_in_within_one_percent_counts_as_aimed(rin):
+    assert layout.assess(candidate_rows("r1_fw5_layout", tt={"converged": 0, "rin_kohm": rin}))["why"] == []
 
 
 def test_layout_assess_needs_every_closing_corner():

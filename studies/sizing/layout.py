@@ -25,6 +25,8 @@ CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold", "ff_cold")
 # operating point in some candidates, and the corner is out of reach either way
 BARE_CORNERS = ("tt", "ss_hot", "ff_hot", "ff_cold")
 MARGIN_AIM = 0.15
+# R_in counts as aimed within 1 %: the search stops at 0.5 %, and the final run reads anew
+AIM_TOLERANCE = 0.01
 CG = 2e-12
 
 # routing allowance, not a layout figure: series R of each input side, of each X node between
@@ -349,15 +351,17 @@ def row_margins(row):
 
 def assess(rows):
     """Least margin of one candidate, finger and case over tt and both hot corners, and the
-    reasons it fails there: an unconverged search, a line held, a gate budget under 20 mV or a
-    well current over its allowance."""
+    reasons it fails there: a line held at its limit, R_in more than 1 % off its design value,
+    a gate budget under 20 mV or a well current over its allowance."""
     by_corner = {row["corner"]: row for row in rows}
     why, least, where = [], math.inf, ""
     for corner in tables.CLOSING:
         row = by_corner.get(corner)
         if row is None:
             raise TableError(f"{rows[0]['name'] if rows else '?'}: no run at {corner}")
-        if not row["converged"]:
+        if row["held"]:
+            why.append(f"{corner} line held at its limit")
+        elif abs(row["rin_kohm"] / row["design_kohm"] - 1) > AIM_TOLERANCE:
             why.append(f"{corner} R_in not reached")
         if row["margin_mv"] < 1e3 * tables.GATE_MARGIN:
             why.append(f"{corner} gate budget")

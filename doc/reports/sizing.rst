@@ -1,17 +1,31 @@
 Self-mixer sizing
 =================
 
-The self-mixer is sized as follows. Each of the four stages has NMOS devices of 60 um (12 fingers
-of 5 um) and PMOS devices of 90 um (18 fingers), all at L = 0.35 um. Each X node has
-C_X = 0.875 pF of MIM capacitance and each gate node has C_G = 2 pF. VCM sits at 0.159 V. The
-wells get 0.1 V of forward bias at tt, none at 85 C and 0.2 V at -40 C. The replicas aim R_in at
-37 kOhm at tt. Elsewhere R_in follows the reference resistor, which gives 45.5 kOhm at ss_hot and
-30.0 kOhm at ff_hot.
+The self-mixer is sized as follows, chosen with the layout's losses in the study deck (run
+layout). Each of the four stages has NMOS devices of 30 um (12 fingers of 2.5 um) and PMOS devices
+of 45 um (18 fingers of 2.5 um), all at L = 0.35 um and drawn in the pair's RF form. Each X node
+has C_X = 0.75 pF of MIM capacitance and each gate node has C_G = 4 pF, with the X and gate nodes
+on the top plates and the RF inputs on the bottom plates. Each gate node is fed through
+R_B = 1 MOhm, drawn as eight series units of res_xhigh_po, 0.35 um wide and 16.98 um long. VCM
+sits at 0.159 V. The p-well gets 0.2 V of forward bias at tt and at -40 C, 0.1 V at ss_hot and
+none at ff_hot. The n-well gets the same, but never more than VCM, so that its line stays at or
+above VSS (0.159 V at tt and at -40 C). The replicas aim R_in at 37 kOhm at tt. Elsewhere R_in
+follows the reference resistor, which gives 45.5 kOhm at ss_hot and 30.0 kOhm at ff_hot.
 
-This point closes tt, ss_hot and ff_hot with at least 10 % on k_ed, C_in and bandwidth, and with
-53 mV or more of gate budget. It also passes every row at ff_cold. ss_cold is out of reach. There
-the gate lines would need 0.725 V against the 0.455 V the supply allows, and R_in at the loops'
-limits is 571 kOhm. The MIM total is 15 pF (eight C_X and four C_G), within the 16 pF of the area plan.
+With the losses in, this point keeps 9.2 % or more on every binding row at tt, ss_hot and ff_hot.
+The bandwidth at ss_hot (273 kHz against 250 kHz) and k_ed at ff_hot (43.8 per V against 40,
+9.6 %) bind. Without the losses the same point keeps 17.5 %. The aim was 15 % with the losses in.
+No candidate reaches it, and this is the best of the eighteen that were run (section Layout
+losses). It also passes every row at ff_cold. ss_cold stays out of reach: with the lines at the
+loops' limits R_in is 242 kOhm, and 196 kOhm with both wells at their rails.
+
+The MIM total is 22 pF (eight C_X of 0.75 pF and four C_G of 4 pF), about 11,000 um^2 of capm.
+That is more than the 16 pF of the area plan. C_G of 3 pF would bring it to 18 pF and leave 7.3 %
+(k_ed at ff_hot). The area row is not yet shown (``todo:r2:area``).
+
+The grid's own choice, 60/90 um at 5 um fingers with C_X = 0.875 pF and C_G = 2 pF, held 10.7 %
+without the losses (section Choice). With them its bandwidth at ss_hot falls to 177 kHz, and it
+fails.
 
 Runs
 ----
@@ -19,7 +33,8 @@ Runs
 Every figure below names one of these runs. They were made with ngspice 45 and the kit's
 continuous models on the corner files that signoff includes. Each ngspice run used one thread,
 and six ran at once on 8 cores. The grid and point decks were those of commit c824d1a, and the
-tables were written by the ``tables.py`` of the commit that holds this report.
+tables were written by the ``tables.py`` of the commit that holds this report. The runs rerun,
+nf, layout, budget, coldrails and rb were made at a6af384 with the decks of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +69,31 @@ tables were written by the ``tables.py`` of the commit that holds this report.
      - the one-transistor probe of the shared studies folder, run on to 24 us
    * - hand
      - ``python3 model/hand.py`` and the hand columns of ``tables.py``
+   * - rerun
+     - ``make -f studies/sizing/Makefile rerun``: ``point.sp`` at the grid's choice at tt,
+       ss_hot and ff_hot, with the swings fitted (``results/rerun.csv``)
+   * - nf
+     - ``make -f studies/sizing/Makefile nf``: ``nf.sp`` at the grid's choice at ss_hot with
+       the devices written eight ways (``results/nf.csv``)
+   * - sizes
+     - ``make -f studies/pair_rf/Makefile sizes``: the RF-form pairs of 30, 45, 60 and 90 um at
+       2.5 and 5 um fingers and the MIM arrays of 0.625 to 4 pF, drawn, through ``signoff run``
+       with the rf bench, and their ports read 1 mV either side of the bias
+       (``results/losses.csv``, sizes@fb39cc1; earlier runs of the same target gave the same
+       figures for every element they held)
+   * - layout
+     - ``make -f studies/sizing/Makefile layout``: ``layout.sp`` over ranks 1 to 4, 2.5 and
+       5 um fingers, bare and with the losses, and the C_G attempts, every corner but ss_cold for
+       the bare deck (``results/layout.csv``, ``results/layout_rank.csv``)
+   * - budget
+     - ``make -f studies/sizing/Makefile budget``: ``layout_rf.sp`` at the chosen point's bare tt
+       lines, one group of losses at a time (``results/budget.csv``)
+   * - coldrails
+     - ``make -f studies/sizing/Makefile coldrails``: the chosen point at ss_cold and ff_cold
+       with both wells at their rails (``results/coldrails.csv``)
+   * - rb
+     - ``make -f studies/sizing/Makefile rb``: eight kit res_xhigh_po units against the deck's
+       ladder, OP and AC at tt, ss_hot and ff_hot
 
 Hand model
 ----------
@@ -414,23 +454,418 @@ range, then by the least margin.
      - 3
      - 0.2 V, 0.1 V
 
-We take rank 1. It needs no body bias at either hot corner, and its loops stay in range at four
-corners. Its drawback is k_ed at ff_hot, 44.3 per V against 40, which leaves less room for the
-extracted netlist than the rivals have.
-
-Rank 3 (30/90 um, C_X = 0.75 pF) is the fallback. It keeps 22 % on every row at tt and both hot
-corners, has 0.46 pF of C_in, and also needs no bias at 85 C. At ff_cold its lines need 6 mV more
-than the rails allow. R_in there reads 37.2 kOhm against 30.4 kOhm aimed, which still passes the row. If
-the extracted k_ed at ff_hot falls under 42 per V, we move to this point.
+On the grid alone, rank 1 led. It needs no body bias at either hot corner, and its loops stay in
+range at four corners. Its drawback is k_ed at ff_hot, 44.3 per V against 40, which leaves less
+room for the layout than the rivals have. With the layout's losses in it fails (next section),
+and rank 4 is taken.
 
 Ranks 2 and 4 need 0.1 V of forward bias at ss_hot. That draws 0.75 nA from the wells, and
 0.67 nA of it returns through VCM, which the weak VCM generator would have to sink.
 
-Margins at the chosen point
----------------------------
+Layout losses
+-------------
 
-R_in, C_in, k_ed, bandwidth and well current are measured on the chosen point at its own corner
-(run point). The lines of that run are those the loops would set with VCM = 0.159 V, clamped at
+The grid's deck has ideal wiring: no resistance in series with any device, no wiring capacitance,
+no plate parasitics on the MIM, and an ideal 1 MOhm R_B. The layout adds all of these. A review of
+the layout plan (*Design review of the plan*, "Review of the layout plan", L3 to L5) found that
+together they may take more than the grid's 10 % of margin. The study therefore reruns the leading
+candidates in a second deck, ``layout.cir``, with each loss as an explicit element (run layout).
+This deck is a study deck with ideal lines and an ideal VCM, not a signed-off block.
+
+Every candidate is rerun with 2.5 um and 5 um fingers, once bare and once with the losses. At every
+corner the search sets the lines again, so that R_in meets that corner's design value with the
+losses in. It stops within 0.5 %, because two runs with lines 0.1 mV apart can read R_in 0.5 %
+apart. A corner counts as aimed when the final run reads within 1 %. Both well lines stay inside
+the rails at every corner. The p-well's forward bias is at most VDD - VCM and the n-well's at
+most VCM. The swings are fitted as in the point deck, at the device's own gate and X terminals.
+
+Loss elements
+~~~~~~~~~~~~~
+
+Each value comes from an extraction of the drawn cell (run sizes), from the kit's law, or is a
+stated allowance. The figures below are those of the chosen sizes at tt. The table
+``studies/sizing/results/losses.csv`` holds every size, and the pair's resistances at every
+corner.
+
+.. list-table:: Loss elements of the chosen point
+   :header-rows: 1
+
+   * - Element
+     - Where in the deck
+     - Value
+     - Source
+   * - pair gate lead
+     - series with each device's gate
+     - 14.4 Ohm (NMOS 12 x 2.5 um), 18.5 Ohm (PMOS 18 x 2.5 um)
+     - rf bench (``bench/pair_rf.sh``) on the extracted RF-form pair, run sizes
+   * - pair X lead
+     - series with each device's X terminal
+     - 8.0 Ohm, 11.9 Ohm
+     - the same bench's drain path, run sizes
+   * - pair wiring
+     - each device's gate and X port, and each pair's S node, to ground
+     - gate 27.4 and 39.8 fF, X 12.1 and 17.8 fF, S 32.3 and 42.1 fF
+     - extracted port capacitance less the schematic's, drains 1 mV either side of the bias
+       (``studies/pair_rf/ports.sp``), run sizes
+   * - C_X array, 0.75 pF
+     - each stage's pair array, X on the top plates
+     - top 5.1 fF, bottom 9.4 fF to substrate; top to own bottom 12.0 fF, bottom to bottom
+       3.7 fF, top to the other bottom 1.3 fF
+     - extracted ``lib/caparray.tcl`` array, size 9.53 um, 4 units in 2 rows, run sizes
+   * - C_G array, 4 pF
+     - one pair array for the NMOS gates and one for the PMOS gates
+     - top 9.8 fF, bottom 35.0 fF; top to own bottom 47.1 fF, bottom to bottom 8.4 fF, top to the
+       other bottom 2.4 fF
+     - extracted array, size 22.21 um, 4 units in 2 rows, run sizes
+   * - R_B
+     - each gate node to its line
+     - eight units of 125 kOhm, with 0.59 fF of poly capacitance each, half at each end
+     - the kit's law for res_xhigh_po at 0.35 um, unit length from ``layout.py``
+   * - input route
+     - series with each RF input
+     - 0.03 Ohm
+     - allowance: about one square of met5
+   * - X and gate route
+     - between each array and its pairs
+     - 0.05 Ohm each; 10 fF on each X node, 20 fF on each gate node, 10 fF on each inner chain node
+     - allowance
+
+The rf bench drives the pair at Vds = 0, on a step of the lvt models' drain capacitance
+(``studies/pair_rf/README.md``). There, at 1 mV either side, the X lead of the 60 um NMOS reads
+6.11 and 4.33 Ohm against 5.75 Ohm. The deck takes the bench's figure at each corner, which lies
+between the two. The wiring is taken off the step, as the mean of the two sides, because at the
+bias itself the extracted NMOS cell reads under its schematic. The deck puts the gate wiring to
+ground. In the cell part of it couples to the X node of the other phase, which the deck leaves
+out.
+
+R_B is linear in the deck. It follows the kit's unit without a temperature term, because ngspice
+does not apply the kit's tc1 and tc2 to the body resistor, whose value is an expression of node
+voltages. Eight kit units of 16.98 um read 0.9998, 1.1496 and 0.8498 MOhm at tt, ss_hot and ff_hot, the
+sheet's ratio alone although both hot corners are at 85 C, and 406, 399 and 426 kOhm in parallel
+at 434 MHz. The deck's ladder reads the same within 0.03 % (run rb).
+
+Candidates with and without the losses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ranks 1 to 4 of the grid's choice were run. At 5 um fingers the 45 um PMOS of ranks 2 and 4 would
+be nine fingers, which the pair generator refuses. Only their bare deck is run there. The least
+margin is over R_in, C_in, k_ed and bandwidth at tt, ss_hot and ff_hot. A corner fails where a
+line stays at the loops' limit, where R_in is more than 1 % off its design value, where the gate
+budget is under 20 mV, or where the wells draw more than their allowance (run layout,
+``studies/sizing/results/layout_rank.csv``).
+
+.. list-table:: Least margin at tt, ss_hot and ff_hot, C_G = 2 pF unless named (run layout)
+   :header-rows: 1
+
+   * - Rank
+     - W_n / W_p (um), C_X (pF)
+     - Fingers (um)
+     - Bare
+     - With the losses
+     - Binding row with the losses
+   * - 1
+     - 60 / 90, 0.875
+     - 5
+     - 10.7 % (k_ed, ff_hot)
+     - -29.1 %
+     - bandwidth, ss_hot: 177 kHz
+   * - 1
+     - 60 / 90, 0.875
+     - 2.5
+     - fails: PMOS line held 0.1 V past VCM at ff_hot
+     - -13.0 %, and the same line held
+     - k_ed, ff_hot: 34.8 per V
+   * - 2
+     - 30 / 45, 0.625
+     - 5
+     - 17.5 % (R_in, ss_hot)
+     - not drawn
+     -
+   * - 2
+     - 30 / 45, 0.625
+     - 2.5
+     - 13.2 % (k_ed, ff_hot)
+     - -2.0 %
+     - k_ed, ff_hot: 39.2 per V
+   * - 3
+     - 30 / 90, 0.75
+     - 5
+     - 17.1 % (R_in, ss_hot)
+     - -10.3 %
+     - bandwidth, ss_hot: 224 kHz
+   * - 3
+     - 30 / 90, 0.75
+     - 2.5
+     - fails: PMOS line held at ff_hot
+     - -5.7 %, and the same line held
+     - k_ed, ff_hot: 37.7 per V
+   * - 4
+     - 30 / 45, 0.75
+     - 5
+     - 17.2 % (R_in, ss_hot)
+     - not drawn
+     -
+   * - 4
+     - 30 / 45, 0.75
+     - 2.5
+     - 17.1 % (R_in, ss_hot)
+     - 3.3 %
+     - k_ed, ff_hot: 41.3 per V
+
+Bare, the 2.5 um finger costs the 60/90 um sizes most. At the same lines it lowers R_in from
+37.0 to 26.7 kOhm (run budget of ``studies/pair_rf``), so the lines are set back. At ff_hot the
+PMOS line would then have to sit more than 0.1 V above VCM, past the loop's range. The smaller
+devices of ranks 2 and 4 keep their lines in range.
+
+The losses cost the 60 um and 90 um devices most, because their wiring is largest. With the
+losses, rank 1 gains 58 fF of C_node at 5 um fingers (111 to 169 fF) and 0.28 pF of C_in
+(0.637 to 0.918 pF at tt). The gate share falls from 0.767 to 0.732. Setting R_in back then costs
+its bandwidth. At 2.5 um fingers the X node is larger still (182 fF).
+
+Three attempts then aimed at 15 % on the leading candidates with the losses in. Each raised C_G,
+which lifts the gate's share of the swing at the cost of C_in and a little bandwidth (run layout).
+
+.. list-table:: Attempts with the losses in, 2.5 um fingers (run layout)
+   :header-rows: 1
+
+   * - Candidate
+     - C_G (pF)
+     - Least margin
+     - k_ed at ff_hot (1/V)
+     - Bandwidth at ss_hot (kHz)
+     - C_in at ss_hot (pF)
+   * - rank 4, 30 / 45 um, C_X 0.75 pF
+     - 2
+     - 3.3 %
+     - 41.3
+     - 285
+     - 0.665
+   * - rank 4
+     - 3
+     - 7.3 %
+     - 42.9
+     - 277
+     - 0.696
+   * - rank 4
+     - 4
+     - 9.2 %
+     - 43.8
+     - 273
+     - 0.712
+   * - rank 2, 30 / 45 um, C_X 0.625 pF
+     - 3
+     - 1.8 %
+     - 40.7
+     - 340
+     - 0.687
+   * - rank 3, 30 / 90 um, C_X 0.75 pF
+     - 3
+     - fails: PMOS line held at ff_hot
+     - 39.5
+     - 272
+     - 0.851
+
+Rank 3 at 5 um fingers with C_G = 3 pF reads -13.5 % (bandwidth at ss_hot, 216 kHz). At 4 pF,
+rank 4's two binding rows stand within 0.4 % of each other, so more C_G would trade bandwidth for
+k_ed without raising the least margin much. The chosen point is rank 4 at 2.5 um fingers with
+C_G = 4 pF.
+
+.. list-table:: The chosen point, bare and with the losses (run layout)
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - R_in (kOhm)
+     - C_in (pF)
+     - k_ed (1/V)
+     - Bandwidth (kHz)
+     - Gate margin (mV)
+     - C_node (fF)
+     - Well current (nA)
+   * - limit
+     -
+     - 25 to 55
+     - at most 1
+     - at least 40
+     - at least 250
+     - at least 20
+     -
+     - see Hand model
+   * - tt
+     - bare
+     - 37.0
+     - 0.393
+     - 58.0
+     - 446
+     - 68
+     - 62
+     - 0.146
+   * - tt
+     - losses
+     - 37.1
+     - 0.707
+     - 52.8
+     - 388
+     - 71
+     - 102
+     - 0.146
+   * - ss_hot
+     - bare
+     - 45.4
+     - 0.395
+     - 51.2
+     - 329
+     - 81
+     - 65
+     - 0.857
+   * - ss_hot
+     - losses
+     - 45.6
+     - 0.712
+     - 47.0
+     - 273
+     - 89
+     - 104
+     - 0.857
+   * - ff_hot
+     - bare
+     - 30.1
+     - 0.394
+     - 48.9
+     - 636
+     - 309
+     - 60
+     - 0.000
+   * - ff_hot
+     - losses
+     - 30.1
+     - 0.704
+     - 43.8
+     - 584
+     - 307
+     - 100
+     - 0.000
+   * - ff_cold
+     - losses
+     - 35.0 (lines at the limits, 30.4 aimed)
+     - 0.687
+     - 62.0
+     - 475
+     - 0
+     - 96
+     - 0.084
+   * - ss_cold
+     - losses
+     - 242 (lines at the limits, 45.0 aimed)
+     - 0.645
+     - no conversion
+     - no conversion
+     - 0
+     - 91
+     - 0.084
+
+Its margins with the losses: R_in 17.1 % (ss_hot), C_in 28.8 % (ss_hot), k_ed 9.6 % (ff_hot),
+bandwidth 9.2 % (ss_hot). Without them: R_in 17.5 %, C_in 60.5 %, k_ed 22.3 %, bandwidth 31.6 %.
+At ss_hot the p-well's 0.1 V draws 0.86 nA from the wells, within the 4.2 nA that the bias row
+leaves there. Most of it returns through VCM, which the VCM generator of the schematic has to
+sink. At tt and -40 C the n-well line sits at VSS.
+
+RF loss budget
+~~~~~~~~~~~~~~
+
+The budget holds the chosen point's bare tt lines and adds one group of losses at a time (run
+budget, ``studies/sizing/results/budget.csv``). Bare, R_in is 37.02 kOhm.
+
+.. list-table:: Change of R_in at tt, lines held (run budget)
+   :header-rows: 1
+
+   * - Group
+     - R_in (kOhm)
+     - Change
+     - C_in (pF)
+   * - pair gate leads
+     - 34.78
+     - -6.1 %
+     - 0.393
+   * - pair X leads
+     - 36.23
+     - -2.1 %
+     - 0.393
+   * - R_B ladder
+     - 35.07
+     - -5.3 %
+     - 0.394
+   * - route resistance
+     - 36.75
+     - -0.7 %
+     - 0.393
+   * - C_G arrays
+     - 36.77
+     - -0.7 %
+     - 0.463
+   * - sum of the losses above
+     -
+     - -14.9 %
+     -
+   * - pair wiring capacitance
+     - 39.74
+     - +7.3 %
+     - 0.555
+   * - C_X arrays
+     - 37.70
+     - +1.8 %
+     - 0.445
+   * - route capacitance
+     - 37.99
+     - +2.6 %
+     - 0.427
+   * - every loss at once
+     - 36.09
+     - -2.5 %
+     - 0.708
+
+The groups that lower R_in take 14.9 % of it at tt, against the 7 % that the plan allows for every
+loss on the RF path. The budget is therefore not met. The pair's gate leads and R_B take most of it. The capacitances on the X
+and gate nodes raise R_in through the divider (1 + C_node / C_X)^2 at the same time, so the net
+change is only -2.5 %. Each of them costs k_ed and bandwidth instead. The search sets R_in back
+with all of them in, and the margins above are those after that. The R_B ladder's 5.3 % comes from
+its capacitance, not from its resistance: the eight units at 0.35 um hold 4.8 fF, and a larger
+R_B of the same width would hold more.
+
+Case 1 of the repairs was checked by hand. With 1 Ohm in each input side (2 Ohm in series with
+the differential R_in), the deck reads 34.125 kOhm. The hand transform gives 34.118 kOhm: it
+takes the bare point's 37.02 kOhm and 0.393 pF as R_s = R_in / (1 + Q^2) in series with its
+reactance, adds the 2 Ohm, and converts back (``model/hand.py``, ``rin_with_series``). At the grid's
+choice, with C_in = 0.64 pF and Q = 64, the same 1 Ohm gives 33.3 kOhm. The chosen point's
+smaller C_in makes it less sensitive: Q = 40 here.
+
+The nf reading at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second deck read the grid's choice at ss_hot at 272.5 kHz, where this study reads 281.7 kHz.
+That deck writes each device as one instance with nf fingers, where this study writes m fingers
+with each finger's junctions, as the extracted layout has them (run nf, ``nf.sp``). In ngspice
+with the kit, the two forms differ in four ways (``studies/sizing/README.md``, section Devices
+written with nf):
+
+- the kit computes delvto from the instance's w, which is the total width in the nf form;
+- the model's body resistances belong to each instance, whatever its nf;
+- the diffusion squares and the junction areas differ.
+
+With the nf form of a schematic netlister, R_in at the same lines is 8.0 % lower. Once the search
+sets it back to 45.5 kOhm, the bandwidth reads 255.7 kHz. With all four differences put back,
+the nf form matches the m form's conductance, R_in, C_in and C_node, and reads 279.3 kHz. The body
+resistance alone accounts for 8.3 % of bandwidth and delvto for 3.6 % of R_in at the same lines.
+Neither the netlister's form (-8.0 %) nor one without junctions (-11.2 %, 262.7 kHz) gives the
+second deck's -3.5 % and 272.5 kHz, so that deck wrote its devices some other way, which we have
+not found. The m form is what the extracted layout netlists, so the study keeps it.
+
+Margins of the grid's choice
+----------------------------
+
+This section gives the grid's choice, rank 1 at 5 um fingers, bare, as the deck without losses
+measured it. R_in, C_in, k_ed, bandwidth and well current are measured at each corner (run
+point). The lines of that run are those the loops would set with VCM = 0.159 V, clamped at
 the loops' limits where a corner asks for more. Their gate margin is therefore 17.5 mV at
 ff_cold, where the PMOS line sits at its limit, and 0 at ss_cold, where both lines do. The margin
 that each corner needs, for the lines that give its design R_in, comes from the grid (run
@@ -505,7 +940,8 @@ choice). The second row of the table names the run of each column.
      - 0.096
 
 The binding rows are k_ed at ff_hot (10.7 %), bandwidth at ss_hot (12.7 %) and R_in at ss_cold
-(run point).
+(run point). The layout deck, bare, reads the same point at 5 um fingers within 0.4 % of these
+figures at tt, ss_hot and ff_hot (run layout, ``r1_fw5_bare``).
 
 The VCM windows are [0.133, 0.186] V at tt, [0.121, 0.187] V at ss_hot and [-0.064, 0.269] V at
 ff_hot (run choice). Their intersection is [0.133, 0.186] V, and VCM = 0.159 V at its centre
@@ -517,60 +953,57 @@ remove this. The well lines return at most 0.02 nA through VCM at any corner (ru
 ss_cold
 -------
 
-At ss_cold the lines need 0.725 V with 0.2 V of forward bias (run choice), and the corner gives
-0.455 V. With both lines at their limits, R_in is 571 kOhm (run point). The conv output does not
-settle within 4 us there, so k_ed and bandwidth are left blank and no run has measured them.
+At ss_cold the chosen point is out of reach. With both lines at the loops' limits and the losses
+in, R_in is 242 kOhm against at most 55 kOhm, and the output sits below zero: the wells' leakage
+through the chain outweighs the conversion, so k_ed and bandwidth are not measured (run layout).
+The bandwidth there would be about 51 kHz against 250 kHz, by the estimate below.
 
-The bandwidth there is an estimate of about 22 kHz, against at least 250 kHz. It is made by hand
-from two tables. The grid's estimate at ss_cold for the design R_in of 45.0 kOhm is 285 kHz (the
-hand ladder times 0.90, run choice). The ladder's bandwidth goes as 1/r at fixed capacitance, so
-we scale it by 45.0 over the 571 kOhm measured with the lines at their limits (run point).
+The grid's choice read 571 kOhm there, bare, with 0.2 V on both wells (run point). Its lines
+needed 0.725 V against the 0.455 V the corner gives (run choice). The estimate of its bandwidth,
+about 22 kHz, was made by hand: the grid's estimate for the design R_in of 45.0 kOhm is 285 kHz
+(the hand ladder times 0.90, run choice), and the ladder's bandwidth goes as 1/r at fixed
+capacitance, so it scales by 45.0 over 571 kOhm. The chosen point's estimate scales its own
+ss_hot figure with the losses, 273 kHz at 45.6 kOhm, by 45.6 over 242 kOhm.
 
-We made three attempts, each at ss_cold with the lines at their limits. The gate margin of each
-is the one its lines need, from the grid and the forward-bias runs (runs sweep, refine and
-coldbias, table ``cold.csv``). R_in is measured with the lines at their limits (run point).
+Both wells may now take forward bias only up to their rails. The earlier attempts put the n-well
+line below VSS: 0.2 V on both wells puts it at -41 mV, and 0.4 V at -241 mV. They no longer count.
+The attempts with the wells inside the rails, each at ss_cold with the lines at their limits and
+the losses in (runs layout and coldrails):
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Change
-     - Gate margin needed (mV)
      - R_in (kOhm)
      - Cost
    * - chosen point
-     - none
-     - -270
-     - 571
+     - p-well 0.2 V, n-well 0.159 V (at VSS)
+     - 242
      -
-   * - 1, wider devices within C_in
-     - 120/90 um
-     - -262
-     - 437
-     - C_in 0.87 pF at ss_cold (run point), k_ed at ff_hot falls below 40 (run refine)
-   * - 2, larger C_X
-     - C_X = 1 pF
-     - -268
-     - 560
-     - bandwidth at ss_hot 227 kHz by the estimate (``cold.csv``)
-   * - 3, more forward bias at -40 C
-     - 0.4 V on both wells
-     - -157
+   * - 1, wider devices
+     - 60/90 um at 5 um fingers, C_X = 0.875 pF (rank 1)
      - 135
-     - 0.23 nA of well current (run point)
+     - fails tt, ss_hot and ff_hot with the losses: bandwidth at ss_hot 177 kHz
+   * - 2, wider PMOS
+     - 30/90 um at 5 um fingers, C_X = 0.75 pF (rank 3)
+     - 160
+     - bandwidth at ss_hot 224 kHz with the losses
+   * - 3, both wells at their rails
+     - p-well 0.316 V (line at VDD), n-well 0.159 V (line at VSS)
+     - 196
+     - 0.11 nA of well current; the other corners keep their bias
 
-The best figure is 135 kOhm, with 0.4 V of forward bias, against at most 55 kOhm. More bias helps
-most, because at -40 C the junctions draw almost nothing. The margin improves by about 57 mV
-per 0.1 V of bias (-270, -217 and -157 mV at 0.2, 0.3 and 0.4 V, runs refine and coldbias), so
-closing the corner would take about 0.7 V, where the junctions conduct even at -40 C. A supply above the corner's
-0.475 V is the other way. The rows rin and bw at ss_cold
-are listed in ``signoff/pending`` as ``miss:sizing:ss_cold-rin`` and ``miss:sizing:ss_cold-bw``
-until the self-mixer's configuration holds them.
+The best figure is 135 kOhm, from attempt 1, against at most 55 kOhm, and it fails every other
+corner. With the wells at their rails no more bias is left. The rows rin and bw at ss_cold stay
+listed in ``signoff/pending`` as ``miss:sizing:ss_cold-rin`` and ``miss:sizing:ss_cold-bw`` until
+the self-mixer's configuration holds them.
 
 Second opinions
 ---------------
 
-The hand model was compared with the study at the chosen point at tt (run point and hand). Every
+The hand model was compared with the study at the grid's choice at tt (runs point, rerun and
+hand). Every
 hand figure uses the corner's MIM value of C_X and the X-node capacitance C_node = 111 fF. That
 C_node is measured with a 0.5 mV tone on a separate X node with the gates held. ``.ac`` at
 Vds = 0 cannot serve: at the first tt point it read 58 or 106 fF from one operating point to
@@ -591,10 +1024,10 @@ the next, as the sign of a picovolt Vds changed.
      - 73.2
      - 53.9
      - 0.74
-   * - k_ed, measured swings (1/V)
-     - 59.8
+   * - k_ed, fitted swings (1/V)
+     - 59.2
      - 53.9
-     - 0.90
+     - 0.91
    * - bandwidth, 0.46 / ((N/2)^2 r C_stage) (kHz)
      - 528
      - 396
@@ -615,13 +1048,27 @@ the next, as the sign of a picovolt Vds changed.
 R_in agrees within 6 %. The other three differ by more than 20 %, for these reasons.
 
 k_ed. The hand model with the C_node divider assumes that the X node swings 0.888 of the input's
-half swing and the gate all of it. The tt run measures 0.800 on the X node and 0.908 on the gate.
-The gate capacitance couples each X node to a gate of the opposite phase, so the X node swings
-less than C_node alone predicts. The gate node also loses some swing to its own devices. With the
-measured swings the hand figure is 59.8 per V. The rest is the device. Run rectify drives one
+half swing and the gate all of it. A least-squares fit of DC plus a sine and a cosine over the rf
+window of the tt run gives 0.849 on the X node and 0.767 on the gate (run rerun). The earlier
+report read 0.800 and 0.908 with ``meas avg`` of v sin(wt). That average starts at the first time
+point after its window opens, so the window is 0.011 cycles short of 87, and sin(wt) averages
+7.6e-5 over it instead of 0. Each node's DC, 0.159 V on the X node and the line's 0.46 V on the
+gate, leaked into the share. The fit takes the input's own swing as reference and holds to 1e-4
+between the two halves of the window.
+
+So the gate loses most of the swing, not the X node. The gate share is C_G against the gate
+node's own load: 0.767 means 0.61 pF on each gate node. Four 60 um NMOS gates read 92 fF each at
+this bias with their X node held (run rf8 of ``studies/pair_rf``, plain form), which is 0.37 pF.
+The rest, 0.24 pF, comes from their coupling to X nodes that swing against the gate; we have not
+split it further. The X node swings 4 % under the C_node divider, because the same coupling pulls
+it towards the gate of the other phase. With the fitted swings the hand figure is 59.2 per V.
+The rest is the device. Run rectify drives one
 nfet with 5 mV on gate and source and sweeps the phase in a DC analysis, so only the DC curves
 act. It rectifies 0.92 of (2 + n) / (2 n Vt) <v^2> with the device's own n, at every length from
-0.35 to 1 um. 0.92 times 59.8 is 55.0, within 2 % of the study.
+0.35 to 1 um. 0.92 times 59.2 is 54.5, within 1.2 % of the study. The fitted swings read the
+same way at ss_hot (0.861 and 0.796, hand 53.2 per V against 49.4) and ff_hot (0.832 and 0.741,
+hand 48.0 against 44.3, run rerun). At the chosen point with the losses in, the X node swings
+0.845 and the gate 0.900 at tt: C_G of 4 pF holds the gate's share (run layout).
 
 The lead's one-transistor probe reported 60 % of the law at L = 0.35 um and more at longer L. That
 probe had not settled. Its source node charges through 20 pF and about 150 kOhm, and it was read
@@ -685,9 +1132,18 @@ Not done
 - The two well lines were swept together (the p-well at VCM + fb and the n-well at VCM - fb).
   The NMOS drive depends on the p-well and the PMOS drive on the n-well, so each line can be
   set on its own from these tables, but no run had unequal biases.
-- C_G stays at 2 pF, and R_B at 1 MOhm is ideal. The MIM model has no bottom-plate
-  capacitance, and no wiring is modelled. The extracted C_node will be larger, which lowers k_ed
-  and bandwidth.
+- In the grid's deck C_G stays at 2 pF, R_B is ideal and no wiring is modelled. The layout deck
+  adds the losses of the drawn pair and arrays, R_B as a ladder and an allowance for the routes.
+  The route is an allowance, not a drawn figure. The gate wiring goes to ground in the deck,
+  where part of it couples to the X node of the other phase. The extracted block will tell.
+- The rf rows of the primitives' sign-off still check the 60/90 um pairs of the grid's choice.
+  The chosen point's pairs are 30/45 um; their gate leads read 14.4 and 18.5 Ohm and their X
+  leads 8.0 and 11.9 Ohm at tt (run sizes), against the rows' 2.4 and 1.2 Ohm. The rows move to
+  the new pairs with the schematic.
+- ngspice leaves the kit's temperature coefficients off res_xhigh_po (section Layout losses). The
+  hand model's IREF law, which sets R_in at each corner, takes them from the kit's model card.
+  Which one the silicon follows is for the PTAT reference's step (``todo:r3:ptat``) to settle; a
+  reference simulated in ngspice will not see them.
 - Each corner's VDD is the corner table's. The crossings (fast and hot at 0.475 V, for one)
   belong to the crossing study.
 - Mismatch was not run. rin_mismatch belongs to the schematic step.

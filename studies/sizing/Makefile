@@ -267,3 +267,47 @@ budget: $(RUN)/budget.csv
 
 budget-results: budget
 	cp $(RUN)/budget.csv $(HERE)/results/
+
+# A cold-corner attempt at the chosen point: both wells at their rails (p-well line at VDD,
+# n-well line at VSS), the rest of the run as it is: make -f studies/sizing/Makefile coldrails
+CHOSEN_RUN := r4_fw2.5_layout_cg4
+COLDRAILS := $(RUN)/coldrails/ss_cold/run.log $(RUN)/coldrails/ff_cold/run.log
+
+.PHONY: coldrails
+coldrails: $(RUN)/coldrails.csv
+
+$(RUN)/coldrails/%/run.log: $(RUN)/layout/$(CHOSEN_RUN)/%/run.log
+	@mkdir -p $(@D)
+	@src=$(<D); vcm=$$(awk -F= '$$1 == ".param vcm" {print $$2}' $$src/run.param); \
+	test -n "$$vcm" || { echo "coldrails: no vcm in $$src/run.param" >&2; exit 1; }; \
+	fbp=$$(awk -v v=$(VDD_$*) -v c=$$vcm 'BEGIN {printf "%.6g", v - c}'); \
+	sed -e "s/^\.param fbp=.*/.param fbp=$$fbp/; s/^\.param fbn=.*/.param fbn=$$vcm/" $$src/run.param > $(@D)/run.param; \
+	grep -q "^\.param fbp=$$fbp$$" $(@D)/run.param && grep -q "^\.param fbn=$$vcm$$" $(@D)/run.param \
+	  || { echo "coldrails: well lines not set in $(@D)/run.param" >&2; exit 1; }; \
+	cp $$src/layout.cir $(@D)/layout.cir; \
+	sed "s/^sizing with the layout's losses $(CHOSEN_RUN)/& with the wells at their rails/" $$src/run.sp > $(@D)/run.sp
+	$(run-ngspice)
+
+$(RUN)/coldrails.csv: $(COLDRAILS) $(HERE)/layout.py
+	$(PYTHON) $(HERE)/layout.py rows $(COLDRAILS) > $@
+
+# R_B: the kit's eight units against the deck's linear ladder, DC and in parallel at 434 MHz:
+#   make -f studies/sizing/Makefile rb
+RB_LOGS := $(foreach c,tt ss_hot ff_hot,$(RUN)/rb/$(c)/run.log)
+
+.PHONY: rb
+rb: $(RB_LOGS)
+	@grep -h '^rb' $^
+
+$(RUN)/rb/%/run.log: $(HERE)/rb.sp $(HERE)/layout.cir $(HERE)/layout.py
+	@mkdir -p $(@D)
+	@rbu=$$(cd $(HERE) && $(PYTHON) -c 'import layout; print(f"{layout.rb_unit_length():.6g}")'); \
+	sed -n '/^\.param rbw/,/^\* bias lines/p' $(HERE)/layout.cir > $(@D)/rbl.cir; \
+	grep -q '^\.subckt rbl ' $(@D)/rbl.cir || { echo "rb: no ladder in layout.cir" >&2; exit 1; }; \
+	sed -e "s#@HERE@#$(STUDY)#; s#@CORNER@#$*#g; s#@RBU@#$$rbu#" $< > $(@D)/run.sp
+	$(run-ngspice)
+
+# the small tables of the rerun, the nf forms and the cold attempt, kept beside the study
+.PHONY: extra-results
+extra-results: $(RUN)/rerun.csv $(RUN)/nf.csv $(RUN)/coldrails.csv
+	cp $^ $(HERE)/results/

@@ -320,9 +320,9 @@ Review of the layout plan
 
 A reviewer of the layout plan found five ways in which series resistance and wiring on the
 self-mixer's input would eat R_in (*Design review of the plan*, "Review of the layout plan"). The
-pair's RF form answers L1 and L2 (``doc/reports/pair_rf.rst``). L3 to L5 belong to the sizing
-repairs of release 2, step 1, which choose the point with the layout's losses in view, and stay
-open until that study lands.
+pair's RF form answers L1 and L2 (``doc/reports/pair_rf.rst``). The sizing repairs of release 2,
+step 1, chose the point with the layout's losses in the study deck and answer L3 to L5 there
+(``doc/reports/sizing.rst``, section Layout losses). Each stays open for the extracted block.
 
 .. list-table::
    :header-rows: 1
@@ -354,19 +354,29 @@ open until that study lands.
    * - L3
      - high
      - Re-centring an extracted R_in costs bandwidth as r^-1.5.
-     - Sizing repairs (release 2, step 1).
-     - Open.
+     - Run layout of the sizing study: every candidate is set back to each corner's design R_in
+       with the losses in, and its bandwidth measured there. Run budget gives the loss of each
+       group at tt with the lines held. ``tests/test_sizing.py`` covers the ranking and
+       ``tests/test_hand.py::test_rin_with_series_at_the_input`` the hand transform.
+     - Open. The chosen point keeps 9.2 % on bandwidth at ss_hot (273 kHz) after re-centring,
+       against 15 % aimed. The losses that lower R_in take 14.9 % at tt against the budget's 7 %;
+       the pairs' gate leads 6.1 % and R_B 5.3 % lead.
    * - L4
      - medium
      - Wiring capacitance on the X nodes lowers k_ed. The RF form adds 58 and 71 fF at each
        gate port against the plain form (run rf8).
-     - Sizing repairs (release 2, step 1).
-     - Open.
+     - Run sizes of ``studies/pair_rf`` (the pairs' port wiring and the arrays' plate
+       parasitics, extracted) and run layout of the sizing study, with the X and gate nodes on
+       the top plates and an allowance of 10 fF per X node.
+     - Open. C_node at the chosen point grows from 62 to 102 fF at tt; k_ed at ff_hot keeps 9.6 %
+       (43.8 per V) with C_G raised to 4 pF. The area plan's 16 pF of MIM grows to 22 pF.
    * - L5
      - low
      - R_B is a distributed line at 434 MHz.
-     - Sizing repairs (release 2, step 1).
-     - Open.
+     - Runs layout, budget and rb: R_B as eight units of res_xhigh_po in the deck, matching the
+       kit's ladder within 0.03 % at 434 MHz.
+     - Open. The ladder takes 5.3 % of R_in at tt (406 kOhm in parallel with each gate node), in
+       the budget of L3.
 
 Own checks, second look
 -----------------------

@@ -648,22 +648,43 @@ def locked_row(name):
     return next(row for row in limits["spec"] if row["name"] == name)
 
 
+CHOSEN_RUN = "r4_fw2.5_layout_cg4"
+
+
+def layout_result(name, corner, table="layout.csv"):
+    with open(ROOT / "studies" / "sizing" / "results" / table, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if (row["name"], row["corner"]) == (name, corner)]
+    assert len(rows) == 1, f"{len(rows)} rows for {name} at {corner} in {table}"
+    return {key: float(value) for key, value in rows[0].items()
+            if key not in ("name", "corner", "case")}
+
+
 def test_ss_cold_figures_are_those_listed():
-    chosen, best = study_row("chosen", "ss_cold"), study_row("try-bias", "ss_cold")
-    assert chosen["rin_kohm"] == pytest.approx(571, abs=0.5)
+    chosen, best = layout_result(CHOSEN_RUN, "ss_cold"), layout_result("r1_fw5_layout", "ss_cold")
+    rails = layout_result(CHOSEN_RUN, "ss_cold", "coldrails.csv")
+    assert chosen["rin_kohm"] == pytest.approx(242, abs=0.5)
+    assert rails["rin_kohm"] == pytest.approx(196, abs=0.5)
     assert best["rin_kohm"] == pytest.approx(135, abs=0.5)
     assert chosen["settled"] == 0 and math.isnan(chosen["bw_khz"])
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:sizing:ss_cold-rin")
 def test_ss_cold_rin_within_the_row():
-    rin, row = study_row("chosen", "ss_cold")["rin_kohm"], locked_row("rin")
+    rin, row = layout_result(CHOSEN_RUN, "ss_cold")["rin_kohm"], locked_row("rin")
     assert row["min"] <= rin <= row["max"]
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:sizing:ss_cold-bw")
 def test_ss_cold_bandwidth_meets_the_row():
-    assert study_row("chosen", "ss_cold")["bw_khz"] >= locked_row("bw")["min"]
+    assert layout_result(CHOSEN_RUN, "ss_cold")["bw_khz"] >= locked_row("bw")["min"]
+
+
+def test_chosen_point_is_the_first_with_the_losses():
+    with open(ROOT / "studies" / "sizing" / "results" / "layout_rank.csv", newline="") as handle:
+        ranked = [row for row in csv.DictReader(handle) if row["case"] == "layout" and not row["fails"]]
+    first = ranked[0]
+    assert (int(first["rank"]), float(first["fw"]), float(first["cg_pf"])) == (4, 2.5, 4.0)
+    assert float(first["least_margin"]) == pytest.approx(0.0925, abs=0.0005)
 
 
 # the margins table of doc/reports/sizing.rst against the run it names
@@ -1167,3 +1188,25 @@ def test_run_names_both_ways(name, parsed):
 def test_garbled_run_name_fails(name):
     with pytest.raises(tables.TableError, match="is not rRANK"):
         layout.parse_name(name)
+
+
+# the chosen point's table of doc/reports/sizing.rst against run layout
+CHOSEN_COLUMNS = {"R_in (kOhm)": ("rin_kohm", 1), "C_in (pF)": ("cin_pf", 1), "k_ed (1/V)": ("ked", 1),
+                  "Bandwidth (kHz)": ("bw_khz", 1), "Gate margin (mV)": ("margin_mv", 1),
+                  "C_node (fF)": ("cnode_ff", 1), "Well current (nA)": ("iwell_na", 1)}
+
+
+def test_chosen_point_table_of_the_report_is_the_layout_run():
+    header, *rest = list_table((ROOT / "doc/reports/sizing.rst").read_text(), "Case")
+    names = {"bare": "r4_fw2.5_bare_cg4", "losses": CHOSEN_RUN}
+    rest = [row for row in rest if row[0] != "limit"]
+    assert len(rest) == 8
+    for row in rest:
+        study = layout_result(names[row[1]], row[0])
+        for column, (key, scale) in CHOSEN_COLUMNS.items():
+            cell = row[header.index(column)]
+            if cell == "no conversion":
+                assert math.isnan(study[key]), (row[:2], column)
+                continue
+            written, half_digit = printed_digits(cell)
+            assert abs(written - study[key] * scale) <= half_digit * 1.0001, (row[:2], column, written, study[key])

@@ -34,7 +34,8 @@ Every figure below names one of these runs. They were made with ngspice 45 and t
 continuous models on the corner files that signoff includes. Each ngspice run used one thread,
 and six ran at once on 8 cores. The grid and point decks were those of commit c824d1a, and the
 tables were written by the ``tables.py`` of the commit that holds this report. The runs rerun,
-nf, layout, budget, coldrails and rb were made at a6af384 with the decks of that commit.
+nf, layout, budget, coldrails and rb were made with the decks of commit a1970d7 (layout.sp,
+layout.cir and layout_rf.sp unchanged since 1b0ee28).
 
 .. list-table::
    :header-rows: 1

@@ -190,11 +190,24 @@ signoff's LVS cannot match a cell whose schematic holds no device, so the rings 
 
 ## Self-mixer sizing
 
-The self-mixer is not drawn yet. Its size comes from a study over every corner of the specification, reported in `doc/reports/sizing.rst`. The chosen point has NMOS of 60 um and PMOS of 90 um at L = 0.35 um, 0.875 pF of C_X on every X node, VCM at 0.159 V, and forward body bias only at tt (0.1 V) and -40 C (0.2 V). It closes tt, ss_hot and ff_hot with at least 10 % on k_ed, C_in and bandwidth, and ff_cold too. ss_cold stays out of reach at 0.475 V and is listed in `signoff/pending`.
+The self-mixer is not drawn yet. Its size comes from a study over every corner of the specification, reported in `doc/reports/sizing.rst`, and was chosen with the layout's losses in the study deck. The schematic takes this point:
+
+| Part | Size |
+|---|---|
+| NMOS, each device | 30 um as 12 fingers of 2.5 um, L = 0.35 um, the pair's RF form |
+| PMOS, each device | 45 um as 18 fingers of 2.5 um, L = 0.35 um, the pair's RF form |
+| C_X, each X node | 0.75 pF, X on the top plate |
+| C_G, each gate node | 4 pF, gate on the top plate |
+| R_B, each gate node | 1 MOhm as eight series units of res_xhigh_po, 0.35 x 16.98 um |
+| VCM | 0.159 V |
+| forward body bias | p-well 0.2 V at tt and -40 C, 0.1 V at ss_hot, none at ff_hot; n-well the same but at most VCM, so its line stays at or above VSS |
+| R_in aimed | 37 kOhm at tt, following the reference resistor elsewhere (45.5 kOhm at ss_hot, 30.0 kOhm at ff_hot) |
+
+With the extracted pair and array parasitics, R_B as a ladder and a routing allowance in the deck, the point keeps 9.2 % or more on R_in, C_in, k_ed and bandwidth at tt, ss_hot and ff_hot (bandwidth at ss_hot and k_ed at ff_hot bind), and 17.5 % without them. The aim was 15 % with the losses, and no candidate reached it. It passes ff_cold too. ss_cold stays out of reach and is listed in `signoff/pending`. The resistive losses take 14.9 % of R_in at tt against the plan's 7 %, mostly the pairs' gate leads and R_B. The MIM total is 22 pF, more than the 16 pF of the area plan.
 
 `model/hand.py` is the hand model. It gives k_ed, R_in with the X-node divider, R_out, the bandwidth of a chain held at its middle (the plan's form and an RC ladder), the noise references, R_in,opt and the IREF law of the planned reference at every corner. `python3 model/hand.py` prints its main figures. It uses numpy only, and its tests run in `make test`.
 
-The study itself is in `studies/sizing` (ngspice decks, a Makefile and `tables.py`). It runs outside CI, about 80 minutes on six cores, and its README gives the method. Its small result tables are kept in `studies/sizing/results/`, written by `make -f studies/sizing/Makefile results`.
+The study itself is in `studies/sizing` (ngspice decks, a Makefile, `tables.py` and `layout.py`). It runs outside CI: the grid takes about 80 minutes on six cores, the runs with the layout's losses about 15 minutes after `make -f studies/pair_rf/Makefile sizes` has extracted the loss elements. Its README gives the method. Its small result tables are kept in `studies/sizing/results/`, written by the `results`, `layout-results`, `budget-results` and `extra-results` targets of `studies/sizing/Makefile`.
 
 ## Repository
 

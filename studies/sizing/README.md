@@ -39,6 +39,8 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 | `kit_fets.py` | study copies of the kit's two lvt subckts for `nf.sp`, with delvto at the finger width, the body resistances per finger, or both |
 | `nf.py` | reads the `nf.sp` logs and writes `nf.csv` |
 | `tables.py` | reads the logs and writes the tables below, the choice and the design points |
+| `layout.cir`, `layout.sp`, `layout_rf.sp`, `rb.sp` | the deck with the layout's losses, its search and measurement, its loss budget, and the R_B ladder check |
+| `layout.py` | plans the `layout.sp` runs from the choice and the loss table, reads them, ranks them, and plans and reads the budget |
 | `Makefile` | the runs, six at once by default (`JOBS=N`) |
 | `results/` | the small tables the report cites, copied from the run folder by `make ... results` |
 
@@ -49,9 +51,31 @@ Odd multiples of 100 kHz are used for the modulation because the square law puts
 | `points.mk` | the design points and the cold-corner attempts, as make variables |
 | `points.csv` | the measured figures of every design point at every corner, beside the hand figures |
 | `coldbias.csv`, `cold.csv` | the forward-bias runs at an open cold corner, and the gate budget of each attempt |
+| `losses.csv` | the loss elements of every candidate size, from `studies/pair_rf` run sizes |
+| `layout.csv`, `layout_rank.csv` | every run of `layout.sp`, and the ranking |
+| `budget.csv`, `coldrails.csv` | the loss budget of the chosen point, and its cold corners with the wells at their rails |
+| `rerun.csv`, `nf.csv` | the grid's choice rerun with the fitted swings, and the nf forms at ss_hot |
 | `rectify.csv`, `channel.csv` | the two single-device checks |
 
 The Makefile also runs the one-transistor probe of `../shared/studies` on to 24 us, reading the deck from there and lengthening its transient with sed (`build/study_sizing/probe/run.log`).
+
+## With the layout's losses
+
+`layout.cir` is `mixer.cir` with the layout's losses as explicit elements: a series resistance in each device's gate and X lead, wiring capacitance on each pair's gate, X and S ports, the MIM arrays' plate parasitics with the X and gate nodes on the top plates, R_B as a ladder of eight linear res_xhigh_po units (or ideal), and a routing allowance. Its values come from a `run.param` file that `layout.py plan` writes for every run from `results/choice.csv` and `results/losses.csv`; with every loss at zero (series elements at 1 mOhm) it is the bare deck. The two well lines are set apart: the p-well at VCM + fbp and the n-well at VCM - fbn, each cut at its rail.
+
+`layout.sp` searches the lines that give the corner's design R_in with the losses in (within 0.5 %, lines at most 0.1 V past VCM and 10 mV inside the rails), then runs the rf tone (R_in, C_in, C_node, wells, and the window of the input, the X node and the gate at the device for the fitted swings), the 10 mV conversion and the AM bandwidth, as `point.sp` does. A transient that stops short is run again with a finer step (0.04 ns for the rf tone, 0.1 ns for the others), and the log counts the retries. `layout.py rows` reads the runs, and `layout.py rank` ranks each candidate, finger width, case and C_G by its least margin over R_in, C_in, k_ed and bandwidth at tt, ss_hot and ff_hot, after those that fail a corner (a line held at its limit, R_in more than 1 % off, a gate budget under 20 mV, or well current over its allowance).
+
+`layout_rf.sp` holds the chosen point's bare tt lines and measures R_in with one group of losses at a time, for the loss budget, and with 1 Ohm in each input side against the hand transform (`layout.py budget`, `budget-rows`). `rb.sp` compares eight kit res_xhigh_po units with the deck's ladder. The loss elements come from `make -f studies/pair_rf/Makefile sizes` (`studies/pair_rf/README.md`).
+
+| Target | Runs |
+|---|---|
+| `layout`, `layout-results` | ranks 1 to 4 at 2.5 and 5 um fingers, bare and with the losses, and the C_G attempts, at every corner (bare: not ss_cold) |
+| `budget`, `budget-results` | the loss budget of `BUDGET_RANK`, `BUDGET_FW` and `BUDGET_CG` (the chosen point by default) |
+| `coldrails` | the chosen point at ss_cold and ff_cold with both wells at their rails |
+| `rb` | the kit's ladder against the deck's, OP and AC at tt, ss_hot and ff_hot |
+| `extra-results` | copies the rerun, nf and coldrails tables to `results/` |
+
+A run does not follow a change of the plan or of the loss table; remove `build/study_sizing/layout` after one. The bare deck leaves out ss_cold, where in some candidates its DC sweep finds no operating point with the lines at their limits.
 
 ## Devices written with nf
 

@@ -73,50 +73,50 @@ def well_bias(fb, vcm, vdd):
     return min(fb, vdd - vcm), min(fb, vcm)
 
 
-def read_choice(path):
-    """Candidates of the grid's choice: rank -> size, C_X, VCM window, bias per corner."""
+def read_rows(path):
+    """Rows of a csv table, each with its line number; a missing or empty table fails."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise TableError(f"{path}: missing")
-    out = {}
     with path.open() as handle:
-        for index, row in enumerate(csv.DictReader(handle), 2):
-            try:
-                rank = int(row["rank"])
-                entry = out.setdefault(rank, {
-                    "l": float(row["l"]), "wn": float(row["wn"]), "wp": float(row["wp"]),
-                    "cx_pf": float(row["cx_pf"]),
-                    "vcm": (float(row["vcm_low"]) + float(row["vcm_high"])) / 2, "fb": {}})
-                entry["fb"][row["corner"]] = float(row["fb"])
-            except (KeyError, TypeError, ValueError):
-                raise TableError(f"{path}:{index}: unreadable row") from None
-    if not out:
+        rows = list(enumerate(csv.DictReader(handle), 2))
+    if not rows:
         raise TableError(f"{path}: no rows")
+    return rows
+
+
+def read_choice(path):
+    """Candidates of the grid's choice: rank -> size, C_X, VCM window, bias per corner."""
+    out = {}
+    for index, row in read_rows(path):
+        try:
+            rank = int(row["rank"])
+            entry = out.setdefault(rank, {
+                "l": float(row["l"]), "wn": float(row["wn"]), "wp": float(row["wp"]),
+                "cx_pf": float(row["cx_pf"]),
+                "vcm": (float(row["vcm_low"]) + float(row["vcm_high"])) / 2, "fb": {}})
+            entry["fb"][row["corner"]] = float(row["fb"])
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{path}:{index}: unreadable row") from None
     return out
 
 
 def read_losses(path):
     """results/losses.csv: (element, device, size, finger, corner) -> value in Ohm or F."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: missing")
     out = {}
-    with path.open() as handle:
-        for index, row in enumerate(csv.DictReader(handle), 2):
-            try:
-                unit = UNITS[row["unit"].strip().lower()]
-                value = float(row["value"]) * unit
-                finger = float(row["finger_um"]) if row["finger_um"].strip() else None
-                key = (row["element"], row["device"], float(row["size"]), finger, row["corner"])
-            except (KeyError, TypeError, ValueError, AttributeError):
-                raise TableError(f"{path}:{index}: unreadable row") from None
-            if not math.isfinite(value) or value < 0:
-                raise TableError(f"{path}:{index}: {row['element']} is {row['value']}")
-            if key in out:
-                raise TableError(f"{path}:{index}: {key} listed twice")
-            out[key] = value
-    if not out:
-        raise TableError(f"{path}: no rows")
+    for index, row in read_rows(path):
+        try:
+            unit = UNITS[row["unit"].strip().lower()]
+            value = float(row["value"]) * unit
+            finger = float(row["finger_um"]) if row["finger_um"].strip() else None
+            key = (row["element"], row["device"], float(row["size"]), finger, row["corner"])
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise TableError(f"{path}:{index}: unreadable row") from None
+        if not math.isfinite(value) or value < 0:
+            raise TableError(f"{path}:{index}: {row['element']} is {row['value']}")
+        if key in out:
+            raise TableError(f"{path}:{index}: {key} listed twice")
+        out[key] = value
     return out
 
 
@@ -234,24 +234,13 @@ GROUPS = {
 HAND_OHM = 1.0
 
 
-def read_rows(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: missing")
-    with path.open() as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise TableError(f"{path}: no rows")
-    return rows
-
-
 def budget_text(choice, losses, rows, rank_no, fw, cg=CG, corner="tt"):
     """Make fragment of the loss budget at one candidate, finger width and C_G."""
     candidate = choice.get(rank_no)
     if candidate is None:
         raise TableError(f"rank {rank_no} is not in the choice")
     name = run_name(rank_no, fw, "bare", cg)
-    found = [row for row in rows if row.get("name") == name and row.get("corner") == corner]
+    found = [row for _, row in rows if row.get("name") == name and row.get("corner") == corner]
     if len(found) != 1:
         raise TableError(f"{len(found)} rows of {name} at {corner} in the layout table")
     vgs_n, vsg_p = float(found[0]["vgs_n"]), float(found[0]["vsg_p"])

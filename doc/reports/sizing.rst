@@ -15,8 +15,8 @@ follows the reference resistor, which gives 45.5 kOhm at ss_hot and 30.0 kOhm at
 With the losses in, this point keeps 9.2 % or more on every binding row at tt, ss_hot and ff_hot.
 The bandwidth at ss_hot (273 kHz against 250 kHz) and k_ed at ff_hot (43.8 per V against 40,
 9.6 %) bind. Without the losses the same point keeps 17.5 %. The aim was 15 % with the losses in.
-No candidate reaches it, and this is the best of the eighteen that were run (section Layout
-losses). It also passes every row at ff_cold. ss_cold stays out of reach: with the lines at the
+No candidate reaches it. This is the best of the eleven runs with the losses in, each a
+candidate, finger width and C_G (section Layout losses). It also passes every row at ff_cold. ss_cold stays out of reach: with the lines at the
 loops' limits R_in is 242 kOhm, and 196 kOhm with both wells at their rails.
 
 The MIM total is 22 pF (eight C_X of 0.75 pF and four C_G of 4 pF), about 11,000 um^2 of capm.
@@ -623,7 +623,7 @@ losses, rank 1 gains 58 fF of C_node at 5 um fingers (111 to 169 fF) and 0.28 pF
 (0.637 to 0.918 pF at tt). The gate share falls from 0.767 to 0.732. Setting R_in back then costs
 its bandwidth. At 2.5 um fingers the X node is larger still (182 fF).
 
-Three attempts then aimed at 15 % on the leading candidates with the losses in. Each raised C_G,
+Five attempts then aimed at 15 % on the leading candidates with the losses in. Each raised C_G,
 which lifts the gate's share of the swing at the cost of C_in and a little bandwidth (run layout).
 
 .. list-table:: Attempts with the losses in, 2.5 um fingers (run layout)

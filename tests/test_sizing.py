@@ -1210,3 +1210,59 @@ def test_chosen_point_table_of_the_report_is_the_layout_run():
                 continue
             written, half_digit = printed_digits(cell)
             assert abs(written - study[key] * scale) <= half_digit * 1.0001, (row[:2], column, written, study[key])
+
+
+# layout.py reading one run of layout.sp
+LAYOUT_RUN = CASES / "sizing" / "layout_tt"
+
+
+def layout_case(tmp_path, old=None, new=None, wave=True):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = (LAYOUT_RUN / "run.log").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    (folder / "run.log").write_text(text)
+    if wave:
+        (folder / "run.wave").write_text((LAYOUT_RUN / "run.wave").read_text())
+    return folder / "run.log"
+
+
+def test_layout_rows_read_one_run(tmp_path):
+    (row,) = layout.layout_rows([layout_case(tmp_path)])
+    study = layout_result(CHOSEN_RUN, "tt")
+    assert (row["rank"], row["fw"], row["case"], row["cg_pf"]) == (4, 2.5, "layout", pytest.approx(4.0))
+    assert row["ked"] == pytest.approx(0.0026399 / 50e-6)
+    for key in ("rin_kohm", "cin_pf", "ked", "bw_khz", "margin_mv", "iwell_na"):
+        assert row[key] == pytest.approx(study[key], rel=1e-4), key
+    # every fourth sample of the window still fits the same swings
+    for key in ("share_x", "share_g"):
+        assert row[key] == pytest.approx(study[key], abs=1e-3), key
+
+
+@pytest.mark.parametrize("old,new,says", [
+    ("rin=37134.6", "rin=37l34.6", "not a number"),
+    ("job done", "job stopped", "did not finish"),
+    ("retries name=r4_fw2.5_layout_cg4 corner=tt count=0\n", "", "missing figure"),
+    ("name=r4_fw2.5_layout_cg4 corner=tt converged", "name=r4_layout_cg4 corner=tt converged", "is not rRANK"),
+    ("amdc name=r4_fw2.5_layout_cg4 corner=tt m=0.08 dc=0.00269928\n", "", "missing figure"),
+])
+def test_layout_rows_garbled_run_fails(tmp_path, old, new, says):
+    with pytest.raises(tables.TableError, match=says):
+        layout.layout_rows([layout_case(tmp_path, old, new)])
+
+
+def test_layout_rows_without_the_window_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="run.wave: missing"):
+        layout.layout_rows([layout_case(tmp_path, wave=False)])
+
+
+@pytest.mark.parametrize("va,vb,settled", [("0.00263934", "0.0026399", True),
+                                            ("-0.00263934", "-0.0026399", False),
+                                            ("0.00263934", "0.0026665", False)])
+def test_layout_rows_blank_without_conversion(tmp_path, va, vb, settled):
+    # an output under zero, or one that drifts by more than 1 %, leaves k_ed and bandwidth blank
+    (row,) = layout.layout_rows([layout_case(tmp_path, "va=0.00263934 vb=0.0026399", f"va={va} vb={vb}")])
+    assert row["settled"] == int(settled)
+    assert math.isnan(row["ked"]) != settled and math.isnan(row["bw_khz"]) != settled

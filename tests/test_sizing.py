@@ -659,6 +659,13 @@ def layout_result(name, corner, table="layout.csv"):
             if key not in ("name", "corner", "case")}
 
 
+def test_study_limits_are_the_locked_rows():
+    assert tables.LIMITS["ked"] == locked_row("ked")["min"]
+    assert tables.LIMITS["cin_pf"] == locked_row("cin")["max"]
+    assert tables.LIMITS["bw_khz"] == locked_row("bw")["min"]
+    assert tables.LIMITS["rin_kohm"] == (locked_row("rin")["min"], locked_row("rin")["max"])
+
+
 def test_ss_cold_figures_are_those_listed():
     chosen, best = layout_result(CHOSEN_RUN, "ss_cold"), layout_result("r1_fw5_layout", "ss_cold")
     rails = layout_result(CHOSEN_RUN, "ss_cold", "coldrails.csv")
@@ -790,25 +797,18 @@ def test_shares_follow_the_input_phase(tmp_path):
     assert shares["rf_half_mv"] == pytest.approx(0.5, rel=1e-4)
 
 
-@pytest.mark.parametrize("cycles, fits", [(9.98, False), (10.02, True)])
-def test_window_of_ten_cycles(cycles, fits):
-    time = 0.4e-6 - np.linspace(cycles / F_RF, 0, 301)
+@pytest.mark.parametrize("cycles, samples, fits, says", [
+    (9.98, 301, False, "cycles"), (10.02, 301, True, ""),
+    (12, round(12 * 7.9), False, "samples"), (12, round(12 * 8.1), True, ""),
+])
+def test_fit_window_limits(cycles, samples, fits, says):
+    # at least ten cycles, and at least eight samples per cycle
+    time = 0.4e-6 - np.linspace(cycles / F_RF, 0, samples)
     values = 0.159 + 0.4e-3 * np.sin(2 * np.pi * F_RF * time)
     if fits:
         assert tables.fit_tone(time, values, F_RF)[1] == pytest.approx(0.4e-3, rel=1e-4)
     else:
-        with pytest.raises(tables.TableError, match="cycles"):
-            tables.fit_tone(time, values, F_RF)
-
-
-@pytest.mark.parametrize("per_cycle, fits", [(7.9, False), (8.1, True)])
-def test_eight_samples_per_cycle(per_cycle, fits):
-    time = 0.4e-6 - np.linspace(12 / F_RF, 0, round(12 * per_cycle))
-    values = 0.159 + 0.4e-3 * np.sin(2 * np.pi * F_RF * time)
-    if fits:
-        assert tables.fit_tone(time, values, F_RF)[1] == pytest.approx(0.4e-3, rel=1e-4)
-    else:
-        with pytest.raises(tables.TableError, match="samples"):
+        with pytest.raises(tables.TableError, match=says):
             tables.fit_tone(time, values, F_RF)
 
 

@@ -24,7 +24,6 @@ CORNERS = ("tt", "ss_hot", "ff_hot", "ss_cold", "ff_cold")
 # the bare deck leaves out ss_cold: with the lines at their limits its DC sweep finds no
 # operating point in some candidates, and the corner is out of reach either way
 BARE_CORNERS = ("tt", "ss_hot", "ff_hot", "ff_cold")
-MARGIN_AIM = 0.15
 # R_in counts as aimed within 1 %: the search stops at 0.5 %, and the final run reads anew
 AIM_TOLERANCE = 0.01
 CG = 2e-12
@@ -331,7 +330,8 @@ def layout_rows(paths):
 def row_margins(row):
     """Relative margin of every binding row of one run against the specification's limits."""
     return {
-        "rin": min(row["rin_kohm"] / 25.0 - 1, 1 - row["rin_kohm"] / 55.0),
+        "rin": min(row["rin_kohm"] / tables.LIMITS["rin_kohm"][0] - 1,
+                   1 - row["rin_kohm"] / tables.LIMITS["rin_kohm"][1]),
         "cin": 1 - row["cin_pf"] / tables.LIMITS["cin_pf"],
         "ked": row["ked"] / tables.LIMITS["ked"] - 1,
         "bw": row["bw_khz"] / tables.LIMITS["bw_khz"] - 1,
@@ -373,13 +373,6 @@ def rank(rows):
     return sorted(results, key=lambda item: (not item[1]["why"], item[1]["least"]), reverse=True)
 
 
-def write_csv(rows, out):
-    writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow({k: (f"{v:.5g}" if isinstance(v, float) else v) for k, v in row.items()})
-
-
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["plan", "rows", "rank", "budget", "budget-rows"])
@@ -396,7 +389,7 @@ def main(argv):
                                          read_rows(args.inputs[2]), args.rank, args.fw, args.cg * 1e-12))
             return 0
         if args.mode == "budget-rows":
-            write_csv(budget_rows(args.inputs), sys.stdout)
+            tables.write_csv(budget_rows(args.inputs), sys.stdout)
             return 0
         if args.mode == "plan":
             if len(args.inputs) != 2:
@@ -405,10 +398,10 @@ def main(argv):
             return 0
         rows = layout_rows(args.inputs)
         if args.mode == "rows":
-            write_csv(rows, sys.stdout)
+            tables.write_csv(rows, sys.stdout)
             return 0
         ranked = rank([row for row in rows])
-        write_csv([{"place": place, "rank": key[0], "fw": key[1], "case": key[2], "cg_pf": key[3],
+        tables.write_csv([{"place": place, "rank": key[0], "fw": key[1], "case": key[2], "cg_pf": key[3],
                     "least_margin": result["least"], "where": result["where"],
                     "fails": "; ".join(result["why"])}
                    for place, (key, result) in enumerate(ranked, 1)], sys.stdout)

@@ -35,7 +35,7 @@ BW_CALIBRATION = 0.90
 # block current beside the wells at tt, scaled by the IREF law at each corner, against the row
 BLOCK_AT_TT = 8e-9
 IBIAS_MAX = 12e-9
-LIMITS = {"ked": 40.0, "cin_pf": 1.0, "bw_khz": 250.0}
+LIMITS = {"ked": 40.0, "cin_pf": 1.0, "bw_khz": 250.0, "rin_kohm": (25.0, 55.0)}
 
 # cap_mim_m3_1 at each cap corner (parameters_cap_*.spice): F per um2, and the growth dw of
 # each side in um; the decks draw C_X with sides sqrt(C / 2 fF) - 0.15 um

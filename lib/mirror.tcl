@@ -59,6 +59,7 @@ proc cravet::mirror::netlist {cell params} {
 
     set text "* $cell: lvt $model mirror 1:[dict get $p ratio] with [dict get $p outputs] output(s),"
     append text " stack $stack, [dict get $p pattern], written by lib/mirror.tcl\n"
+    append text [cravet::dummy_line [expr {2 * [dict get $p dummies]}]]
     append text ".subckt $cell [join [lmap name $names {drain $name}]] G S B\n"
     foreach name $names {
         set fingers [finger_count $p $name]

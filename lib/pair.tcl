@@ -118,6 +118,7 @@ proc cravet::pair::netlist {cell params} {
     set size "W=[cravet::num $w] L=[cravet::num [dict get $p l]] m=$fingers mult=$fingers"
     append size " ad=$area as=$area pd=$perimeter ps=$perimeter"
     set text "* $cell: lvt $model pair, [dict get $p pattern], written by lib/pair.tcl\n"
+    append text [cravet::dummy_line [expr {2 * [dict get $p dummies]}]]
     append text ".subckt $cell DA DB GA GB S B\n"
     append text "XA DA GA S B $model $size\n"
     append text "XB DB GB S B $model $size\n"

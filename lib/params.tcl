@@ -93,3 +93,9 @@ proc cravet::num {value {digits 3}} {
     if {$text eq "-0"} {set text 0}
     return $text
 }
+
+# Comment line of a MOS netlist that counts the dummy gates drawn beside its devices. LVS drops
+# the dummies, so checks/ring_check.py reads this line to count every channel of the layout.
+proc cravet::dummy_line {count} {
+    return "* dummy channels $count\n"
+}

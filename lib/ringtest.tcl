@@ -23,6 +23,7 @@ proc cravet::ringtest::netlist {cell params} {
     set model [cravet::pair::model [device [dict get $p type]]]
     set size "W=[cravet::num $cravet::rule::fet_w_min] L=[cravet::num $cravet::rule::lvt_l_min] m=1"
     set text "* $cell: [dict get $p type] guard ring around one lvt $model, written by lib/ringtest.tcl\n"
+    append text [cravet::dummy_line 0]
     append text ".subckt $cell D G S B\n"
     append text "X0 D G S B $model $size\n"
     append text ".ends $cell\n"

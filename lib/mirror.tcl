@@ -4,13 +4,16 @@
 # unit device of length L.
 
 namespace eval cravet::mirror {
-    variable keys {device w l fingers ratio outputs stack pattern dummies ring}
+    variable keys {device w l fingers ratio outputs stack pattern dummies ring dnw}
+    variable defaults {dnw 0}
     variable strip_max 1000.0
 }
 
 proc cravet::mirror::check {params} {
     variable keys
+    variable defaults
     variable strip_max
+    set params [cravet::with_defaults $params $defaults]
     cravet::require_keys $params $keys
     set p [cravet::pair::check_strip $params 16]
     dict set p ratio [cravet::check_count $params ratio 1 8]
@@ -60,7 +63,8 @@ proc cravet::mirror::netlist {cell params} {
     set text "* $cell: lvt $model mirror 1:[dict get $p ratio] with [dict get $p outputs] output(s),"
     append text " stack $stack, [dict get $p pattern], written by lib/mirror.tcl\n"
     append text [cravet::dummy_line [expr {2 * [dict get $p dummies]}]]
-    append text ".subckt $cell [join [lmap name $names {drain $name}]] G S B\n"
+    append text ".subckt $cell [join [lmap name $names {drain $name}]] G S\
+        [cravet::guardring::bulk_ports [dict get $p dnw]]\n"
     foreach name $names {
         set fingers [finger_count $p $name]
         set size "W=[cravet::num $w] L=[cravet::num [dict get $p l]]"
@@ -166,8 +170,8 @@ proc cravet::mirror::plan {p} {
 proc cravet::mirror::rings {params} {
     set p [check $params]
     set g [plan $p]
-    set outer [cravet::guardring::outer {*}[dict get $g inner] [dict get $p ring]]
-    return [list [list [dict get $g ringtype] {*}$outer [dict get $p ring]]]
+    return [cravet::guardring::rows [dict get $g ringtype] [dict get $g inner] \
+                [dict get $p ring] [dict get $p dnw]]
 }
 
 proc cravet::mirror::draw {params} {
@@ -294,4 +298,5 @@ proc cravet::mirror::draw {params} {
     cravet::pin S metal1 [incr index] $sx1 $sourceb1 $sx2 $sourceb2
     lassign $outer ox1 oy1 ox2 oy2
     cravet::pin B metal1 [incr index] $ox1 $oy1 $ox2 $y1
+    cravet::pair::draw_dnw $p $outer [incr index]
 }

@@ -5,7 +5,8 @@
 # metal per device, every diffusion strap under met1 with mcons along its length.
 
 namespace eval cravet::pair {
-    variable keys {device w l fingers pattern dummies ring rf}
+    variable keys {device w l fingers pattern dummies ring rf dnw}
+    variable defaults {dnw 0}
     # RF form: rows of poly cuts at each finger end, largest S and D bus, gate strap width
     variable rf_rows 4
     variable rf_bus_max 2.0
@@ -20,8 +21,10 @@ namespace eval cravet::pair {
 
 proc cravet::pair::check {params} {
     variable keys
+    variable defaults
     variable rf_w_min
     variable rf_abba_width_min
+    set params [cravet::with_defaults $params $defaults]
     cravet::require_keys $params $keys
     set p [check_strip $params 64]
     set rf [cravet::check_count $params rf 0 1]
@@ -55,6 +58,7 @@ proc cravet::pair::check_strip {params fingers_max} {
     set pattern [cravet::check_choice $params pattern {abab abba}]
     set dummies [cravet::check_count $params dummies 1 4]
     set ring [cravet::check_length $params ring $cravet::rule::tap_width 5]
+    set dnw [cravet::check_dnw $params $device]
     if {$fingers % 2} {
         error "cravet: parameter fingers: $fingers is odd, a unit is two fingers around one drain"
     }
@@ -62,7 +66,7 @@ proc cravet::pair::check_strip {params fingers_max} {
         error "cravet: parameter fingers: $fingers is not a multiple of 4, which common centroid (abba) needs"
     }
     return [dict create device $device w $w l $l fingers $fingers \
-                pattern $pattern dummies $dummies ring $ring]
+                pattern $pattern dummies $dummies ring $ring dnw $dnw]
 }
 
 # RF form above the strip, each as an offset from the strip's top edge: the poly cuts, the near
@@ -119,7 +123,7 @@ proc cravet::pair::netlist {cell params} {
     append size " ad=$area as=$area pd=$perimeter ps=$perimeter"
     set text "* $cell: lvt $model pair, [dict get $p pattern], written by lib/pair.tcl\n"
     append text [cravet::dummy_line [expr {2 * [dict get $p dummies]}]]
-    append text ".subckt $cell DA DB GA GB S B\n"
+    append text ".subckt $cell DA DB GA GB S [cravet::guardring::bulk_ports [dict get $p dnw]]\n"
     append text "XA DA GA S B $model $size\n"
     append text "XB DB GB S B $model $size\n"
     append text ".ends $cell\n"
@@ -211,9 +215,18 @@ proc cravet::pair::plan {p} {
 proc cravet::pair::rings {params} {
     set p [check $params]
     set g [plan $p]
+    return [cravet::guardring::rows [dict get $g ringtype] [dict get $g inner] \
+                [dict get $p ring] [dict get $p dnw]]
+}
+
+# Deep n-well around the ring, when asked, with its port after B
+proc cravet::pair::draw_dnw {p outer index} {
+    if {![dict get $p dnw]} {
+        return
+    }
     set ring [dict get $p ring]
-    set outer [cravet::guardring::outer {*}[dict get $g inner] $ring]
-    return [list [list [dict get $g ringtype] {*}$outer $ring]]
+    lassign [cravet::guardring::draw_dnw $outer $ring] x1 y1 x2 y2
+    cravet::pin DNW metal1 $index $x1 $y1 $x2 [expr {$y1 + $ring}]
 }
 
 proc cravet::pair::draw {params} {
@@ -328,6 +341,7 @@ proc cravet::pair::draw {params} {
     cravet::pin S metal1 5 {*}$bus_S
     lassign $outer ox1 oy1 ox2 oy2
     cravet::pin B metal1 6 $ox1 $oy1 $ox2 $y1
+    draw_dnw $p $outer 7
 }
 
 # ---------------------------------------------------------------- RF form
@@ -602,4 +616,5 @@ proc cravet::pair::draw_rf {p} {
     cravet::pin S metal2 5 {*}$bus_S
     lassign $outer ox1 oy1 ox2 oy2
     cravet::pin B metal1 6 $ox1 $oy1 $ox2 $y1
+    draw_dnw $p $outer 7
 }

@@ -19,6 +19,11 @@ proc cravet::parse_params {words} {
     return $params
 }
 
+# keys left out of a call take these values
+proc cravet::with_defaults {params defaults} {
+    return [dict merge $defaults $params]
+}
+
 # every key of the generator present, and no other
 proc cravet::require_keys {params keys} {
     foreach key $keys {
@@ -98,4 +103,14 @@ proc cravet::num {value {digits 3}} {
 # the dummies, so checks/ring_check.py reads this line to count every channel of the layout.
 proc cravet::dummy_line {count} {
     return "* dummy channels $count\n"
+}
+
+# dnw 1 puts an NMOS into an isolated p-well; a PMOS already sits in a well of its own
+proc cravet::check_dnw {params kind} {
+    set dnw [cravet::check_count $params dnw 0 1]
+    if {$dnw && $kind ni {nfet ptap}} {
+        error "cravet: parameter dnw: 1 needs an NMOS in a p-tap ring, not $kind, because a\
+            deep n-well isolates a p-well and a PMOS already sits in an n-well of its own"
+    }
+    return $dnw
 }

@@ -2,7 +2,7 @@
 # of its own kind, so LVS judges the ring as that device's bulk.
 
 namespace eval cravet::ringtest {
-    variable keys {type width height ring}
+    variable keys {type width height ring dnw}
 }
 
 proc cravet::ringtest::check {params} {
@@ -22,9 +22,10 @@ proc cravet::ringtest::netlist {cell params} {
     set p [check $params]
     set model [cravet::pair::model [device [dict get $p type]]]
     set size "W=[cravet::num $cravet::rule::fet_w_min] L=[cravet::num $cravet::rule::lvt_l_min] m=1"
-    set text "* $cell: [dict get $p type] guard ring around one lvt $model, written by lib/ringtest.tcl\n"
+    set well [expr {[dict get $p dnw] ? " in deep n-well" : ""}]
+    set text "* $cell: [dict get $p type] guard ring$well around one lvt $model, written by lib/ringtest.tcl\n"
     append text [cravet::dummy_line 0]
-    append text ".subckt $cell D G S B\n"
+    append text ".subckt $cell D G S [cravet::guardring::bulk_ports [dict get $p dnw]]\n"
     append text "X0 D G S B $model $size\n"
     append text ".ends $cell\n"
     return $text
@@ -140,4 +141,12 @@ proc cravet::ringtest::draw {params} {
     cravet::pin G metal1 2 {*}$pad_G
     cravet::pin S metal1 3 {*}$pad_S
     cravet::pin B metal1 4 {*}$bulk
+
+    # deep n-well label on a met1 patch over the n-tap ring's lower-left corner
+    if {[dict get $p dnw]} {
+        lassign [lindex [rings $p] 0] - x1 y1
+        set patch [list $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]]
+        cravet::rect metal1 {*}$patch
+        cravet::pin DNW metal1 5 {*}$patch
+    }
 }

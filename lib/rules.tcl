@@ -63,6 +63,11 @@ namespace eval cravet::rule {
     variable nwell_enc_pdiff 0.18
     variable nwell_enc_ntap 0.18
 
+    # deep n-well: the n-well ring over its edge and the isolated p-well's tap inside
+    variable nwell_dnwell_out 0.4   ;# nwell.5a, n-well past the deep n-well's edge
+    variable nwell_dnwell_in 1.03   ;# nwell.6, deep n-well past the edge of the n-well's hole
+    variable ptap_nwell_space 0.13  ;# difftap.11
+
     # devices the library draws
     variable lvt_l_min 0.35         ;# project floor; poly.1b is 0.35 for the lvt PMOS
     variable fet_w_min 0.42         ;# smallest width with an lvt model bin

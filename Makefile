@@ -9,10 +9,12 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 SOURCES := $(wildcard lib/*.tcl)
 CONFIGS := primitives
 
-.PHONY: all layouts signoff test venv grid bench-primitives clean
+RINGS := $(CELLS:%=$(BUILD)/rings/%.out)
+
+.PHONY: all layouts rings signoff test venv grid pictures bench-primitives clean
 .DELETE_ON_ERROR:
 
-all: layouts signoff
+all: layouts rings signoff
 
 # one instance per line of the list: generator cell key=value ...
 layouts: $(GDS)
@@ -24,6 +26,16 @@ $(BUILD)/gds/%.gds: $(INSTANCES) $(SOURCES)
 	tclsh lib/generate.tcl $$generator $* $(BUILD) "$$@" > $(BUILD)/$*.generate.log 2>&1 || \
 	{ cat $(BUILD)/$*.generate.log >&2; exit 1; }
 
+# own guard-ring check of every built layout, in KLayout's Python
+rings: $(RINGS)
+
+$(BUILD)/rings/%.out: $(BUILD)/gds/%.gds checks/ring_check.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with klayout.db)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@$(PYTHON_EXE) checks/ring_check.py $< $(BUILD)/netlist/$*.rings $(BUILD)/netlist/$*.spice > $@.part 2>&1 || \
+	{ echo "ring check of $*:" >&2; cat $@.part >&2; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+
 # every configuration, whole; SIGNOFF OPEN exits 0 and leaves its rows in signoff/pending
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \
@@ -33,8 +45,21 @@ signoff: layouts
 grid:
 	python3 lib/grid.py subset
 
+# doc/pictures/*.png, one instance of each generator drawn by KLayout
+pictures:
+	klayout -zz -r doc/pictures.py
+
 bench-primitives: $(VENV)/.done
 	$(PYTHON) checks/bench.py $(INSTANCES)
+
+# DRC and LVS of the full grids, outside all and CI; an empty list sweeps every generator
+SWEEP_JOBS ?= $(shell nproc)
+SWEEP_GENERATORS ?=
+
+.PHONY: sweep
+sweep:
+	@status=0; python3 checks/sweep.py run --jobs $(SWEEP_JOBS) $(SWEEP_GENERATORS) || status=1; \
+	python3 checks/sweep.py summary $(SWEEP_GENERATORS) || status=1; exit $$status
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests

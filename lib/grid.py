@@ -279,6 +279,24 @@ about = "loss in the DA net's resistors over the devices' drain current squared,
 ''' + "".join(parts)
 
 
+def ring_fault_text(instances):
+    """The planted fault that removes the p-tap ring of the first pair in deep n-well."""
+    cells = [cell for generator, cell, point in instances if generator == "pair" and point.get("dnw") == "1"]
+    if not cells:
+        raise GridError("no pair in deep n-well for the ring fault")
+    cell = cells[0]
+    files = f"build/gds/{cell}.gds build/netlist/{cell}.rings build/netlist/{cell}.spice"
+    return f'''
+# LVS cannot see a guard ring that is gone, so our ring check must. The build step erases the
+# p-tap ring of {cell} from its GDS, inside its deep n-well's n-tap ring.
+[[fault]]
+name = "ring_removed"
+build = "$PYTHON_EXE tests/faults/remove_ring.py {cell}"
+command = "$PYTHON_EXE checks/ring_check.py {files}"
+says = "ring check: FAIL"
+'''
+
+
 def config_text(instances, name="primitives", layout="build/gds/{cell}.gds",
                 schematic="build/netlist/{cell}.spice", benches="bench", mirrors=False):
     """The sign-off configuration; mirrors adds the mirror bench and its rows. The rf bench reads
@@ -330,7 +348,7 @@ about = "total capacitance of GA against GB of every pair instance, difference o
 # finger its own draw (m with mult) is gated by tests/test_mismatch.py, which runs this bench and the
 # mirror bench on the schematics and holds every cell to {MISMATCH_MIN} to {MISMATCH_MAX}. A correct cell reads
 # above 1.5 once in 271 and below 0.54 once in 265.
-{rf_text(instances, benches) if layout else ""}{mismatch_rows(instances, mirrors)}'''
+{rf_text(instances, benches) if layout else ""}{ring_fault_text(instances) if layout else ""}{mismatch_rows(instances, mirrors)}'''
 
 
 def pairs_of(instances):

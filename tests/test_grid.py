@@ -99,6 +99,35 @@ def test_rf_has_its_own_letters():
     assert grid.cell_name("pair", {**point, "rf": "0"}).endswith("_r1_rf0")
 
 
+def test_dnw_is_named_only_when_drawn():
+    point = {"device": "nfet", "w": "1", "l": "0.35", "fingers": "2", "pattern": "abab",
+             "dummies": "1", "ring": "0.41", "rf": "0"}
+    assert grid.cell_name("pair", {**point, "dnw": "0"}) == grid.cell_name("pair", point)
+    assert grid.cell_name("pair", {**point, "dnw": "1"}) == grid.cell_name("pair", point) + "_dnw1"
+
+
+def test_pfet_in_deep_nwell_is_left_out():
+    full = {"device": ["nfet", "pfet"], "w": ["1"], "l": ["0.35"], "fingers": ["2"], "pattern": ["abab"],
+            "dummies": ["1"], "ring": ["0.41"], "rf": ["0"], "dnw": ["0", "1"]}
+    assert [(p["device"], p["dnw"]) for p in grid.valid_points("pair", full)] == \
+        [("nfet", "0"), ("nfet", "1"), ("pfet", "0")]
+
+
+def test_deep_nwell_port_goes_to_vdd_in_every_bench():
+    base = {"device": "nfet", "w": "1", "l": "0.35", "fingers": "4", "pattern": "abab",
+            "dummies": "1", "ring": "0.41", "rf": "0"}
+    pairs = [("pair", "plain", {**base, "dnw": "0"}), ("pair", "deep", {**base, "dnw": "1"})]
+    mirror = {"device": "nfet", "w": "1", "l": "0.35", "fingers": "2", "ratio": "1", "outputs": "1",
+              "stack": "1", "pattern": "abab", "dummies": "1", "ring": "0.41"}
+    mirrors = [("mirror", "mplain", {**mirror, "dnw": "0"}), ("mirror", "mdeep", {**mirror, "dnw": "1"})]
+    for text in (grid.caps_deck_text(pairs), grid.match_deck_text(pairs), grid.mirror_deck_text(mirrors)):
+        lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+        assert lines
+        for words in lines:
+            deep = words[-1] in ("deep", "mdeep")
+            assert words[-3:-1] == (["0", "vdd"] if deep else ["0", "0"]), words
+
+
 def test_rf_subset_holds_both_ends_of_every_range():
     full = grid.read_grid(ROOT / grid.GRIDS["pair"], grid.generator_keys("pair"))
     drawn = [point for point in grid.valid_points("pair", full) if point["rf"] == "1"]

@@ -160,7 +160,10 @@ def faults(work):
 # right, with that figure. Each is held instead over 128 samples to a window that a correct
 # cell leaves once in 1,800 (0.8) and once in 19,000 (1.25); each has a miss row in
 # signoff/pending. A correct cell reads below 0.504 once in 590.
-FALSE_ALARMS = {("match", "pair_pfet_w0p42_l0p35_f8_abba_d1_r5_rf0"): 0.5037}
+FALSE_ALARMS = {}
+# Cells that read so in an earlier CI subset (0.5037), held over 128 samples all the same
+HELD = {"pair_pfet_w0p42_l0p35_f8_abba_d1_r5_rf0":
+        {**PAIR, "device": "pfet", "fingers": "8", "pattern": "abba", "ring": "5"}}
 LONG_SAMPLES, LONG_LOW, LONG_HIGH = 128, 0.8, 1.25
 
 
@@ -179,9 +182,15 @@ def test_false_alarms_read_inside_over_more_samples(work, built):
     cells = {name for _, name in FALSE_ALARMS}
     chosen = [instance for instance in instances if instance[1] in cells]
     assert sorted(cell for _, cell, _ in chosen) == sorted(cells)
-    config = write_config(work / "long", chosen, netlists)
-    sigmas = run_gate(config, work / "long" / "out", list(FALSE_ALARMS), LONG_SAMPLES)
-    for name in FALSE_ALARMS:
+    held = [("pair", cell, params) for cell, params in HELD.items()]
+    for _, cell, params in held:
+        result = generate("pair", cell, work / "held", params)
+        assert result.returncode == 0, result.stderr[-2000:]
+        shutil.copy(work / "held" / "netlist" / f"{cell}.spice", netlists)
+    config = write_config(work / "long", chosen + held, netlists)
+    names = [*FALSE_ALARMS, *(("match", cell) for cell in HELD)]
+    sigmas = run_gate(config, work / "long" / "out", names, LONG_SAMPLES)
+    for name in names:
         assert LONG_LOW <= sigmas[name] <= LONG_HIGH, (name, sigmas[name])
 
 

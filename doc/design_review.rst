@@ -19,7 +19,8 @@ Findings
 
 Release 1, step 1 builds the project skeleton, the pair and guard-ring
 generators and their CI grid under ``signoff run``. Only D5, D10, D12, D14 and
-D15 are covered by it, and D5 and D10 only in part. The sizing study of
+D15 are covered by it, and D5 and D10 only in part. Release 1, step 3 adds the
+ring check, which covers D5 in full. The sizing study of
 release 2, step 1 (*Self-mixer sizing*, ``doc/reports/sizing.rst``) covers D7,
 and D1, D2, D3, D6, D8, D9 and D11 in part, at study level with ideal bias.
 
@@ -96,12 +97,15 @@ and D1, D2, D3, D6, D8, D9 and D11 in part, at study level with ideal bias.
        be present and closed, the nearest ring around each channel to be of
        the right type, and the channel count to equal the netlist's device
        count and be at least one.
-     - In part now. Each generator writes its ring list (type and box of each
-       ring) to ``build/netlist/CELL.rings`` beside its netlist. The check
-       (``checks/ring_check.py``) and its tests follow, in which a deleted
-       inner ring, an opened inner ring, an empty GDS and two top cells must
-       each fail.
-     - Release 1, step 1 (ring list), release 1, step 3 (ring check)
+     - ``checks/ring_check.py`` reads each generator's ring list
+       (``build/netlist/CELL.rings``) and netlist beside the GDS, and
+       ``make rings`` runs it in CI on every instance built.
+       ``tests/test_ring_check.py`` builds cells from the generators and
+       damages them: a pair's ring deleted or opened inside a group ring, the
+       list in both orders, an empty GDS and two top cells each fail, and so
+       do a ring opened by a gap of the smallest spacing plus 5 nm, a ring of
+       the wrong type and a channel count off by one either way.
+     - Release 1, step 3
    * - D6
      - high
      - A diode-connected PMOS replica stops at Vsg = 0, but at ff, 85 C the

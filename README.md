@@ -11,7 +11,7 @@ make          # builds every layout and netlist, then runs signoff run on every 
 make test     # makes the Python venv (numpy, scipy, pytest) and runs the tests
 ```
 
-The project needs Magic 8.3, netgen, KLayout, ngspice 45, xschem 3.4, OpenVAF, tclsh, the sky130A kit at `$PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that list holds a row. CI (`.ci/run`) runs the same steps, prints the open items and the time of each stage.
+The project needs Magic 8.3, netgen, KLayout, ngspice 45, xschem 3.4, OpenVAF, tclsh, the sky130A kit at `$PDK_ROOT`, a Python with KLayout's module at `$PYTHON_EXE` (for the ring check), and the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that list holds a row. CI (`.ci/run`) runs the same steps, prints the open items and the time of each stage.
 
 The benches are plain ngspice decks run by `signoff`. CACE datasheets come with the self-mixer (`todo:r2:cace` in `signoff/pending`).
 
@@ -35,13 +35,15 @@ The RF form (`rf` 1) has the same devices and netlist, with every active gate fi
 | `dummies` | 1 to 4 | dummy fingers at each end |
 | `ring` | 0.41 to 5 um | width of the guard ring |
 | `rf` | 0, 1 | 1 draws the RF form, which needs `w` of 1 to 23 um, and in `abba` at least 56 um of `w` times `fingers` |
+| `dnw` | 0 (default), 1 | 1 puts an nfet into an isolated p-well over deep n-well (see Guard ring); refused for pfet |
 
 | Port | Description |
 |---|---|
 | DA, DB | drains of A and B (met1 buses, met2 in the RF form) |
 | GA, GB | gates of A and B (met1 pads at the poly bus ends, met3 straps in the RF form) |
 | S | common source (met1 bus, met2 in the RF form) |
-| B | bulk: the ring, and for pfet the n-well |
+| B | bulk: the ring, and for pfet the n-well; with `dnw` 1 the isolated p-well and its p-tap ring |
+| DNW | with `dnw` 1 only: the deep n-well and its n-tap ring (met1 of the ring's lower side) |
 
 ### Mirror (`lib/mirror.tcl`)
 
@@ -61,6 +63,7 @@ In `abab` order the units are interleaved so that every device stays within one 
 | `pattern` | `abab`, `abba` | interdigitated, or common centroid |
 | `dummies` | 1 to 4 | dummy fingers at each end |
 | `ring` | 0.41 to 5 um | width of the guard ring |
+| `dnw` | 0 (default), 1 | 1 puts an nfet into an isolated p-well over deep n-well (see Guard ring); refused for pfet |
 
 A strip longer than 1000 um is refused, with the parameters that set its length named.
 
@@ -70,7 +73,8 @@ A strip longer than 1000 um is refused, with the parameters that set its length 
 | D1 to Dn | drains of the outputs (met1 buses) |
 | G | common gate (met1 pad at the left end of the gate bus) |
 | S | common source (met1 bus) |
-| B | bulk: the ring, and for pfet the n-well |
+| B | bulk: the ring, and for pfet the n-well; with `dnw` 1 the isolated p-well and its p-tap ring |
+| DNW | with `dnw` 1 only: the deep n-well and its n-tap ring |
 
 Unstacked fingers are netlisted as one line per device with `m` and `mult` equal to its finger count, as in the pair. netgen does not merge devices in series, so stacked fingers are written one stack at a time, each gate with `m=1` and inner nodes of its own (for example `XO1_3_2` is the second gate of the third stack of O1, between `o1_3_1` and `o1_3_2`). Every gate thus has its own mismatch draw, as in the layout, and `tests/test_mismatch.py` holds the spread of every output of the CI subset's mirrors against R to its Pelgrom figure (see Grids and sign-off).
 
@@ -133,14 +137,17 @@ The grid is `tests/cases/grid_caparray.csv`, with a CI subset of seven instances
 
 A ring closed in tap, li and met1 around an empty inner box, with its lower-left inner corner at the origin. The n-tap ring's n-well covers the inner box.
 
+With `dnw` 1 a p-tap ring ties an isolated p-well, for NMOS devices whose body must not sit on the substrate. Around the p-tap ring lies a ring of n-well over the edge of a deep n-well, with an n-tap ring of the same width inside it, and the deep n-well spans everything inside. Going outwards from the p-tap ring, the n-well's hole keeps 0.13 um from the p-tap (difftap.11), the deep n-well reaches at least 1.03 um past the edge of that hole (nwell.6), and the n-well exactly 0.4 um past the deep n-well (nwell.5a). The n-well ring is thus 1.43 um wide, or for rings over 1.07 um the n-tap ring plus 0.18 um on each side (difftap.10), and the deep n-well's edge moves out with it. The n-tap ring's outer edge thus lies 1.38 um outside the p-tap ring's for rings up to 1.07 um, and the n-well reaches 0.18 um further. The pair and the mirror draw the same rings around their own p-tap ring. Each of the three spacings, drawn 5 nm short by the deliberate bugs `tests/faults/dnw_*.patch`, fails DRC. Magic reports the p-tap too near the hole as n-well missing at the hole's edge (nwell.5a, 7), and the KLayout deck does not flag it. The deep n-well's spacing to other n-wells (4.5 um, nwell.7) and other deep n-wells (6.3 um, dnwell.3) is left to the level above.
+
 | Parameter | Values | Notes |
 |---|---|---|
 | `type` | `ptap`, `ntap` | |
 | `width` | 1.42 to 200 um | inner size |
 | `height` | 1.405 to 200 um | inner size |
-| `ring` | 0.41 to 5 um | ring width |
+| `ring` | 0.41 to 5 um | ring width, of both rings with `dnw` 1 |
+| `dnw` | 0 (default), 1 | 1 draws the p-tap ring in deep n-well as above; refused for `ntap` |
 
-The only port is B, labelled on the met1 of the lower side.
+The port B is labelled on the met1 of the lower side. With `dnw` 1, B is the p-tap ring and the isolated p-well, and DNW the n-tap ring and the deep n-well, labelled on the met1 of its lower side.
 
 The opening must hold the library's smallest device, an lvt nfet or pfet of W = 0.42 um and L = 0.35 um with its contacts, as the ring test cell below draws it, so a smaller width or height is refused. Across, the diffusion keeps 0.27 um (diff/tap.3) from the tap on both sides. Upwards, it keeps the same spacing from the tap below, the gate contact sits 0.235 um above the diffusion (licon.9, for a P-diffusion), and the met1 over that contact keeps 0.28 um (met1.3b) from a ring wider than 3 um. One minimum serves every ring width and both types. Both values are derived in `lib/rules.tcl`. Made 5 nm narrower, the test cell fails DRC on diff/tap.3, and made 5 nm lower in a 5 um ring, on met1.3b.
 
@@ -148,14 +155,15 @@ The opening must hold the library's smallest device, an lvt nfet or pfet of W = 
 
 A bare ring has nothing for LVS to match, so the ring is signed off inside this small cell. The ring is drawn by the guard ring code as its own subcell `CELL_ring`, placed unmoved in the top cell `CELL`. One minimal lvt device of the ring's kind sits in the opening, an nfet in a p-tap ring and a pfet in an n-tap ring, with W = 0.42 um, L = 0.35 um and the ring as its bulk. Its diffusion is placed 0.27 um up and right of the lower-left inner corner, not centred, because a centred device in a 200 um opening would be more than 15 um from a tap (LU.2, LU.3).
 
-The parameters are those of the guard ring, with the same ranges. The netlist holds one line, for example `X0 D G S B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 m=1`. Every port is labelled on met1 in the top cell.
+The parameters are those of the guard ring, with the same ranges. With `dnw` 1 the device is the nfet in the isolated p-well, and the DNW port is joined to nothing in the netlist, as in the pair and the mirror, because Magic extracts no device between the wells. The netlist holds one line, for example `X0 D G S B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 m=1`. Every port is labelled on met1 in the top cell.
 
 | Port | Description |
 |---|---|
 | D | drain (met1 pad on the right contact) |
 | G | gate (met1 pad over the gate contact above the diffusion) |
 | S | source (met1 pad on the left contact) |
-| B | bulk: the ring, labelled on a met1 patch over its lower-left corner, and for pfet the n-well |
+| B | bulk: the ring, labelled on a met1 patch over its lower-left corner, and for pfet the n-well; with `dnw` 1 the p-tap ring and the isolated p-well |
+| DNW | with `dnw` 1 only: the n-tap ring and the deep n-well, labelled on a met1 patch over the ring's lower-left corner |
 
 ### Building one instance
 
@@ -163,11 +171,17 @@ The parameters are those of the guard ring, with the same ranges. The netlist ho
 tclsh lib/generate.tcl pair mypair build device=nfet w=1 l=0.5 fingers=4 pattern=abba dummies=1 ring=0.41
 ```
 
-This writes `build/mag/mypair.mag`, `build/gds/mypair.gds`, `build/netlist/mypair.spice` and `build/netlist/mypair.rings` (type and outer box of every ring drawn), or nothing at all. A ring test cell also writes `build/mag/CELL_ring.mag`, and its GDS holds both cells. A bad parameter stops the generator with a message that names it. Design rules live in `lib/rules.tcl`.
+This writes `build/mag/mypair.mag`, `build/gds/mypair.gds`, `build/netlist/mypair.spice` and `build/netlist/mypair.rings` (type, outer box and width of every ring drawn), or nothing at all. A ring test cell also writes `build/mag/CELL_ring.mag`, and its GDS holds both cells. A bad parameter stops the generator with a message that names it. Design rules live in `lib/rules.tcl`.
 
 ## Grids and sign-off
 
 Every generator has its parameter grid in `tests/cases/grid_GENERATOR.csv` (`grid_ring.csv` for the ring, built as ring test cells), and each grid holds both ends of every range in the tables above. `make grid` runs `lib/grid.py`, which picks a covering subset (every value at least once, and every pair of extreme values that a valid point holds, padded to at least 12 pairs, 8 mirrors, 4 rings, 6 resistor arrays and 5 capacitor arrays) and writes the generated files `signoff/primitives.instances`, `signoff/primitives.toml`, `bench/pair_caps.sp`, `bench/pair_match.sp` and `bench/mirror_match.sp`. A test fails when they are out of date.
+
+A cell name holds every parameter, `dnw` only when it is 1 (for example `pair_nfet_w0p42_l0p5_f2_abab_d4_r0p41_rf0_dnw1`), so names from before that key stay the same. Since the grids gained `dnw` the CI subset holds 16 pairs, 10 mirrors and 9 ring test cells, of which 5, 3 and 2 are in deep n-well, beside 9 resistor arrays and 7 capacitor arrays.
+
+The full Cartesian grids run outside CI with `make sweep` (`checks/sweep.py`), which builds every valid point of every grid and runs signoff's DRC and LVS on it, in batches of a few cells, one signoff run folder per worker. `SWEEP_GENERATORS` picks grids and `SWEEP_JOBS` the workers, which are held to that many cores. The results go to `build/sweep/GENERATOR.csv` after every batch, so a stopped sweep resumes, and a cell that passed with the same parameters is not run again unless `--again` is given. A later change of a generator is not seen that way, so a sweep after such a change is run with `--again`. `python3 checks/sweep.py summary` prints the table of `doc/reports/sweep.rst` and fails on a missing, garbled or short result file, and on any failing cell.
+
+The ring check (see below) runs on the CI subset. A planted fault of `signoff/primitives.toml`, `ring_removed`, erases the p-tap ring of the first pair in deep n-well from its built GDS with `tests/faults/remove_ring.py`, and the ring check must then fail on that cell.
 
 `signoff run signoff/primitives.toml` runs DRC, LVS and extraction on every instance, two benches on every pair after extraction, and the rf bench on the self-mixer's pairs. The limits are the project's own, and each is written with its reason in `signoff/primitives.toml`. Mismatch is gated by our own test on the schematics, because the extracted layout gives every finger its own draw whatever our netlist says.
 
@@ -180,13 +194,27 @@ Every generator has its parameter grid in `tests/cases/grid_GENERATOR.csv` (`gri
 | `rf_gate_CELL` | `rf_CELL` | power lost in the GA net's resistors over the devices' gate current squared, 434 MHz, the self-mixer's tt point; the four RF-form pairs of the self-mixer's sizes, extracted with `parasitics = "rc"` | 2.4 Ohm | every corner |
 | `rf_drain_CELL` | `rf_CELL` | the same for the DA net and the devices' drain current | 1.2 Ohm | every corner |
 
-The `caps` bench drives one port at a time with a 434 MHz tone, every other port at its bias, and takes C from the quadrature current. The `match` bench biases both halves at a gate drive of 0.25 V, weak inversion for the nfet and moderate for the smallest pfet, and steps the gate by 1 mV for their gm/Id. The Pelgrom figure is sqrt(2) (gm/Id) A_VT / sqrt(W L N), with the kit's A_VT of 5.456 mV um (nfet lvt) and 10.89 mV um (pfet lvt). The pair's netlist writes `mult` equal to the finger count beside `m`, because the kit gives all `m` copies of an instance one mismatch draw and scales that draw by 1/sqrt(mult). The schematic then matches as the extracted fingers do. The netlist also gives each finger its half of the diffusion on either side (ad, as, pd, ps), as Magic extracts it, so a schematic bench sees the drain junctions too. The `mirror` bench holds R and the outputs of every mirror at the same bias and drain voltage and compares each output's current over its ratio with R's, against (gm/Id) A_VT sqrt(1/(W s L N_R) + 1/(W s L N_O)) with R's gm/Id, a stack of s gates counting as one gate of area W s L. The window fails a correct cell once in about 270 at either end, and catches fingers that share one draw (sqrt(N) too large) and a Pelgrom figure twice too large (0.5) over the subset. `doc/reports/pair_match.rst` compares the figures with hand calculations and gives the odds.
+The `caps` bench drives one port at a time with a 434 MHz tone, every other port at its bias (DNW of a cell in deep n-well on VDD, in every bench), and takes C from the quadrature current. The `match` bench biases both halves at a gate drive of 0.25 V, weak inversion for the nfet and moderate for the smallest pfet, and steps the gate by 1 mV for their gm/Id. The Pelgrom figure is sqrt(2) (gm/Id) A_VT / sqrt(W L N), with the kit's A_VT of 5.456 mV um (nfet lvt) and 10.89 mV um (pfet lvt). The pair's netlist writes `mult` equal to the finger count beside `m`, because the kit gives all `m` copies of an instance one mismatch draw and scales that draw by 1/sqrt(mult). The schematic then matches as the extracted fingers do. The netlist also gives each finger its half of the diffusion on either side (ad, as, pd, ps), as Magic extracts it, so a schematic bench sees the drain junctions too. The `mirror` bench holds R and the outputs of every mirror at the same bias and drain voltage and compares each output's current over its ratio with R's, against (gm/Id) A_VT sqrt(1/(W s L N_R) + 1/(W s L N_O)) with R's gm/Id, a stack of s gates counting as one gate of area W s L. The window fails a correct cell once in about 270 at either end, and catches fingers that share one draw (sqrt(N) too large) and a Pelgrom figure twice too large (0.5) over the subset. `doc/reports/pair_match.rst` compares the figures with hand calculations and gives the odds.
 
 The `rf` benches (`bench/pair_rf.sh`, a command bench per cell) drive GA, then DA, of the self-mixer's four RF-form pairs with a 434 MHz tone at the sizing study's tt point and sum the power lost in that net's extracted resistors. The limits are the pair's share of the self-mixer's RF loss budget (all losses on the RF path at most 7 % of R_in at tt), worked out in `lib/grid.py` from `studies/pair_rf`. Both rows are open today: at tt the RF form reads 7.2 Ohm (NMOS) and 6.5 Ohm (PMOS) on the gate path and 5.7 and 7.9 Ohm on the drain path, the plain form of the same sizes 1.7 and 2.2 kOhm and 16 and 21 Ohm (`doc/reports/pair_rf.rst`, run rf8; `signoff/pending`).
 
-signoff's LVS cannot match a cell whose schematic holds no device, so the rings are signed off as ring test cells, where LVS matches the device and finds its bulk on the ring's port. LVS cannot see an opened ring, because the pieces meet again through the substrate or well, so a test cell whose ring is cut still passes LVS. The ring check of a later step (`todo:r1:ring-check`) covers that.
+signoff's LVS cannot match a cell whose schematic holds no device, so the rings are signed off as ring test cells, where LVS matches the device and finds its bulk on the ring's port. LVS cannot see an opened ring, because the pieces meet again through the substrate or well, so a test cell whose ring is cut still passes LVS. The ring check below covers that, and `make rings` (a stage of CI) runs it on every instance that CI builds.
 
 `make bench-primitives` prints the generation and DRC and LVS time of every instance on one core.
+
+### Ring check (`checks/ring_check.py`)
+
+The check reads a cell's GDS beside its ring list and netlist, in KLayout's Python:
+
+```
+$PYTHON_EXE checks/ring_check.py build/gds/CELL.gds build/netlist/CELL.rings build/netlist/CELL.spice
+```
+
+Every listed ring must be present and closed. Its annulus, the outer box less the inner box, must be wholly covered by tap, by li1 and by met1, each on its own. A p-tap annulus must lie under psdm and outside the n-well, and an n-tap annulus under nsdm and inside the n-well. Every channel (poly over diffusion) must lie under nsdm (nfet) or psdm (pfet), and the smallest closed tap loop around it must be a listed ring (the same outer box within 5 nm) of its type, a p-tap ring for an nfet and an n-tap ring for a pfet. A ring that is only enclosed by a larger ring therefore counts as missing. In deep n-well the nfet's nearest ring is its p-tap ring, inside the n-tap ring. The number of channels must equal the netlist's MOS count, the sum of `m` over the nfet and pfet lines plus the line `* dummy channels N` that every MOS netlist carries, because LVS drops the dummies and the netlist does not list them. A netlist with MOS devices needs at least one channel, a netlist without them (the resistor and capacitor arrays) must show none, and a netlist with no device at all fails. The GDS must hold exactly one top cell, which must not be empty. A missing or unreadable file fails with a message, and so does every line of the ring list or netlist that cannot be read, named by file and line. The check prints one line per listed ring and one on the channels, and exits 0 only when everything holds (1 on a fault, 2 on a wrong call).
+
+`tests/test_ring_check.py` builds its cases from the generators at test time and damages them with `tests/ring_cases.py` (KLayout Python), so no GDS is committed. A whole ring passes in every generator. Each of these fails: a ring opened by a gap of the smallest spacing plus 5 nm (0.275, 0.175 and 0.145 um) through tap, li and met1 together and in each alone, a ring removed, an inner ring deleted or opened inside a group ring, a ring of the wrong type (implant swapped, or listed as the other type), the deep n-well pair without its p-tap ring, an empty layout, two top cells, a garbled or missing GDS, a garbled or missing ring list or netlist, a netlist without its dummy line, and a dummy deleted or a channel added. The nearest ring is tested with the list in both orders.
+
+The check does not look at the contacts along a ring, at the n-well's continuity to the devices, or at which channel is a dummy, so one finger too few with one dummy too many would pass it (LVS catches the first). A notch that does not cut through a ring still fails it, and so would a tap strap joined to a ring from outside, because the ring must be exactly its annulus.
 
 ## Self-mixer sizing
 
@@ -218,6 +246,6 @@ The study itself is in `studies/sizing` (ngspice decks, a Makefile, `tables.py` 
 | `bench/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `model/` | the hand model of the self-mixer |
-| `doc/` | design review table, reports |
+| `doc/` | the primitives with a picture of each (`doc/primitives.rst`, drawn by `make pictures`), design review table, reports |
 | `studies/` | study decks and scripts run outside CI, each with a README naming its runs |
 | `tests/` | pytest tests, `cases/` (inputs we write), `fixtures/` (files from elsewhere) |

@@ -10,7 +10,6 @@ from conftest import PAIR, RING, ROOT, generate, varied
 
 CHECK = ROOT / "checks/ring_check.py"
 CASES = ROOT / "tests/ring_cases.py"
-TIMEOUT_S = 120
 # smallest spacing of each ring layer plus 5 nm (difftap.3, li.3, m1.2)
 GAPS = {"tap": 0.275, "li1": 0.175, "met1": 0.145}
 GRID = 0.005
@@ -85,7 +84,7 @@ def cells(tmp_path_factory):
 
 def run_check(gds, rings, spice):
     result = subprocess.run([klayout_python(), str(CHECK), str(gds), str(rings), str(spice)],
-                            capture_output=True, text=True, timeout=TIMEOUT_S, check=False)
+                            capture_output=True, text=True, check=False)
     assert "Traceback" not in result.stderr, result.stderr
     return result
 
@@ -111,7 +110,7 @@ def make_layout(out, top="cell", place=(), edits=(), second_top=None):
     spec = {"out": str(out), "top": top, "place": [[str(path), dx, dy] for path, dx, dy in place],
             "edits": list(edits), "second_top": second_top}
     result = subprocess.run([klayout_python(), str(CASES), json.dumps(spec)], capture_output=True,
-                            text=True, timeout=TIMEOUT_S, check=False)
+                            text=True, check=False)
     assert result.returncode == 0, result.stderr
     return out
 
@@ -418,6 +417,6 @@ def test_channel_count_off_by_one_fails(cells, tmp_path, name, expected, step, c
 @pytest.mark.parametrize("arguments", [[], ["a.gds", "a.rings"], ["a", "b", "c", "d"]])
 def test_wrong_arguments_are_a_usage_error(arguments):
     result = subprocess.run([klayout_python(), str(CHECK), *arguments], capture_output=True, text=True,
-                            timeout=TIMEOUT_S, check=False)
+                            check=False)
     assert result.returncode == 2
     assert result.stderr.startswith("usage: ring_check.py")

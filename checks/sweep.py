@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """DRC and LVS of every point of the generators' full grids, several instances side by side.
 
-    python3 checks/sweep.py run [GENERATOR ...] [--jobs N] [--batch N] [--folder build/sweep] [--again]
+    python3 checks/sweep.py run [GENERATOR ...] [--jobs N] [--batch N] [--folder build/sweep] [--again] [--cheap-first]
     python3 checks/sweep.py summary [GENERATOR ...] [--folder build/sweep]
 
 A cell that passed with the same parameters is not run again without --again.
@@ -288,8 +288,10 @@ class Sweep:
         self.total = 0
         self.done = 0
 
-    def run(self, instances, workers):
+    def run(self, instances, workers, cheap_first=False):
         shares = [share for share in split(instances, workers) if share]
+        if cheap_first:
+            shares = [share[::-1] for share in shares]
         self.total = len(instances)
         threads = [threading.Thread(target=self.worker, args=(index, share), daemon=True)
                    for index, share in enumerate(shares, start=1)]
@@ -379,7 +381,7 @@ def hold_to_cores(count):
     return min(count, len(cores))
 
 
-def run(generators, jobs, batch, folder, again):
+def run(generators, jobs, batch, folder, again, cheap_first=False):
     missing = [tool for tool in ("tclsh", "signoff") if shutil.which(tool) is None]
     if missing:
         raise SweepError(f"not on the PATH: {' '.join(missing)}")
@@ -408,7 +410,7 @@ def run(generators, jobs, batch, folder, again):
         phase = Sweep(folder, generator, instances, results, batch)
         write_results(path, results, phase.order)
         start = time.monotonic()
-        phase.run(pending, jobs)
+        phase.run(pending, jobs, cheap_first)
         failed = sum(not passed(results[instance.cell]) for instance in instances if instance.cell in results)
         print(f"sweep: {generator} done in {time.monotonic() - start:.0f} s, {failed} failing", flush=True)
         status |= bool(failed)
@@ -478,6 +480,8 @@ def main(argv):
     parser.add_argument("--batch", type=int, default=BATCH, help=f"cells per signoff run (default {BATCH})")
     parser.add_argument("--folder", type=pathlib.Path, default=FOLDER, help=f"build folder (default {FOLDER})")
     parser.add_argument("--again", action="store_true", help="run the cells that passed before, too")
+    parser.add_argument("--cheap-first", action="store_true",
+                        help="each worker takes its shortest cells first, for a sweep that will be stopped")
     args = parser.parse_intermixed_args(argv)
     generators = args.generators or list(grid.GRIDS)
     folder = args.folder if args.folder.is_absolute() else ROOT / args.folder
@@ -485,7 +489,7 @@ def main(argv):
         if args.jobs < 1 or args.batch < 1:
             raise SweepError("--jobs and --batch must be at least 1")
         if args.command == "run":
-            return run(generators, args.jobs, args.batch, folder, args.again)
+            return run(generators, args.jobs, args.batch, folder, args.again, args.cheap_first)
         text, problems = summary(folder, {generator: grid_instances(generator) for generator in generators})
         print(text, end="")
         for problem in problems:

@@ -136,6 +136,25 @@ def test_split_mixes_cells_of_equal_estimate(workers):
         assert 0.25 <= series / len(share) <= 0.75
 
 
+class Dealt(sweep.Sweep):
+    """A sweep that records each worker's cells and signs off nothing."""
+
+    def worker(self, index, share):
+        with self.lock:
+            self.shares[index] = [sweep.cost(instance) for instance in share]
+
+
+@pytest.mark.parametrize("cheap_first,descending", [(False, True), (True, False)])
+def test_cheap_first_reverses_each_workers_order(tmp_path, cheap_first, descending):
+    dealt = Dealt(tmp_path, "pair", PAIRS, {}, 4)
+    dealt.shares = {}
+    dealt.run(PAIRS, 3, cheap_first)
+    assert sorted(dealt.shares) == [1, 2, 3]
+    assert all(len(set(costs)) > 1 for costs in dealt.shares.values())
+    for costs in dealt.shares.values():
+        assert costs == sorted(costs, reverse=descending)
+
+
 def test_split_leaves_spare_workers_empty():
     shares = sweep.split(PAIRS[:2], 4)
     assert sorted(len(share) for share in shares) == [0, 0, 1, 1]

@@ -56,8 +56,8 @@ proc cravet::guardring::rows {type inner ring dnw} {
 }
 
 # Deep n-well around a p-tap ring's outer box, outwards: the n-well's hole (difftap.11 from
-# the p-tap), the deep n-well 1.03 um past the hole (nwell.6), the n-well ring 0.4 um past the
-# deep n-well (nwell.5a), and the n-tap ring inside the n-well ring by nwell_enc_ntap.
+# the p-tap), the deep n-well at least 1.03 um past the hole (nwell.6), the n-well ring 0.4 um
+# past the deep n-well (nwell.5a), and the n-tap ring inside the n-well ring by nwell_enc_ntap.
 proc cravet::guardring::dnw_plan {box ring} {
     set enc $cravet::rule::nwell_enc_ntap
     set hole [grow $box $cravet::rule::ptap_nwell_space]

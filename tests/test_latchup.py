@@ -10,6 +10,8 @@ from conftest import ROOT, words
 WORK = ROOT / "build" / "tests" / "latchup"
 # the case of issue 9 at the widest finger of the range
 WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92", "rf": "0"}
+# the widest RF finger with a 1 um ring, which the grid sweep of 2026-12-21 found failing
+WIDEST_RF = {"w": "23", "l": "4", "fingers": "2", "pattern": "abab", "dummies": "2", "ring": "1", "rf": "1"}
 
 
 def draw(lib, cell, device, w):
@@ -31,7 +33,11 @@ def drc():
     for device in ("nfet", "pfet"):
         draw(ROOT / "lib", f"widest_{device}", device, "25")
         draw(faulty / "lib", f"wider_{device}", device, "27")
-    cells = [f"{prefix}_{device}" for prefix in ("widest", "wider") for device in ("nfet", "pfet")]
+    result = subprocess.run(["tclsh", str(ROOT / "lib/generate.tcl"), "pair", "widest_rf", str(WORK),
+                             *words({"device": "nfet", **WIDEST_RF})],
+                            capture_output=True, text=True, cwd=ROOT, check=False)
+    assert result.returncode == 0, result.stderr[-2000:]
+    cells = [f"{prefix}_{device}" for prefix in ("widest", "wider") for device in ("nfet", "pfet")] + ["widest_rf"]
     (WORK / "latchup.toml").write_text(bench.config_text("test-latchup", cells, WORK.relative_to(ROOT)))
     report = bench.run_signoff("build/tests/latchup/latchup.toml", "test-latchup", ("drc",))
     return {item["name"]: item for item in report["checks"]["drc"]["items"]}
@@ -45,3 +51,10 @@ def test_widest_finger_is_clean(drc, device):
 @pytest.mark.parametrize("device,rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
 def test_wider_finger_breaks_latchup(drc, device, rule):
     assert drc[f"wider_{device}/{rule}"]["status"] == "fail"
+
+
+@pytest.mark.xfail(strict=True, reason="miss:sweep:rf-latchup, the RF form's widest finger with a 1 um ring "
+                                       "fails LU.2 at the middle of the strip")
+def test_widest_rf_finger_is_clean(drc):
+    found = {name: item["status"] for name, item in drc.items() if name.split("/")[0] == "widest_rf"}
+    assert found == {"widest_rf": "pass"}, found

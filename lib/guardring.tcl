@@ -60,18 +60,13 @@ proc cravet::guardring::rows {type inner ring dnw} {
 # past the deep n-well (nwell.5a), and the n-tap ring inside the n-well ring by nwell_enc_ntap.
 proc cravet::guardring::dnw_plan {box ring} {
     set enc $cravet::rule::nwell_enc_ntap
-    set hole [grow $box $cravet::rule::ptap_nwell_space]
+    set hole [outer {*}$box $cravet::rule::ptap_nwell_space]
     set band [expr {max($cravet::rule::nwell_dnwell_in + $cravet::rule::nwell_dnwell_out, \
                         $ring + 2 * $enc)}]
-    set nwell [grow $hole $band]
+    set nwell [outer {*}$hole $band]
     return [dict create hole $hole nwell $nwell \
-                dnwell [grow $nwell [expr {-$cravet::rule::nwell_dnwell_out}]] \
-                ntap [grow $nwell [expr {-$enc}]]]
-}
-
-proc cravet::guardring::grow {box by} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+                dnwell [outer {*}$nwell [expr {-$cravet::rule::nwell_dnwell_out}]] \
+                ntap [outer {*}$nwell [expr {-$enc}]]]
 }
 
 # Draws the deep n-well, its n-well ring and n-tap ring around a p-tap ring's outer box;
@@ -86,7 +81,7 @@ proc cravet::guardring::draw_dnw {box ring} {
         cravet::rect nwell {*}$side
     }
     set outer [dict get $g ntap]
-    lassign [grow $outer [expr {-$ring}]] x1 y1 x2 y2
+    lassign [outer {*}$outer [expr {-$ring}]] x1 y1 x2 y2
     draw_ring ntap $x1 $y1 $x2 $y2 $ring 0
     return $outer
 }

@@ -5,24 +5,23 @@ import sys
 
 import klayout.db as db
 
-# tap, li1, met1 and the licon and mcon cuts of a ring
-LAYERS = [(65, 44), (67, 20), (68, 20), (66, 44), (67, 44)]
+sys.path.insert(0, "checks")
+from ring_check import LAYERS, read_rings
+
+# the ring's own layers, and the licon and mcon cuts on it
+ERASED = [LAYERS["tap"], LAYERS["li1"], LAYERS["met1"], (66, 44), (67, 44)]
 
 cell = sys.argv[1]
-rings = []
-for line in open(f"build/netlist/{cell}.rings"):
-    if line.strip() and not line.startswith("#"):
-        kind, *values = line.split()
-        rings.append([float(value) for value in values])
-x1, y1, x2, y2, width = min(rings, key=lambda ring: (ring[2] - ring[0]) * (ring[3] - ring[1]))
+rings = read_rings(f"build/netlist/{cell}.rings")
+ring = min(rings, key=lambda ring: (ring.box[2] - ring.box[0]) * (ring.box[3] - ring.box[1]))
 
 layout = db.Layout()
 layout.read(f"build/gds/{cell}.gds")
 layout.flatten(layout.top_cell().cell_index(), -1, True)
 top = layout.top_cell()
-annulus = db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
-annulus -= db.Region(db.DBox(x1 + width, y1 + width, x2 - width, y2 - width).to_itype(layout.dbu))
-for layer, datatype in LAYERS:
+annulus = db.Region(db.DBox(*ring.box).to_itype(layout.dbu))
+annulus -= db.Region(db.DBox(*ring.inner()).to_itype(layout.dbu))
+for layer, datatype in ERASED:
     index = layout.layer(layer, datatype)
     kept = db.Region(top.shapes(index)) - annulus
     top.shapes(index).clear()

@@ -135,7 +135,7 @@ def test_rf_subset_holds_both_ends_of_every_range():
     for key in full:
         ends = grid.extremes({key: sorted({point[key] for point in drawn})}, key)
         assert {point[key] for point in chosen} >= set(ends), key
-    assert {"1", "23"} <= {point["w"] for point in chosen}
+    assert {"1", "22"} <= {point["w"] for point in chosen}
 
 
 def test_mixer_pairs_follow_the_covering_subset():

@@ -10,34 +10,42 @@ from conftest import ROOT, words
 WORK = ROOT / "build" / "tests" / "latchup"
 # the case of issue 9 at the widest finger of the range
 WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92", "rf": "0"}
-# the widest RF finger with a 1 um ring, which the grid sweep of 2026-12-21 found failing
-WIDEST_RF = {"w": "23", "l": "4", "fingers": "2", "pattern": "abab", "dummies": "2", "ring": "1", "rf": "1"}
+# the widest RF finger, in the ring whose nearest cut lies deepest in its tap: 0.745 um, where one
+# row of cuts leaves almost a pitch of slack (0.3725 um from the tap's inner edge to the cut's
+# centre). The strip is long enough that the ring's ends do not reach its middle.
+WIDEST_RF = {"w": "22", "l": "4", "fingers": "2", "pattern": "abab", "dummies": "2", "ring": "0.745", "rf": "1"}
+# 1 um wider, as the limit stood before the grid sweep of 2026-12-21 found it failing
+WIDER_RF = {**WIDEST_RF, "w": "23"}
 
 
-def draw(lib, cell, device, w):
+def draw(lib, cell, device, w, params=WIDE):
     result = subprocess.run(["tclsh", str(lib / "generate.tcl"), "pair", cell, str(WORK),
-                             *words({"device": device, "w": w, **WIDE})],
+                             *words({**params, "device": device, "w": w})],
                             capture_output=True, text=True, cwd=ROOT, check=False)
     assert result.returncode == 0, result.stderr[-2000:]
 
 
 @pytest.fixture(scope="module")
 def drc():
-    """Magic and KLayout DRC through signoff on the widest legal pairs, and on pairs 2 um wider
-    drawn by a copy of the generator with the deliberate bug tests/faults/wide_finger.patch."""
+    """Magic and KLayout DRC through signoff on the widest legal pairs of both forms, and on pairs
+    wider than that drawn by copies of the generator with the deliberate bugs
+    tests/faults/wide_finger.patch (plain, 2 um wider) and rf_wide_finger.patch (RF, 1 um wider)."""
     shutil.rmtree(WORK, ignore_errors=True)
     faulty = WORK / "faulty"
     shutil.copytree(ROOT / "lib", faulty / "lib")
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/wide_finger.patch")],
                    cwd=faulty, check=True, capture_output=True)
+    rf_faulty = WORK / "rf_faulty"
+    shutil.copytree(ROOT / "lib", rf_faulty / "lib")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/rf_wide_finger.patch")],
+                   cwd=rf_faulty, check=True, capture_output=True)
     for device in ("nfet", "pfet"):
         draw(ROOT / "lib", f"widest_{device}", device, "25")
         draw(faulty / "lib", f"wider_{device}", device, "27")
-    result = subprocess.run(["tclsh", str(ROOT / "lib/generate.tcl"), "pair", "widest_rf", str(WORK),
-                             *words({"device": "nfet", **WIDEST_RF})],
-                            capture_output=True, text=True, cwd=ROOT, check=False)
-    assert result.returncode == 0, result.stderr[-2000:]
-    cells = [f"{prefix}_{device}" for prefix in ("widest", "wider") for device in ("nfet", "pfet")] + ["widest_rf"]
+        draw(ROOT / "lib", f"widest_rf_{device}", device, "22", WIDEST_RF)
+        draw(rf_faulty / "lib", f"wider_rf_{device}", device, "23", WIDER_RF)
+    cells = [f"{prefix}_{device}" for prefix in ("widest", "wider", "widest_rf", "wider_rf")
+             for device in ("nfet", "pfet")]
     (WORK / "latchup.toml").write_text(bench.config_text("test-latchup", cells, WORK.relative_to(ROOT)))
     report = bench.run_signoff("build/tests/latchup/latchup.toml", "test-latchup", ("drc",))
     return {item["name"]: item for item in report["checks"]["drc"]["items"]}
@@ -53,8 +61,13 @@ def test_wider_finger_breaks_latchup(drc, device, rule):
     assert drc[f"wider_{device}/{rule}"]["status"] == "fail"
 
 
-@pytest.mark.xfail(strict=True, reason="miss:sweep:rf-latchup, the RF form's widest finger with a 1 um ring "
-                                       "fails LU.2 at the middle of the strip")
-def test_widest_rf_finger_is_clean(drc):
-    found = {name: item["status"] for name, item in drc.items() if name.split("/")[0] == "widest_rf"}
-    assert found == {"widest_rf": "pass"}, found
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_widest_rf_finger_is_clean(drc, device):
+    cell = f"widest_rf_{device}"
+    found = {name: item["status"] for name, item in drc.items() if name.split("/")[0] == cell}
+    assert found == {cell: "pass"}, found
+
+
+@pytest.mark.parametrize("device,rule", [("nfet", "LU.2"), ("pfet", "LU.3")])
+def test_wider_rf_finger_breaks_latchup(drc, device, rule):
+    assert drc[f"wider_rf_{device}/{rule}"]["status"] == "fail"

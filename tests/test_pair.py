@@ -80,7 +80,7 @@ def test_drain_junction_matches_the_schematic(built, case):
     ({**RF, "rf": "1.0"}, "parameter rf"),
     ({key: value for key, value in RF.items() if key != "rf"}, "parameter rf"),
     ({**RF, "w": "0.995"}, "RF form's minimum of 1 um"),
-    ({**RF, "w": "23.005"}, "RF form's maximum of 23 um"),
+    ({**RF, "w": "22.005"}, "RF form's maximum of 22 um"),
     ({**RF, "pattern": "abba", "w": "13.995", "fingers": "4"}, "under the 56 um"),
     ({**RF, "pattern": "abba", "w": "1", "fingers": "52"}, "under the 56 um"),
 ], ids=["two", "negative", "garbled", "fraction", "missing", "narrow", "wide", "abba_short_w", "abba_short_f"])
@@ -95,11 +95,11 @@ def test_rf_refusal_names_the_key(tmp_path, params, says):
     {**PLAIN, "w": "0.995"},
     {**PLAIN, "w": "25", "pattern": "abba", "fingers": "4"},
     {**RF, "w": "1"},
-    {**RF, "w": "23", "device": "pfet"},
+    {**RF, "w": "22", "device": "pfet"},
     {**RF, "pattern": "abba", "w": "14", "fingers": "4"},
     {**RF, "pattern": "abba", "w": "1", "fingers": "56"},
     {**RF, "pattern": "abab", "w": "1", "fingers": "2"},
-], ids=["plain_0.995", "plain_abba_25", "rf_1", "rf_23", "rf_abba_14x4", "rf_abba_1x56", "rf_abab_small"])
+], ids=["plain_0.995", "plain_abba_25", "rf_1", "rf_22", "rf_abba_14x4", "rf_abba_1x56", "rf_abab_small"])
 def test_rf_limits_are_accepted(params):
     assert grid.tcl([], " ".join(["pair", *words(params)]) + "\n") == "ok\n"
 

@@ -13,9 +13,11 @@ buses over the strip: S in the middle, DA above, DB below. The dummies have no h
 dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the
 outer S strap. The plain form (``rf 0``) is unchanged.
 
-The RF form needs W of 1 to 23 um: the three buses and their via1 must fit over the strip, and the
+The RF form needs W of 1 to 22 um: the three buses and their via1 must fit over the strip, and the
 heads and buses move the ring's taps out, so the middle of a wider finger would lie more than
-15 um from them (LU.2, LU.3). In ``abba`` it needs at least 56 um of device (see Balance). The
+15 um from the nearest tap cut's centre (LU.2, LU.3). The cut lies up to 0.375 um inside the
+ring's tap, as Magic centres the cuts in each contact strip. The limit stood at 23 um, without
+that offset, until the grid sweep of 2026-12-21 found 23 um fingers failing in a 1 um ring. In ``abba`` it needs at least 56 um of device (see Balance). The
 generator refuses the rest by name.
 
 As extracted, the RF form takes the gate path of the self-mixer's devices from 1.7 and 2.2 kOhm

@@ -23,7 +23,7 @@ Two devices A and B share one diffusion strip and a common source S. The strip i
 
 The two halves are drawn as mirror images of each other. DA runs over the A gate bus with an S bus above it, and DB over the B gate bus with an S bus below it. Both drain buses span every drain of the strip and both gate buses run up to the dummy bar of their band, so DA and DB, and GA and GB, have the same wiring in every pattern. The S buses are joined by the source straps, and only the upper one carries the S label.
 
-The RF form (`rf` 1) has the same devices and netlist, with every active gate finger contacted at both ends and every diffusion strap along its whole length. Each active finger carries four rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. The dummies have no heads: each end's dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the outer S strap. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um, and the heads and buses move the ring's taps out, so it refuses `w` over 23 um (latch-up, LU.2 and LU.3). In `abba` both ends of the strip are A fingers, whose heads face open field where every other head faces another gate; that adds about 0.7 fF to GA, so the RF form draws `abba` only from 56 um of device (`w` times `fingers`), where the imbalance stays under the 1 % row. The CI subset holds the self-mixer's pairs in this form, both patterns of `nfet w=2.5 l=0.35 fingers=24` and `pfet w=2.5 l=0.35 fingers=36` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`). `doc/reports/pair_rf.rst` gives its resistances and capacitances against the plain form.
+The RF form (`rf` 1) has the same devices and netlist, with every active gate finger contacted at both ends and every diffusion strap along its whole length. Each active finger carries four rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. The dummies have no heads: each end's dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the outer S strap. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um, and the heads and buses move the ring's taps out, so it refuses `w` over 22 um (latch-up, LU.2 and LU.3: the reach of 15 um runs from a tap cut's centre, which lies up to 0.375 um inside the ring's tap). In `abba` both ends of the strip are A fingers, whose heads face open field where every other head faces another gate; that adds about 0.7 fF to GA, so the RF form draws `abba` only from 56 um of device (`w` times `fingers`), where the imbalance stays under the 1 % row. The CI subset holds the self-mixer's pairs in this form, both patterns of `nfet w=2.5 l=0.35 fingers=24` and `pfet w=2.5 l=0.35 fingers=36` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`). `doc/reports/pair_rf.rst` gives its resistances and capacitances against the plain form.
 
 | Parameter | Values | Notes |
 |---|---|---|
@@ -34,7 +34,7 @@ The RF form (`rf` 1) has the same devices and netlist, with every active gate fi
 | `pattern` | `abab`, `abba` | units interdigitated, or in common-centroid order |
 | `dummies` | 1 to 4 | dummy fingers at each end |
 | `ring` | 0.41 to 5 um | width of the guard ring |
-| `rf` | 0, 1 | 1 draws the RF form, which needs `w` of 1 to 23 um, and in `abba` at least 56 um of `w` times `fingers` |
+| `rf` | 0, 1 | 1 draws the RF form, which needs `w` of 1 to 22 um, and in `abba` at least 56 um of `w` times `fingers` |
 | `dnw` | 0 (default), 1 | 1 puts an nfet into an isolated p-well over deep n-well (see Guard ring); refused for pfet |
 
 | Port | Description |
@@ -179,7 +179,7 @@ Every generator has its parameter grid in `tests/cases/grid_GENERATOR.csv` (`gri
 
 A cell name holds every parameter, `dnw` only when it is 1 (for example `pair_nfet_w0p42_l0p5_f2_abab_d4_r0p41_rf0_dnw1`), so names from before that key stay the same. Since the grids gained `dnw` the CI subset holds 16 pairs, 10 mirrors and 9 ring test cells, of which 5, 3 and 2 are in deep n-well, beside 9 resistor arrays and 7 capacitor arrays.
 
-The full Cartesian grids run outside CI with `make sweep` (`checks/sweep.py`), which builds every valid point of every grid and runs signoff's DRC and LVS on it, in batches of a few cells, one signoff run folder per worker. `SWEEP_GENERATORS` picks grids and `SWEEP_JOBS` the workers, which are held to that many cores. The results go to `build/sweep/GENERATOR.csv` after every batch, so a stopped sweep resumes, and a cell that passed with the same parameters is not run again unless `--again` is given. A later change of a generator is not seen that way, so a sweep after such a change is run with `--again`. Each worker takes its longest cells first, unless `--cheap-first` asks for the shortest, which covers the most points in a sweep that has to be stopped. The run of 2026-12-21 (`doc/reports/sweep.rst`, results in `doc/reports/sweep/`) passed every point of the capacitor, resistor, ring and mirror grids and 3,316 of the 3,352 pair points it ran. The 36 others are RF-form pairs of w = 23 um and l = 4 um with a 1 um ring, which fail Magic's latch-up rule and are listed as a miss in `signoff/pending`, and 2,264 pair points did not run. `python3 checks/sweep.py summary` prints the table of `doc/reports/sweep.rst` and fails on a missing, garbled or short result file, and on any failing cell.
+The full Cartesian grids run outside CI with `make sweep` (`checks/sweep.py`), which builds every valid point of every grid and runs signoff's DRC and LVS on it, in batches of a few cells, one signoff run folder per worker. `SWEEP_GENERATORS` picks grids and `SWEEP_JOBS` the workers, which are held to that many cores. The results go to `build/sweep/GENERATOR.csv` after every batch, so a stopped sweep resumes, and a cell that passed with the same parameters is not run again unless `--again` is given. A later change of a generator is not seen that way, so a sweep after such a change is run with `--again`. Each worker takes its longest cells first, unless `--cheap-first` asks for the shortest, which covers the most points in a sweep that has to be stopped. The run of 2026-12-21 (`doc/reports/sweep.rst`, results in `doc/reports/sweep/`) passed every point of the capacitor, resistor, ring and mirror grids and 3,316 of the 3,352 pair points it ran. The 36 others were RF-form pairs of w = 23 um and l = 4 um with a 1 um ring, which failed Magic's latch-up rule; the RF form now stops at 22 um, and 2,264 pair points did not run. `python3 checks/sweep.py summary` prints the table of `doc/reports/sweep.rst` and fails on a missing, garbled or short result file, and on any failing cell.
 
 The ring check (see below) runs on the CI subset. A planted fault of `signoff/primitives.toml`, `ring_removed`, erases the p-tap ring of the first pair in deep n-well from its built GDS with `tests/faults/remove_ring.py`, and the ring check must then fail on that cell.
 

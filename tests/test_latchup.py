@@ -11,8 +11,9 @@ WORK = ROOT / "build" / "tests" / "latchup"
 # the case of issue 9 at the widest finger of the range
 WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92", "rf": "0"}
 # the widest RF finger, in the ring whose nearest cut lies deepest in its tap: 0.745 um, where one
-# row of cuts leaves almost a pitch of slack (0.3725 um from the tap's inner edge to the cut's
-# centre). The strip is long enough that the ring's ends do not reach its middle.
+# row of cuts leaves almost a pitch of slack (0.37 um from the tap's inner edge to the cut's
+# centre, read back from the GDS). The strip, 34.5 um long, is long enough that the ring's ends
+# do not reach its middle.
 WIDEST_RF = {"w": "22", "l": "4", "fingers": "2", "pattern": "abab", "dummies": "2", "ring": "0.745", "rf": "1"}
 # 1 um wider, as the limit stood before the grid sweep of 2026-12-21 found it failing
 WIDER_RF = {**WIDEST_RF, "w": "23"}

@@ -86,6 +86,15 @@ proc cravet::guardring::draw_dnw {box ring} {
     return $outer
 }
 
+# Deepest that a ring's nearest cut centre lies inside its tap, over every ring width, for
+# the latch-up reach, which runs from a cut's centre: past licon.7 (the contact strips' inset in
+# draw_ring), up to half a cut pitch of slack as Magic centres the cuts in each strip, and half
+# a cut (0.33 um in a 1 um ring, 0.37 um in a 0.745 um ring, read back from the GDS)
+proc cravet::guardring::cut_depth_max {} {
+    return [expr {$cravet::rule::licon_tap_enc_end \
+                  + ($cravet::rule::licon + $cravet::rule::licon_space) / 2.0 + $cravet::rule::licon / 2.0}]
+}
+
 # outer box of a ring of the given width around an inner box
 proc cravet::guardring::outer {x1 y1 x2 y2 width} {
     return [list [expr {$x1 - $width}] [expr {$y1 - $width}] \

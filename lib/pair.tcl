@@ -92,14 +92,11 @@ proc cravet::pair::rf_heads {} {
 }
 
 # Widest RF finger: its middle within the latch-up reach of the ring's nearest cut, with 0.5 um
-# kept in hand; on the 0.5 um grid. The reach runs from a cut's centre (Magic's LU rules grow
-# psc and nsc). The ring lies past the gate heads and buses, and its nearest cut centre up to
-# licon.7 plus half a cut pitch plus half a cut inside the tap, as Magic centres the cuts in
-# each contact strip (0.33 um in a 1 um ring).
+# kept in hand; on the 0.5 um grid. The ring lies past the gate heads and buses, and its cuts
+# inside its tap.
 proc cravet::pair::rf_w_max {} {
     set top [dict get [rf_heads] top]
-    set cut [expr {$cravet::rule::licon_tap_enc_end + ($cravet::rule::licon + $cravet::rule::licon_space) / 2.0 \
-                   + $cravet::rule::licon / 2.0}]
+    set cut [cravet::guardring::cut_depth_max]
     return [expr {floor((2 * ($cravet::rule::latchup_reach - $top - $cut) - 0.5) * 2) / 2.0}]
 }
 

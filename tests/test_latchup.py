@@ -10,13 +10,21 @@ from conftest import ROOT, words
 WORK = ROOT / "build" / "tests" / "latchup"
 # the case of issue 9 at the widest finger of the range
 WIDE = {"l": "2.71", "fingers": "6", "pattern": "abab", "dummies": "4", "ring": "2.92", "rf": "0"}
-# the widest RF finger, in the ring whose nearest cut lies deepest in its tap: 0.745 um, where one
-# row of cuts leaves almost a pitch of slack (0.37 um from the tap's inner edge to the cut's
-# centre, read back from the GDS). The strip, 34.5 um long, is long enough that the ring's ends
-# do not reach its middle.
-WIDEST_RF = {"w": "22", "l": "4", "fingers": "2", "pattern": "abab", "dummies": "2", "ring": "0.745", "rf": "1"}
-# 1 um wider, as the limit stood before the grid sweep of 2026-12-21 found it failing
-WIDER_RF = {**WIDEST_RF, "w": "23"}
+# RF fingers in the ring whose nearest cut lies deepest in its tap: 0.745 um, where one row of
+# cuts leaves almost a pitch of slack (0.37 um from the tap's inner edge to the cut's centre,
+# read back from the GDS). The strip, 34.5 um long at 22 um, is long enough that the ring's ends
+# do not reach its middle. Drawn at the widest, 22 um, and at 23 um, where the limit stood before
+# the grid sweep of 2026-12-21 found it failing.
+RF = {"l": "4", "fingers": "2", "pattern": "abab", "dummies": "2", "ring": "0.745", "rf": "1"}
+
+
+def patched(name, patch):
+    """A copy of lib with the deliberate bug tests/faults/PATCH applied."""
+    copy = WORK / name
+    shutil.copytree(ROOT / "lib", copy / "lib")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=copy, check=True,
+                   capture_output=True)
+    return copy / "lib"
 
 
 def draw(lib, cell, device, w, params=WIDE):
@@ -32,19 +40,13 @@ def drc():
     wider than that drawn by copies of the generator with the deliberate bugs
     tests/faults/wide_finger.patch (plain, 2 um wider) and rf_wide_finger.patch (RF, 1 um wider)."""
     shutil.rmtree(WORK, ignore_errors=True)
-    faulty = WORK / "faulty"
-    shutil.copytree(ROOT / "lib", faulty / "lib")
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/wide_finger.patch")],
-                   cwd=faulty, check=True, capture_output=True)
-    rf_faulty = WORK / "rf_faulty"
-    shutil.copytree(ROOT / "lib", rf_faulty / "lib")
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/rf_wide_finger.patch")],
-                   cwd=rf_faulty, check=True, capture_output=True)
+    faulty = patched("faulty", "wide_finger.patch")
+    rf_faulty = patched("rf_faulty", "rf_wide_finger.patch")
     for device in ("nfet", "pfet"):
         draw(ROOT / "lib", f"widest_{device}", device, "25")
-        draw(faulty / "lib", f"wider_{device}", device, "27")
-        draw(ROOT / "lib", f"widest_rf_{device}", device, "22", WIDEST_RF)
-        draw(rf_faulty / "lib", f"wider_rf_{device}", device, "23", WIDER_RF)
+        draw(faulty, f"wider_{device}", device, "27")
+        draw(ROOT / "lib", f"widest_rf_{device}", device, "22", RF)
+        draw(rf_faulty, f"wider_rf_{device}", device, "23", RF)
     cells = [f"{prefix}_{device}" for prefix in ("widest", "wider", "widest_rf", "wider_rf")
              for device in ("nfet", "pfet")]
     (WORK / "latchup.toml").write_text(bench.config_text("test-latchup", cells, WORK.relative_to(ROOT)))

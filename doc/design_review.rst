@@ -230,10 +230,9 @@ and D1, D2, D3, D6, D8, D9 and D11 in part, at study level with ideal bias.
        as its bulk, so LVS matches the lvt model there too.
        ``tests/test_pair.py`` and ``tests/test_ringtest.py`` also require
        every device of Magic's own extraction to be the lvt model. The grid
-       sweep (``doc/reports/sweep.rst``) has run LVS on every point of the
-       mirror, ring, resistor and capacitor grids and on 5,376 of the 5,616
-       pair points, all matching. The 240 strips of 64 fingers at 20 um
-       length are open (``todo:r1:grid``).
+       sweep (``doc/reports/sweep.rst``, runs of 2026-12-21) has run LVS on
+       every point of the pair, mirror, ring, resistor and capacitor grids,
+       7,944 cells, all matching.
      - Release 1, step 1 and step 3
    * - D15
      - low

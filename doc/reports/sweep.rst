@@ -15,17 +15,17 @@ Result
 =========  ====  ====  ======  ======  ======  ======
 generator  grid  run   passed  failed  wall s  s each
 =========  ====  ====  ======  ======  ======  ======
-pair       5616  5376    5376       0   18025    15.6
+pair       5616  5616    5616       0   29553    26.1
 mirror     1800  1800    1800       0    5912    15.9
 ringtest    144   144     144       0     501     6.9
 resarray    360   360     360       0     894     5.0
 caparray     24    24      24       0      77     6.4
 =========  ====  ====  ======  ======  ======  ======
 
-Every cell that ran passed DRC and LVS: 7,704 of the 7,944 cells of the grids, 2,440 of them
-in deep n-well (1,792 pairs, 600 mirrors, 48 ring test cells). The pair grid is not finished.
-Its 240 cells that did not run are strips of 64 fingers at 20 um length (112 with a 5 um ring,
-74 with 1 um and 54 with 0.41 um), and they keep the row ``todo:r1:grid`` open.
+Every point of every grid passed DRC and LVS: 7,944 cells, 2,520 of them in deep n-well
+(1,872 pairs, 600 mirrors, 48 ring test cells). The last 240 pair points, the strips of
+64 fingers at 20 um length (112 with a 5 um ring, 74 with 1 um and 54 with 0.41 um), ran in the
+evening (the last two runs below), and ``todo:r1:grid`` is dropped.
 
 Wall time is the union of the batches' intervals over all runs of a grid; "s each" is a batch's
 time shared by its cells, on a loaded machine (below).
@@ -100,6 +100,16 @@ other runs shared it, so the times are those of a loaded machine.
        --again --folder build/sweep-arrays``
      - 15:28 to 15:53
      - f538a1b
+   * - pair
+     - ``taskset -c 2-7 python3 checks/sweep.py run pair --jobs 6 --batch 4``, resumed from the
+       committed ``pair.csv``; stopped after 32 of the 240 cells
+     - 18:29 to 19:05
+     - f538a1b
+   * - pair
+     - the same, resumed from its own ``pair.csv``; ran the last 208 cells to the end
+       (9,354 s), with nothing else on cores 2 to 7
+     - 20:05 to 22:41
+     - b8fbe10
 
 The mirror results and the pair results of the morning were drawn by the generators of c73d5a0.
 Between that commit and f538a1b the pair, mirror and guard ring code changed in a comment
@@ -109,11 +119,16 @@ generators and their ``.mag`` files compared without their timestamp lines: all 
 cells, every tenth mirror of the full grid (180) and every twentieth pair without the 64-finger
 strips (193). All 517 were the same, and so were their netlists.
 
+Commit b8fbe10 moved the sum behind the RF form's width limit into the guard ring's
+``cut_depth_max`` without changing it. The limit only refuses a width and draws nothing, and it
+reads 22.0 um at both commits, so the last 208 cells were drawn as at f538a1b.
+
 The heaviest cells are the 64-finger strips at 20 um length. Signed off alone on two cores, the
 nfet pair of 25 x 20 um in deep n-well with a 5 um ring took 314 s of DRC and 180 s of LVS
 (316 s of wall time, 480 s of CPU); a 5 um wide one with a 1 um ring took 32 s in all. The
-240 left need about 3 hours on six cores by the sweep's own estimate (``cost`` in
-``checks/sweep.py``), scaled by the times it read on this run.
+last 240 took 11,527 s on six cores in two runs (2,173 and 9,354 s), against the 3 hours
+(10,800 s) that the sweep's own estimate (``cost`` in ``checks/sweep.py``) gave, scaled by the
+times it read on the afternoon's run.
 
 Results and resuming
 --------------------
@@ -121,11 +136,12 @@ Results and resuming
 The results of each grid are kept in ``doc/reports/sweep/GENERATOR.csv``, one row per cell with
 its parameters, the DRC and LVS outcome, a reason for a failure, its share of the batch's time,
 and the start and end of its batch. ``python3 checks/sweep.py summary --folder
-doc/reports/sweep`` reads them and prints the table above, and exits 1 while the pair grid is
-unfinished. The rest of the pair grid is swept by copying ``doc/reports/sweep/pair.csv`` to
-``build/sweep/`` and running ``python3 checks/sweep.py run pair``, which signs off only the cells
-that have no passing row. That holds only while the pair generator draws as at f538a1b. After a
-change of the drawing the whole grid is run again with ``--again``.
+doc/reports/sweep`` reads them and prints the table above, and exits 1 on a missing, short or
+garbled table or a failing cell. A stopped grid is resumed by copying its table from
+``doc/reports/sweep/`` to ``build/sweep/`` and running ``python3 checks/sweep.py run
+GENERATOR``, which signs off only the cells that have no passing row. That holds only while the
+generator draws as it did for those rows. After a change of the drawing the whole grid is run
+again with ``--again``.
 
 What the sweep does not do
 --------------------------

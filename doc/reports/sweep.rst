@@ -119,9 +119,10 @@ generators and their ``.mag`` files compared without their timestamp lines: all 
 cells, every tenth mirror of the full grid (180) and every twentieth pair without the 64-finger
 strips (193). All 517 were the same, and so were their netlists.
 
-Commit b8fbe10 moved the sum behind the RF form's width limit into the guard ring's
-``cut_depth_max`` without changing it. The limit only refuses a width and draws nothing, and it
-reads 22.0 um at both commits, so the last 208 cells were drawn as at f538a1b.
+Commit b8fbe10 moved the depth of the ring's nearest cut, a term of the RF form's width limit,
+into the guard ring's ``cut_depth_max`` without changing it; the limit reads 22.0 um at both
+commits. All 240 cells of the last two runs were drawn by the generators of f538a1b and of
+b8fbe10 and compared the same way: their ``.mag`` files and netlists were the same.
 
 The heaviest cells are the 64-finger strips at 20 um length. Signed off alone on two cores, the
 nfet pair of 25 x 20 um in deep n-well with a 5 um ring took 314 s of DRC and 180 s of LVS

@@ -1,7 +1,6 @@
 # Current mirror: a reference device R and outputs O1..On with a common gate, source and
 # bulk on one diffusion strip. Units are two fingers around one drain, as in the pair. A
-# finger is a stack of s gates in series, so a replica of length s L is built from the
-# unit device of length L.
+# finger is a stack of s gates of length L in series, built at the unit's pitch.
 
 namespace eval cravet::mirror {
     variable keys {device w l fingers ratio outputs stack pattern dummies ring dnw}

@@ -14,8 +14,8 @@ namespace eval cravet::pair {
     # three met2 buses with their via1 over the strip: (w - 0.21) / 3 >= via1
     variable rf_w_min 1.0
     # The end fingers of an abba strip are all A, and their heads face open field where every
-    # other head faces another gate. That adds about 0.7 fF to GA, under 1 % of GA's
-    # capacitance only from this much device width up (doc/reports/pair_rf.rst).
+    # other head faces another gate. That adds a fixed excess to GA, a smaller share of GA's
+    # capacitance the wider the device (doc/reports/pair_rf.rst).
     variable rf_abba_width_min 56.0
 }
 

@@ -394,9 +394,9 @@ N_O = ratio x fingers. The gm/Id is R's own, from 1 mV more gate drive, because 
 and every output runs at the same current density.
 
 A finger is a stack of s gates in series, each with its own draw, and the bench counts it as one
-gate of area W s L. In weak inversion the current of a series stack is exactly that of one device
-of length s L whose exp(VT / n UT) is the mean over its gates, so to first order the stack's
-threshold is the mean of s independent draws, with a variance s times smaller than one gate's.
+gate of area W s L. In weak inversion a series stack carries, to first order, the current of one
+of its gates divided by s, with exp(VT / n UT) the mean over its gates, so the stack's threshold
+is the mean of s independent draws, with a variance s times smaller than one gate's.
 That is the variance of one gate of area W s L. Towards strong inversion the gates no longer
 weigh alike (the drain end, with less channel charge, weighs more), so there the area holds only
 roughly. The stacked mirrors of the subset, nfet and pfet, read 0.847 to 1.07, in line with the

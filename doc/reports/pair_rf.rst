@@ -389,8 +389,8 @@ the excess fell to 0.59 fF, and the caps bench then reads (run caps, worst corne
      - 0.44
 
 The excess is a fixed end effect against a capacitance that grows with the device, so the RF form
-draws ``abba`` only from 56 um of device, where the worst cell above would read about 0.82 %.
-``abab`` has a B finger at one end and an A finger at the other and balances to 0.01 %.
+draws ``abba`` only from 56 um of device. A PMOS of four 14 um fingers at that floor fails the 1 %
+row. ``abab`` has a B finger at one end and an A finger at the other and balances to 0.01 %.
 
 Each device's met3 strap first crossed the strip at its middle. In ``abba`` the middle holds B
 units, so both straps lay over DB stripes, and a NMOS of 4 x 23 um at L = 0.5 um read 0.98 % on

@@ -23,7 +23,7 @@ Two devices A and B share one diffusion strip and a common source S. The strip i
 
 The two halves are drawn as mirror images of each other. DA runs over the A gate bus with an S bus above it, and DB over the B gate bus with an S bus below it. Both drain buses span every drain of the strip and both gate buses run up to the dummy bar of their band, so DA and DB, and GA and GB, have the same wiring in every pattern. The S buses are joined by the source straps, and only the upper one carries the S label.
 
-The RF form (`rf` 1) has the same devices and netlist, with every active gate finger contacted at both ends and every diffusion strap along its whole length. Each active finger carries four rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. The dummies have no heads: each end's dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the outer S strap. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um, and the heads and buses move the ring's taps out, so it refuses `w` over 22 um (latch-up, LU.2 and LU.3: the reach of 15 um runs from a tap cut's centre, which lies up to 0.375 um inside the ring's tap). In `abba` both ends of the strip are A fingers, whose heads face open field where every other head faces another gate; that adds about 0.7 fF to GA, so the RF form draws `abba` only from 56 um of device (`w` times `fingers`), where the imbalance stays under the 1 % row. The CI subset holds the self-mixer's pairs in this form at the chosen sizes, `nfet w=2.5 l=0.35 fingers=12` and `pfet w=2.5 l=0.35 fingers=18` in `abab` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`). `doc/reports/pair_rf.rst` gives its resistances and capacitances against the plain form.
+The RF form (`rf` 1) has the same devices and netlist, with every active gate finger contacted at both ends and every diffusion strap along its whole length. Each active finger carries four rows of poly cuts at both ends, and its pads go up to two met2 buses of its own device, a near bus over the pads and a far bus beyond it. GA has its near bus on top and its far bus below, and GB the other way round, so both gates see the same wiring, and a met3 strap at the middle of the strip joins the two buses of each device and carries its port. The dummies have no heads: each end's dummies join a poly bar just off the strip, contacted past the strip's end and tied in li to the outer S strap. Every diffusion strap is covered by met1 with mcons along its length, and three met2 buses run over the strip, S in the middle with DA above it and DB below it. These three buses and their via1 must fit over the strip, so the RF form refuses `w` under 1 um, and the heads and buses move the ring's taps out, so it refuses `w` over 22 um (latch-up, LU.2 and LU.3: the reach of 15 um runs from a tap cut's centre, which lies up to 0.375 um inside the ring's tap). In `abba` both ends of the strip are A fingers, whose heads face open field where every other head faces another gate; that adds a fixed excess to GA, so the RF form draws `abba` only from 56 um of device (`w` times `fingers`). At that floor a PMOS of four 14 um fingers still fails the 1 % cap_gate row. The CI subset holds the self-mixer's pairs in this form at the chosen sizes, `nfet w=2.5 l=0.35 fingers=12` and `pfet w=2.5 l=0.35 fingers=18` in `abab` with `dummies=2 ring=1` (`MIXER_PAIRS` in `lib/grid.py`). `doc/reports/pair_rf.rst` gives its resistances and capacitances against the plain form.
 
 | Parameter | Values | Notes |
 |---|---|---|
@@ -47,7 +47,7 @@ The RF form (`rf` 1) has the same devices and netlist, with every active gate fi
 
 ### Mirror (`lib/mirror.tcl`)
 
-A reference device R and one to four outputs O1 to O4 share one diffusion strip, one gate G, one source S and the bulk. The strip is built from units of two fingers around one drain, as in the pair. R has `fingers` fingers and each output `ratio` times as many. Every finger can be a stack of `stack` gates in series, with the diffusion between them left uncontacted, so a replica of length s L is built from the unit device of length L at the same pitch. The self-mixer's bias replicas are made this way from the mixer's own finger.
+A reference device R and one to four outputs O1 to O4 share one diffusion strip, one gate G, one source S and the bulk. The strip is built from units of two fingers around one drain, as in the pair. R has `fingers` fingers and each output `ratio` times as many. Every finger can be a stack of `stack` gates in series, with the diffusion between them left uncontacted, so a stack of s gates of length L is built at the unit's pitch. The self-mixer's bias replicas are made this way from the mixer's own finger.
 
 In `abab` order the units are interleaved so that every device stays within one unit of its share at every point along the strip. In `abba` order half of each device is placed that way and then mirrored, so the centroid of every device lies at the middle of the strip. All active gates run down to one poly bus with a contacted pad at each end. The dummy fingers run up to bars at the ends of the strip and have their gate and both diffusions on S, as in the pair. The sources go down to the S bus under the gate bus. Each drain has its own met1 bus above the strip, the reference lowest, and every drain bus spans all drain straps, so the buses are alike. The mirror sits in a p-tap ring for nfet and an n-tap ring with its n-well for pfet. The reference is not diode-connected inside the cell. DR is joined to G at the level above, or G is driven by a loop as in the self-mixer's bias.
 
@@ -55,7 +55,7 @@ In `abab` order the units are interleaved so that every device stays within one 
 |---|---|---|
 | `device` | `nfet`, `pfet` | lvt, as in the pair |
 | `w` | 0.42 to 25 um | width of one finger; the same latch-up limit as the pair |
-| `l` | 0.35 to 20 um | length of one gate; a stack of s gates acts as one device of length s L |
+| `l` | 0.35 to 20 um | length of one gate; a stack of s gates counts as one gate of area W s L for mismatch, but keeps the threshold of a gate of length L, so it does not carry the current of a device of length s L |
 | `fingers` | 2 to 16, even | fingers of R; a multiple of 4 for `abba` |
 | `ratio` | 1 to 8 | each output has `ratio` times the fingers of R |
 | `outputs` | 1 to 4 | |

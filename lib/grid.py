@@ -459,10 +459,7 @@ def mirror_deck_text(instances):
     lines = ["* mirror match: reference and outputs of every mirror instance at equal bias",
              HEADER.rstrip("\n"), *bias_lines()]
     control = [".control"]
-    # A stack of s gates with their own draws counts as one gate of area W s L. In weak inversion
-    # the stack carries, to first order, one gate's current over s with exp(VT / n UT) the mean
-    # over its gates, so VT of the stack is the mean of s draws and its variance that of one gate
-    # over s.
+    # a stack of s gates counts as one gate of area W s L (doc/reports/pair_match.rst, Current mirror)
     for device, step in (("nfet", "vstepn"), ("pfet", "vstepp")):
         mirrors = [(index, cell, point) for index, (cell, point) in enumerate(mirrors_of(instances), start=1)
                    if point["device"] == device]
